@@ -1,0 +1,47 @@
+* global NMOS bias
+
+.subckt bias_unit D G S
+XU D G S S sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.ends bias_unit
+
+* IREF enters VBN and sets it through a replica of one unary source and its cascode, so the
+* array copies IREF at the same drain voltages. VCN is a diode of 15.7 uA mirrored
+* from VBN.
+.subckt bias VBN VCN AVDD AVSS
+
+* replica source, sixteen unit devices as in the array
+XR0 SR VBN AVSS bias_unit
+XR1 SR VBN AVSS bias_unit
+XR2 SR VBN AVSS bias_unit
+XR3 SR VBN AVSS bias_unit
+XR4 SR VBN AVSS bias_unit
+XR5 SR VBN AVSS bias_unit
+XR6 SR VBN AVSS bias_unit
+XR7 SR VBN AVSS bias_unit
+XR8 SR VBN AVSS bias_unit
+XR9 SR VBN AVSS bias_unit
+XR10 SR VBN AVSS bias_unit
+XR11 SR VBN AVSS bias_unit
+XR12 SR VBN AVSS bias_unit
+XR13 SR VBN AVSS bias_unit
+XR14 SR VBN AVSS bias_unit
+XR15 SR VBN AVSS bias_unit
+* replica cascode, as in the array
+XRC VBN VCN SR AVSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+
+* VCN branch: four unit devices sink 15.7 uA from a PMOS mirror
+XB0 PD VBN AVSS bias_unit
+XB1 PD VBN AVSS bias_unit
+XB2 PD VBN AVSS bias_unit
+XB3 PD VBN AVSS bias_unit
+* PMOS mirror W 4 L 1: 15.7 uA at vsg about 0.75 V, L 1 for matching
+XP1 PD PD AVDD AVDD sky130_fd_pr__pfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XP2 VCN PD AVDD AVDD sky130_fd_pr__pfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+* VCN diode W 0.7 L 2: vgs about 1.26 V at 15.7 uA, which puts the sources'
+* drains at 0.36 V (ss_cold) to 0.41 V (tt), above their vdsat
+XD VCN VCN AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.6 l=2 ad=0.174 as=0.174 pd=1.78 ps=1.78
+
+* decoupling, about 2 pF each
+XCB VBN AVSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCC VCN AVSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+.ends bias

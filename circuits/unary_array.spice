@@ -1,0 +1,71 @@
+* unary current-source array
+
+* One 16 LSB source: sixteen separate unit devices, so each draws its own mismatch
+* and the binary sources reuse exactly the same unit.
+.subckt unary_array_source D G S
+XU0 D G S S sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XU1 D G S S sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XU2 D G S S sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XU3 D G S S sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XU4 D G S S sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XU5 D G S S sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XU6 D G S S sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XU7 D G S S sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XU8 D G S S sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XU9 D G S S sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XU10 D G S S sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XU11 D G S S sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XU12 D G S S sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XU13 D G S S sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XU14 D G S S sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XU15 D G S S sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.ends unary_array_source
+
+* One array cell: source and cascode. The cascode drain is node A of the cell.
+.subckt unary_array_cell A VBN VCN AVSS
+XS S VBN AVSS unary_array_source
+* cascode W 8 L 0.5: vov about 0.15 V, vds 0.3 V or more at ss_cold, L 0.5 for ro
+XC A VCN S AVSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+.ends unary_array_cell
+
+* Cells in ring order 0 to 15. The dummy ring is twenty unit devices tied off.
+.subckt unary_array A_0 A_1 A_2 A_3 A_4 A_5 A_6 A_7 A_8 A_9 A_10 A_11 A_12 A_13 A_14 A_15 VBN VCN AVSS
+X0 A_0 VBN VCN AVSS unary_array_cell
+X1 A_1 VBN VCN AVSS unary_array_cell
+X2 A_2 VBN VCN AVSS unary_array_cell
+X3 A_3 VBN VCN AVSS unary_array_cell
+X4 A_4 VBN VCN AVSS unary_array_cell
+X5 A_5 VBN VCN AVSS unary_array_cell
+X6 A_6 VBN VCN AVSS unary_array_cell
+X7 A_7 VBN VCN AVSS unary_array_cell
+X8 A_8 VBN VCN AVSS unary_array_cell
+X9 A_9 VBN VCN AVSS unary_array_cell
+X10 A_10 VBN VCN AVSS unary_array_cell
+X11 A_11 VBN VCN AVSS unary_array_cell
+X12 A_12 VBN VCN AVSS unary_array_cell
+X13 A_13 VBN VCN AVSS unary_array_cell
+X14 A_14 VBN VCN AVSS unary_array_cell
+X15 A_15 VBN VCN AVSS unary_array_cell
+
+* dummy ring
+XD0 AVSS AVSS AVSS AVSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XD1 AVSS AVSS AVSS AVSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XD2 AVSS AVSS AVSS AVSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XD3 AVSS AVSS AVSS AVSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XD4 AVSS AVSS AVSS AVSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XD5 AVSS AVSS AVSS AVSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XD6 AVSS AVSS AVSS AVSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XD7 AVSS AVSS AVSS AVSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XD8 AVSS AVSS AVSS AVSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XD9 AVSS AVSS AVSS AVSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XD10 AVSS AVSS AVSS AVSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XD11 AVSS AVSS AVSS AVSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XD12 AVSS AVSS AVSS AVSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XD13 AVSS AVSS AVSS AVSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XD14 AVSS AVSS AVSS AVSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XD15 AVSS AVSS AVSS AVSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XD16 AVSS AVSS AVSS AVSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XD17 AVSS AVSS AVSS AVSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XD18 AVSS AVSS AVSS AVSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XD19 AVSS AVSS AVSS AVSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.ends unary_array

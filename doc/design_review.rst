@@ -1,0 +1,98 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, and again after it. Each row
+below is a case that breaks the plan as first written, what was changed, and the
+test or run that now covers it. A row whose covering part is not built yet says
+which part will cover it, and that part stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 28 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A DC sweep that feeds the drivers from the encoder's flip-flop keeps the
+       flip-flop's first state at every point, so the ramp stays flat and DNL
+       reads -1 LSB. The transistor ramp of the model agreement fails alike.
+     - blocks dnl, inl, model_inl
+     - The DC and AC benches drive the latches through kit buffers (buf_2) with
+       CLK low, so every latch is open. No clocked cell sits in a DC data path.
+     - ``ramp`` exits with an error where the span from code 0 to 255 is below
+       0.8 V (``tests/test_measure.py`` checks that rule). ``agreement`` is not
+       built yet.
+   * - 2
+     - At the fast process with DVDD 1.98 V and AVDD 1.62 V the encoder answers
+       sooner than the AVDD clock buffer closes the latches, so new data can
+       slip through at the rising edge.
+     - function at a legal supply pair
+     - The encoder's clock root is a chain of kit clock buffers on DVDD. The
+       clocked benches clock their own flip-flops through the same chain.
+       ``settle`` prints ``hold_margin_ns`` and fails below 0.2 ns. Every
+       clocked bench fails where a switch gate moves while CLK is high.
+     - ``settle.hold_margin_ns`` at every corner, the gate check of ``full``,
+       ``settle`` and ``glitch``. The crossings run at that supply pair is not
+       done yet.
+   * - 3
+     - Integrating the glitch from the CLK edge against the final value counts
+       the latency and the wanted step, so an ideal converter reads 7.8 pV s.
+     - weakens the glitch row
+     - The impulse integrates \|VOUT - S(t)\| over 10 ns after the falling edge,
+       where S steps at the first midpoint crossing. Latency is printed apart.
+     - ``glitch``, and the test of ``glitch_impulse`` on an ideal delayed RC
+       step, which reads ln 2 tau x 1 LSB.
+   * - 4
+     - A node A window of 0.55 to 0.80 V cannot hold, because node A follows
+       AVDD through the switch gate. The lowest output (1.00 V at high
+       resistance, 85 C, AVDD 1.62 V) is on no locked corner.
+     - headroom budget
+     - Node A stays at or above 0.55 V at ss_cold. The cascode stays saturated
+       at the lowest output while the switch may leave saturation.
+     - The operating points in the header of ``circuits/unary_array.spice``,
+       read against the gm/ID tables. The crossings run is not done yet.
+   * - 5
+     - ``full`` fitted gain and offset, so swapped outputs (slope -3.922 mV per
+       code) or half the full scale passed.
+     - misses the 1 mA full scale
+     - A negative slope, or one outside 3.922 mV per code plus or minus 20%,
+       fails every cycle. ``full`` prints ``slope_mv``.
+     - ``full.errors``, ``tests/test_function.py``, and the planted fault
+       ``tests/faults/swap_outputs.patch`` aimed at the row function_tt.
+   * - 6
+     - From seed 1 the low LFSR bits read 15 after any 3 to 14 shifts, so the
+       first eight codes pass with a slipped or broken LFSR.
+     - weakens the logic bench
+     - The start positions at codes 0, 4, 16, 20, 32, 48 and 60 are typed into
+       the logic bench and the Python reference, and the bench runs past code
+       64.
+     - ``logic.failures`` and ``tests/test_rtc.py``. The planted logic fault is
+       not built yet.
+   * - 7
+     - The drawn array needs a configuration of kind analog, and it cannot
+       include the limits of kind models.
+     - blocks CI once the layout lands
+     - A locked ``unary_array.limits.toml`` comes before the layout.
+     - ``signoff/unary_array.toml``, with the drawn core (not built yet).
+   * - 8
+     - The first CPU table added up wrong and ran ``psrr`` as four clocked
+       transients, past the CI time limit on two cores.
+     - CI budget
+     - ``psrr`` is an AC analysis about the operating point. The clocked
+       ripple transient is a make target.
+     - The CPU time of each bench, recorded in the README.
+   * - 9
+     - The encoder's clock insertion delays its capture of CODE, RTC_EN and
+       RST_N. Chip logic on the same CLK launches the next code about 0.2 ns
+       after the edge, before the encoder's flip-flops are clocked, so the
+       encoder can take the next code, or release reset one edge early.
+     - function with real chip logic
+     - Every data input of the encoder passes a delay chain of kit cells
+       that is longer than the clock chain, so the hold time at the CLK pin is
+       at most zero. ``full`` drives the inputs from flip-flops clocked at the
+       CLK pin.
+     - ``full.errors`` at every corner. The flow's minimum input delay and the
+       crossings run are not built yet.

@@ -1,0 +1,305 @@
+"""Waveform measurements"""
+
+import math
+from collections.abc import Mapping
+from typing import NamedTuple
+
+import numpy as np
+
+from . import MeasureError
+
+DIRECTIONS = ("rise", "fall", "both")
+
+
+class LineFit(NamedTuple):
+    slope: float
+    offset: float
+    residuals: np.ndarray
+
+
+class Linearity(NamedTuple):
+    inl: np.ndarray
+    dnl: np.ndarray
+    lsb: float
+    inl_worst: float
+    dnl_worst: float
+
+
+class Worst(NamedTuple):
+    value: float
+    key: object
+
+
+class Glitch(NamedTuple):
+    impulse: float
+    latency: float
+
+
+def _number(value, name):
+    try:
+        number = float(value)
+    except (TypeError, ValueError):
+        raise MeasureError(f"{name} is {value!r}, not a number") from None
+    if not math.isfinite(number):
+        raise MeasureError(f"{name} is {number}")
+    return number
+
+
+def _array(values, name):
+    try:
+        array = np.asarray(values, dtype=float)
+    except (TypeError, ValueError):
+        raise MeasureError(f"{name} is not an array of numbers") from None
+    if array.ndim != 1:
+        raise MeasureError(f"{name} has {array.ndim} dimensions, expected 1")
+    bad = np.flatnonzero(~np.isfinite(array))
+    if bad.size:
+        raise MeasureError(f"{name}[{bad[0]}] is {array[bad[0]]}")
+    return array
+
+
+def _record(t, y, name="y"):
+    t = _array(t, "t")
+    y = _array(y, name)
+    if t.size != y.size:
+        raise MeasureError(f"t has {t.size} samples but {name} has {y.size}")
+    if t.size < 2:
+        raise MeasureError(f"the record has {t.size} sample(s), at least 2 are needed")
+    bad = np.flatnonzero(np.diff(t) <= 0)
+    if bad.size:
+        raise MeasureError(
+            f"time is not increasing at sample {bad[0] + 1} "
+            f"({t[bad[0] + 1]:.9g} after {t[bad[0]]:.9g})")
+    return t, y
+
+
+def _inside(t, instant, name):
+    instant = _number(instant, name)
+    if not t[0] <= instant <= t[-1]:
+        raise MeasureError(
+            f"{name} = {instant:.9g} is outside the record [{t[0]:.9g}, {t[-1]:.9g}]")
+    return instant
+
+
+def _window(t, y, start, stop):
+    """Samples of [start, stop], with the interpolated ends added."""
+    inner = (t > start) & (t < stop)
+    times = np.concatenate(([start], t[inner], [stop]))
+    values = np.concatenate(([np.interp(start, t, y)], y[inner], [np.interp(stop, t, y)]))
+    return times, values
+
+
+def _trapezoid(t, y):
+    return float(np.sum(0.5 * (y[1:] + y[:-1]) * np.diff(t)))
+
+
+def _abs_integral(t, error):
+    """Exact integral of |error| for a piecewise linear error."""
+    first, second = error[:-1], error[1:]
+    step = np.diff(t)
+    same_sign = first * second >= 0
+    magnitude = np.abs(first) + np.abs(second)
+    # Split a segment that changes sign at its zero, where |error| has a kink
+    divisor = np.where(same_sign, 1.0, magnitude)
+    split = 0.5 * (first * first + second * second) / divisor
+    return float(np.sum(np.where(same_sign, 0.5 * magnitude, split) * step))
+
+
+def value_at(t, y, t0):
+    """Value of y at t0, interpolated linearly."""
+    t, y = _record(t, y)
+    t0 = _inside(t, t0, "t0")
+    return float(np.interp(t0, t, y))
+
+
+def crossings(t, y, level, direction):
+    """Interpolated times at which y crosses level.
+
+    A sample exactly on the level belongs to neither side. A run of such
+    samples between two sides counts once, at its first sample, and a run
+    that returns to the side it came from is no crossing.
+    """
+    t, y = _record(t, y)
+    level = _number(level, "level")
+    if direction not in DIRECTIONS:
+        raise MeasureError(f"direction is {direction!r}, expected one of {', '.join(DIRECTIONS)}")
+
+    # Pair each sample off the level with the next one
+    sign = np.sign(y - level)
+    off = np.flatnonzero(sign)
+    before, after = off[:-1], off[1:]
+    change = sign[before] != sign[after]
+    before, after = before[change], after[change]
+    rising = sign[after] > 0
+
+    # Interpolate between neighbours, or take the first sample on the level
+    neighbours = after == before + 1
+    fraction = (level - y[before]) / np.where(neighbours, y[after] - y[before], 1.0)
+    times = np.where(neighbours, t[before] + fraction * (t[after] - t[before]), t[before + 1])
+    if direction == "rise":
+        return times[rising]
+    if direction == "fall":
+        return times[~rising]
+    return times
+
+
+def fit_line(x, y):
+    """Least-squares line y = slope * x + offset and its residuals."""
+    x = _array(x, "x")
+    y = _array(y, "y")
+    if x.size != y.size:
+        raise MeasureError(f"x has {x.size} values but y has {y.size}")
+    if x.size < 2:
+        raise MeasureError(f"a line needs at least 2 points, got {x.size}")
+    spread = x - x.mean()
+    if not np.any(spread):
+        raise MeasureError(f"every x equals {x[0]:.9g}, so the slope is undefined")
+    slope = float(np.sum(spread * (y - y.mean())) / np.sum(spread * spread))
+    offset = float(y.mean() - slope * x.mean())
+    return LineFit(slope, offset, y - (slope * x + offset))
+
+
+def endpoint_inl_dnl(levels, min_span):
+    """INL and DNL in LSB of the line through the first and last level."""
+    levels = _array(levels, "levels")
+    min_span = _number(min_span, "min_span")
+    if levels.size < 3:
+        raise MeasureError(f"INL and DNL need at least 3 levels, got {levels.size}")
+    if min_span <= 0:
+        raise MeasureError(f"min_span is {min_span:.6g}, it must be positive")
+    span = float(levels[-1] - levels[0])
+    if span < min_span:
+        raise MeasureError(
+            f"span from code 0 to code {levels.size - 1} is {span:.6g}, "
+            f"below the minimum {min_span:.6g}")
+
+    lsb = span / (levels.size - 1)
+    codes = np.arange(levels.size)
+    inl = (levels - levels[0]) / lsb - codes
+    dnl = np.diff(levels) / lsb - 1.0
+    return Linearity(inl, dnl, lsb, float(np.max(np.abs(inl))), float(np.max(np.abs(dnl))))
+
+
+def worst_over(named_values):
+    """The value of largest magnitude, with its sign, and its key."""
+    if not isinstance(named_values, Mapping):
+        raise MeasureError(f"expected a mapping of figures, got {type(named_values).__name__}")
+    if not named_values:
+        raise MeasureError("no figures to pick the worst from")
+    worst = None
+    for key, value in named_values.items():
+        value = _number(value, f"figure {key!r}")
+        if worst is None or abs(value) > abs(worst.value):
+            worst = Worst(value, key)
+    return worst
+
+
+def settling_time(t, y, t_edge, final, band):
+    """Time from t_edge until y last leaves final +/- band."""
+    t, y = _record(t, y)
+    t_edge = _inside(t, t_edge, "t_edge")
+    final = _number(final, "final")
+    band = _number(band, "band")
+    if band <= 0:
+        raise MeasureError(f"band is {band:.6g}, it must be positive")
+
+    times, values = _window(t, y, t_edge, t[-1])
+    error = values - final
+    outside = np.flatnonzero(np.abs(error) > band)
+    if not outside.size:
+        raise MeasureError(
+            f"y stays within {final:.6g} +/- {band:.6g} from t_edge = {t_edge:.9g} on, "
+            f"so there is no step to settle")
+    last = outside[-1]
+    if last == times.size - 1:
+        raise MeasureError(
+            f"y is still outside {final:.6g} +/- {band:.6g} at the end of the record "
+            f"(t = {times[-1]:.9g}, y = {values[-1]:.6g})")
+
+    # Interpolate the exit from the band
+    edge = math.copysign(band, error[last])
+    fraction = (error[last] - edge) / (error[last] - error[last + 1])
+    return float(times[last] + fraction * (times[last + 1] - times[last]) - t_edge)
+
+
+def settled_value(t, y, t_from, t_to):
+    """Time-weighted mean of y over [t_from, t_to]."""
+    t, y = _record(t, y)
+    t_from = _inside(t, t_from, "t_from")
+    t_to = _inside(t, t_to, "t_to")
+    if t_to <= t_from:
+        raise MeasureError(f"window [{t_from:.9g}, {t_to:.9g}] is empty")
+    times, values = _window(t, y, t_from, t_to)
+    return _trapezoid(times, values) / (t_to - t_from)
+
+
+def glitch_impulse(t, y, t_edge, old, new, window):
+    """Area between y and an ideal step from old to new, and the step's latency.
+
+    The ideal step is placed where y first crosses (old + new) / 2 in the
+    direction of the step after t_edge, and the area is taken over
+    [t_edge, t_edge + window].
+    """
+    t, y = _record(t, y)
+    old = _number(old, "old")
+    new = _number(new, "new")
+    if old == new:
+        raise MeasureError(f"old and new are both {old:.6g}, so there is no step")
+    window = _number(window, "window")
+    if window <= 0:
+        raise MeasureError(f"window is {window:.6g}, it must be positive")
+    t_edge = _inside(t, t_edge, "t_edge")
+    stop = _inside(t, t_edge + window, "t_edge + window")
+
+    # Find the midpoint crossing
+    times, values = _window(t, y, t_edge, stop)
+    middle = 0.5 * (old + new)
+    direction = "rise" if new > old else "fall"
+    hits = crossings(times, values, middle, direction)
+    if not hits.size:
+        raise MeasureError(
+            f"y does not {direction} through the midpoint {middle:.6g} "
+            f"between {t_edge:.9g} and {stop:.9g}")
+    step_time = float(hits[0])
+
+    # Integrate each side of the step on a grid that holds the crossing
+    early = times < step_time
+    late = times > step_time
+    area = _abs_integral(
+        np.append(times[early], step_time), np.append(values[early], middle) - old)
+    area += _abs_integral(
+        np.insert(times[late], 0, step_time), np.insert(values[late], 0, middle) - new)
+    return Glitch(area, step_time - t_edge)
+
+
+def mean_power(t, v, i):
+    """Mean power a source delivers, from its voltage and ngspice branch current.
+
+    ngspice gives a source's current as flowing into its + node, so the
+    delivered power is -v * i.
+    """
+    t, v = _record(t, v, "v")
+    t, i = _record(t, i, "i")
+    return -_trapezoid(t, v * i) / (t[-1] - t[0])
+
+
+def moves_in(t, y, level, windows):
+    """Times at which y crosses level inside any (start, stop) window."""
+    t, y = _record(t, y)
+    try:
+        windows = [tuple(window) for window in windows]
+    except TypeError:
+        raise MeasureError("windows must be a sequence of (start, stop) pairs") from None
+    if not windows:
+        raise MeasureError("no windows to check")
+    spans = []
+    for index, window in enumerate(windows):
+        if len(window) != 2:
+            raise MeasureError(f"window {index} is {window!r}, not a (start, stop) pair")
+        start = _inside(t, window[0], f"start of window {index}")
+        stop = _inside(t, window[1], f"stop of window {index}")
+        if stop <= start:
+            raise MeasureError(f"window {index} [{start:.9g}, {stop:.9g}] is empty")
+        spans.append((start, stop))
+    return [float(time) for time in crossings(t, y, level, "both")
+            if any(start <= time <= stop for start, stop in spans)]

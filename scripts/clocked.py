@@ -1,0 +1,55 @@
+"""Edges and checks shared by the clocked short benches"""
+
+import numpy as np
+
+from dac8 import MeasureError
+from dac8.measure import crossings, moves_in
+
+UNARY = 16
+BINARY = 4
+DATA = [f"v(du_{index})" for index in range(UNARY)] + [f"v(db_{index})" for index in range(BINARY)]
+GATES = [f"v(xdut.g{side}{kind}_{index})" for kind, count in (("u", UNARY), ("b", BINARY))
+         for index in range(count) for side in "np"]
+HOLD_MARGIN_MIN = 0.2e-9
+
+
+def clock_edges(waves):
+    """Rising and falling crossings of the CLK pin at half of DVDD."""
+    half = 0.5 * float(np.median(waves["v(dvdd_src)"]))
+    clock = waves["v(clk)"]
+    return crossings(waves.time, clock, half, "rise"), crossings(waves.time, clock, half, "fall")
+
+
+def gate_moves(waves, rises, falls):
+    """Times at which a switch gate crosses half of AVDD while CLK is high."""
+    windows = []
+    for rise in rises:
+        later = falls[falls > rise]
+        if len(later):
+            windows.append((rise, later[0]))
+    half = 0.5 * float(np.median(waves["v(avdd)"]))
+    return sorted({move for name in GATES for move in moves_in(waves.time, waves[name], half, windows)})
+
+
+def hold_margin(waves, rises):
+    """Least time from the drivers' latch closing to the first data change after a rising edge.
+
+    The latch is closed once CK has risen and CKB has fallen.
+    """
+    time = waves.time
+    avdd_half = 0.5 * float(np.median(waves["v(avdd)"]))
+    dvdd_half = 0.5 * float(np.median(waves["v(dvdd_src)"]))
+    ck_rises = crossings(time, waves["v(xdut.ck)"], avdd_half, "rise")
+    ckb_falls = crossings(time, waves["v(xdut.ckb)"], avdd_half, "fall")
+    margins = []
+    for rise in rises:
+        changes = [times[times > rise][0] for times in
+                   (crossings(time, waves[name], dvdd_half, "both") for name in DATA)
+                   if np.any(times > rise) and times[times > rise][0] < rise + 10e-9]
+        if not changes:
+            continue
+        closing = max(ck_rises[ck_rises > rise - 1e-9][0], ckb_falls[ckb_falls > rise - 1e-9][0])
+        margins.append(min(changes) - closing)
+    if not margins:
+        raise MeasureError("no data change follows a rising clock edge, so no hold margin")
+    return min(margins)

@@ -1,0 +1,124 @@
+#!/usr/bin/env python3
+"""Cycle check and power of the full bench"""
+
+import csv
+import sys
+
+import numpy as np
+from benchpath import ROOT, figure, run_folder
+
+from dac8 import MeasureError
+from dac8.function import Cycle, check_cycles
+from dac8.measure import crossings, mean_power, moves_in, value_at
+from dac8.rtc import selections
+from dac8.waves import read_wrdata
+
+SAMPLE_BEFORE = 1e-9
+UNARY = 16
+BINARY = 4
+
+
+def read_codes():
+    """Rising edge, code index and code of every registered cycle."""
+    rows = []
+    with open(ROOT / "benches" / "full_codes.csv") as handle:
+        for row in csv.reader(line for line in handle if not line.startswith("#")):
+            if len(row) != 3:
+                raise MeasureError(f"full_codes.csv: bad row {row}")
+            rows.append((float(row[0]) * 1e-9, row[1], int(row[2])))
+    return rows
+
+
+def gate_word(waves, time, kind, count, half):
+    """Word of the cells whose GN gate is high, checking that GP is its complement."""
+    word = 0
+    for index in range(count):
+        high = value_at(waves.time, waves[f"v(xdut.xcore.gn{kind}_{index})"], time) > half
+        low = value_at(waves.time, waves[f"v(xdut.xcore.gp{kind}_{index})"], time) > half
+        if high == low:
+            raise MeasureError(f"cell {kind}{index}: both switch gates {'high' if high else 'low'} at {time * 1e9:.2f} ns")
+        word |= int(high) << index
+    return word
+
+
+def main():
+    folder = run_folder()
+    waves = read_wrdata(folder / "full.txt")
+    time = waves.time
+    rows = read_codes()
+
+    # find the clock edges at the CLK pin
+    clock = waves["v(clk)"]
+    clock_half = 0.5 * float(np.median(waves["v(dvdd_src)"]))
+    rises = crossings(time, clock, clock_half, "rise")
+    falls = crossings(time, clock, clock_half, "fall")
+    half = 0.5 * float(np.median(waves["v(avdd)"]))
+
+    # reference selection of every registered code
+    code_rows = [row for row in rows if row[1] != "reset"]
+    reference = selections([row[2] for row in code_rows], [True] * len(code_rows))
+    expected = {}
+    for row, selection in zip(code_rows, reference):
+        expected[row[0]] = (selection.unary, selection.binary)
+
+    # windows where CLK is high
+    windows = []
+    for rise in rises:
+        later = falls[falls > rise]
+        if len(later):
+            windows.append((rise, later[0]))
+    gate_names = [f"v(xdut.xcore.g{side}{kind}_{index})" for kind, count in (("u", UNARY), ("b", BINARY))
+                  for index in range(count) for side in "np"]
+    moves = sorted({move for name in gate_names for move in moves_in(time, waves[name], half, windows)})
+
+    # sample each cycle 1 ns before the next update
+    cycles = []
+    for rise_nominal, index, code in rows:
+        rise = rises[np.argmin(np.abs(rises - rise_nominal))]
+        if abs(rise - rise_nominal) > 1e-9:
+            raise MeasureError(f"no rising CLK edge near {rise_nominal * 1e9:.1f} ns")
+        updates = falls[falls > rise]
+        if len(updates) < 2:
+            raise MeasureError(f"the record ends before the cycle of {rise_nominal * 1e9:.1f} ns is sampled")
+        sample = updates[1] - SAMPLE_BEFORE
+        unary_expected, binary_expected = expected.get(rise_nominal, (0, 0))
+        moved = any(rise < move <= updates[1] for move in moves)
+        cycles.append(Cycle(
+            code=code,
+            vout=value_at(time, waves["v(outp)"] - waves["v(outn)"], sample),
+            unary_seen=gate_word(waves, sample, "u", UNARY, half),
+            unary_expected=unary_expected,
+            binary_seen=gate_word(waves, sample, "b", BINARY, half),
+            binary_expected=binary_expected,
+            gate_moved=moved))
+        print(f"{index:>5} code {code:3d}: vout {cycles[-1].vout:+.4f} V, unary {cycles[-1].unary_seen:04x}, "
+              f"binary {cycles[-1].binary_seen:x}")
+
+    # judge the cycles
+    result = check_cycles(cycles)
+    for index, reasons in result.failed:
+        print(f"cycle {index} fails: {', '.join(reasons)}")
+    if moves:
+        print(f"switch gates moved while CLK was high at {', '.join(f'{move * 1e9:.2f}' for move in moves[:10])} ns")
+
+    # mean supply power over the sine, from its first update to one cycle past its last
+    sine_rows = [row for row in rows if row[1] != "reset"][8:]
+    start = falls[falls > sine_rows[0][0]][0]
+    stop = falls[falls > sine_rows[-1][0]][1]
+    window = (time >= start) & (time <= stop)
+    power = 0.0
+    for source in ("avdd", "dvdd"):
+        power += mean_power(time[window], waves[f"v({source}_src)"][window], waves[f"i(v{source})"][window])
+
+    figure("errors", result.errors)
+    figure("max_error_lsb", result.max_error_lsb)
+    figure("slope_mv", result.slope_mv)
+    figure("gate_moves", len(moves))
+    figure("power_mw", power * 1e3)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except MeasureError as error:
+        sys.exit(f"error: {error}")
