@@ -34,14 +34,15 @@ XB0 PD VBN AVSS bias_unit
 XB1 PD VBN AVSS bias_unit
 XB2 PD VBN AVSS bias_unit
 XB3 PD VBN AVSS bias_unit
-* PMOS mirror W 4 L 1: 15.7 uA at vsg about 0.75 V, L 1 for matching
+* PMOS mirror W 32 L 1: low overdrive, because the pfet threshold is near 1 V at
+* L 1 and the sinks below need 0.3 V at ss_cold. L 1 keeps VCN off the AVDD ripple.
 XP1 PD PD AVDD AVDD sky130_fd_pr__pfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
 XP2 VCN PD AVDD AVDD sky130_fd_pr__pfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
-* VCN diode W 0.7 L 2: vgs about 1.26 V at 15.7 uA, which puts the sources'
-* drains at 0.36 V (ss_cold) to 0.41 V (tt), above their vdsat
+* VCN diode W 0.6 L 2: 1.29 V at 15.7 uA, which puts the sources' drains at
+* 0.41 V (ss_cold) to 0.48 V (ff_hot), 0.2 V over their vdsat
 XD VCN VCN AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.6 l=2 ad=0.174 as=0.174 pd=1.78 ps=1.78
 
-* decoupling, about 2 pF each
+* decoupling, 1.8 pF each at tt
 XCB VBN AVSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCC VCN AVSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 .ends bias

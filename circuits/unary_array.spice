@@ -1,7 +1,20 @@
 * unary current-source array
 
+* Headroom, read from the gm/ID tables (tables/gmid_nfet_01v8_*.csv):
+*   unit source W 2 L 4 at 1.96 uA/um: vgs 0.82 V, vdsat 0.19 V (ss_cold) to 0.26 V (ff_hot)
+*   cascode W 16 L 1 at 3.92 uA/um, vsb 0.35 V: vdsat 0.15 V (ss_cold) to 0.20 V (ff_hot)
+*   switch W 6 L 0.15 at 10.5 uA/um, vsb 0.7 V: vgs 0.95 V (ss_cold), 0.85 V (ff_hot)
+* At ss_cold (AVDD 1.62 V) node A is 1.62 - 0.95 = 0.67 V, above 0.55 V. With the
+* sources' drains at 0.41 V (bias), the cascode keeps 0.26 V across it, 0.11 V
+* over vdsat. At the lowest output (1.00 V: ff, 85 C, high resistance, AVDD
+* 1.62 V) node A is 1.62 - 0.85 = 0.77 V and the sources' drains 0.46 V, so the
+* cascode keeps 0.31 V against a vdsat of 0.20 V. The switch may leave
+* saturation there, because the cascode sets the output resistance.
+
 * One 16 LSB source: sixteen separate unit devices, so each draws its own mismatch
-* and the binary sources reuse exactly the same unit.
+* and the binary sources reuse exactly the same unit. Unit W 2 L 4, 8 um2:
+* sigma(I)/I about 0.8% for one unit (tables/mismatch_nfet_01v8.csv, A_VT 3.4 mV um,
+* gm/ID 7.5), 0.2% for sixteen, against the 0.5% budget.
 .subckt unary_array_source D G S
 XU0 D G S S sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XU1 D G S S sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -24,7 +37,7 @@ XU15 D G S S sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * One array cell: source and cascode. The cascode drain is node A of the cell.
 .subckt unary_array_cell A VBN VCN AVSS
 XS S VBN AVSS unary_array_source
-* cascode W 8 L 0.5: vov about 0.15 V, vds 0.3 V or more at ss_cold, L 0.5 for ro
+* cascode W 16 L 1: vdsat 0.15 to 0.20 V, L 1 for output resistance (AVDD rejection)
 XC A VCN S AVSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 .ends unary_array_cell
 
