@@ -1,7 +1,10 @@
-dac8 static ramp at the 16 start positions
+dac8 static levels at the 16 start positions
 
 * The encoder is replaced by kit buffers, because a flip-flop holds its state through a
 * DC sweep. CLK stays low, so every driver latch is open.
+* Each start position is swept over its 16 unary levels, and the binary words once.
+* The sign-off runs ngspice in HSPICE compatibility, which solves a full operating
+* point at every point of a DC sweep, so the 4096-code sweep would take over an hour.
 .include $ROOT/circuits/dac8_core.spice
 
 * supplies through 1 ohm
@@ -81,9 +84,13 @@ set wr_vecnames
 option numdgt=9
 foreach start 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alter VSTART dc = $start
-  dc VCODE 0 255 1
-  wrdata ramp_{$start}.txt v(outp)-v(outn)
-  echo "swept start position $start"
+  dc VCODE 0 240 16
+  wrdata ramp_unary_{$start}.txt v(outp)-v(outn)
+  echo "swept the unary levels at start position $start"
 end
+alter VSTART dc = 0
+dc VCODE 0 15 1
+wrdata ramp_binary.txt v(outp)-v(outn)
+echo "swept the binary words"
 .endc
 .end

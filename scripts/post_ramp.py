@@ -3,29 +3,38 @@
 
 import sys
 
+import numpy as np
 from benchpath import figure, run_folder
 
 from dac8 import MeasureError
 from dac8.measure import endpoint_inl_dnl, worst_over
+from dac8.ramp import compose_levels
 from dac8.waves import read_wrdata
 
 MIN_SPAN = 0.8
 STARTS = range(16)
 
 
+def levels(path, codes):
+    """Output of one sweep, checked against the codes it must cover."""
+    waves = read_wrdata(path)
+    if not np.allclose(waves.scale, codes):
+        raise MeasureError(f"{path}: the sweep covers codes {waves.scale[0]:g} to {waves.scale[-1]:g}, "
+                           f"not {codes[0]} to {codes[-1]}")
+    return waves[waves.names[0]]
+
+
 def main():
     folder = run_folder()
+    binary = levels(folder / "ramp_binary.txt", np.arange(16))
     inl = {}
     dnl = {}
     span = {}
 
-    # read the sweep of each start position
+    # compose the 256 codes of each start position
     for start in STARTS:
-        waves = read_wrdata(folder / f"ramp_{start}.txt")
-        codes = waves.scale
-        if len(codes) != 256 or codes[0] != 0 or codes[-1] != 255:
-            raise MeasureError(f"start {start}: the sweep does not cover codes 0 to 255")
-        vout = waves[waves.names[0]]
+        unary = levels(folder / f"ramp_unary_{start}.txt", np.arange(0, 241, 16))
+        vout = compose_levels(unary, binary)
         linearity = endpoint_inl_dnl(vout, MIN_SPAN)
         inl[start] = linearity.inl_worst
         dnl[start] = linearity.dnl_worst

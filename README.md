@@ -113,7 +113,7 @@ tests in `tests/`.
 | Bench | What it runs |
 |---|---|
 | `full` | dac8 with the encoder's gate netlist: reset, the MSB sequence 7, 4, 5, 2, 6, 3, 1, 5, then one 32-point full-scale sine, with inputs from flip-flops clocked at the CLK pin. Each cycle fails where VOUT lies over 0.5 LSB from the fitted line, where the switched cells differ from the Python reference, or where a switch gate moves while CLK is high. Every cycle fails where the slope is negative or off 3.922 mV per code by more than 20%. |
-| `ramp` | 256 codes at each of the 16 start positions in one DC sweep each, drivers in circuit, CLK low, data through kit buffers; end-point INL and DNL, worst start position |
+| `ramp` | DC sweeps with the drivers in circuit, CLK low and the data through kit buffers: the 16 unary levels at each of the 16 start positions and the 16 binary words once, composed into the 256 codes of each start position; end-point INL and DNL, worst start position |
 | `settle` | 0 to 255 and back through the encoder's own flip-flops and clock chain; settling to 0.5 LSB from the falling CLK edge, and the drivers' hold margin |
 | `glitch` | 127 to 128 and back with the start position held; integral of VOUT less a step at its midpoint crossing over 10 ns |
 | `psrr` | AC analysis at 1 MHz with 50 mV in series with AVDD, then DVDD, at codes 128 and 255 |
