@@ -30,7 +30,55 @@ binary cells of 1, 2, 4 and 8 LSB.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (no layout is drawn yet), from one
+`signoff run signoff/dac8.toml` on this design. A range gives the least and the
+worst of the mismatch samples. CPU time is for one run at one thread.
+
+| Row | Figure | Limit | tt | ss_cold | ff_hot | CPU per run |
+|---|---|---|---|---|---|---|
+| function_tt, function | `full.errors` (cycles) | 0 | 0 | 0 | 0 | 6.6 to 8.2 min |
+| power | `full.power_mw` | at most 5 | 2.22 | (1.98) | (2.48) | same run |
+| | `full.slope_mv` | 3.922 +/- 20% | 3.928 | 4.369 | 3.467 | same run |
+| | `full.max_error_lsb` | | 0.003 | 0.004 | 0.004 | same run |
+| dnl | `ramp.dnl_lsb`, 5 samples | at most 0.5 | 0.063 to 0.130 | 0.071 to 0.146 | 0.059 to 0.117 | 6.4 to 10.4 min |
+| inl | `ramp.inl_lsb`, 5 samples | at most 1 | 0.097 to 0.233 | 0.107 to 0.258 | 0.088 to 0.210 | same run |
+| settling | `settle.settle_ns` | at most 15 | 3.59 | 4.76 | 2.85 | 0.6 min |
+| | `settle.hold_margin_ns` | at least 0.2 | 0.44 | 0.73 | 0.32 | same run |
+| glitch | `glitch.impulse_pvs` | at most 15 | 6.00 | 5.36 | 6.68 | 0.6 min |
+| | `glitch.latency_ns` | | 0.21 | 0.36 | 0.14 | same run |
+| psrr_avdd_mid | `psrr.avdd_mid_db`, 3 samples | at least 40 | 68.4 | 66.5 | 69.8 | 0.3 min |
+| psrr_avdd_full | `psrr.avdd_full_db`, 3 samples | at least 40 | 51.2 | 47.9 | 53.0 | same run |
+| psrr_dvdd_mid | `psrr.dvdd_mid_db`, 3 samples | at least 40 | 215 | 218 | 178 | same run |
+| psrr_dvdd_full | `psrr.dvdd_full_db`, 3 samples | at least 40 | 190 | 192 | 154 | same run |
+| logic_bench, logic_reset | `logic.failures`, `logic.unknowns` | 0 | 0, 0 | | | under 1 s |
+| sfdr, sfdr_stretch, randomization, model_inl | model | | not built | | | |
+| flow_violations, flow_slack_slow, flow_slack_fast | flow | | not built | | | |
+
+Power is judged at tt only, and the other corners are printed for reference.
+The DVDD rejection rows read well above 150 dB because the AC path from DVDD
+ends at kit buffers whose outputs sit at a rail. Substrate and package coupling
+are not modelled, so these figures only show that no circuit path exists.
+The ramp composes each start position from its 16 unary levels and the 16
+binary words (see `doc/failures/ramp-dc-sweep-time.rst`). Three supply and
+temperature crossings were run once with `signoff sim` outside CI:
+
+| Crossing | Bench | Result |
+|---|---|---|
+| ff, -20 C, DVDD 1.98 V, AVDD 1.62 V | `settle` | hold margin 0.27 ns, settling 2.29 ns |
+| ss, -20 C, DVDD 1.62 V, AVDD 1.98 V | `settle` | hold margin 0.77 ns, settling 4.61 ns |
+| ff, 85 C, DVDD 1.98 V, AVDD 1.62 V | `glitch` | 5.26 pV s |
+
+The other crossings (passives against transistors, the lowest output at high
+resistance, and each block's shortest bench) are not run yet.
+
+![Whole circuit at tt](doc/plots/full_tt.png)
+
+![Static linearity at tt](doc/plots/linearity_tt.png)
+
+![Mid-scale glitch at ss_cold](doc/plots/glitch_ss_cold.png)
+
+The plots are written by `scripts/plot_datasheet.py` from the run folders of
+the same sign-off run.
 
 ## Quick start
 
@@ -59,7 +107,7 @@ lists each with its reason. `.ci/run` runs the tests and the sign-off as CI does
 | RST_N | input | DVDD | encoder reset, asserted low, released synchronously to CLK |
 | CODE[7:0] | input | DVDD | offset-binary code, sampled at the rising edge of CLK |
 | RTC_EN | input | DVDD | 1 randomizes the start position, 0 holds it (plain thermometer coding) |
-| IREF | input | 0.78 to 0.84 V | reference current of 62.75 uA sunk by the DAC from AVDD |
+| IREF | input | 0.77 to 0.84 V | reference current of 62.75 uA sunk by the DAC from AVDD |
 | OUTP, OUTN | output | AVDD - 0.6 V to AVDD | VOUT = V(OUTP) - V(OUTN) = 500 ohm x 3.922 uA x (2 CODE - 271) |
 
 CODE, RTC_EN and RST_N have a hold time of zero at the CLK pin, because each
