@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/dac8.toml
 export TMPDIR ?= /tmp
 
-.PHONY: all setup full test signoff tables stimulus clean
+.PHONY: all setup full test signoff tables stimulus ramp-full clean
 
 all: encoder
 
@@ -29,6 +29,11 @@ test: setup encoder
 # Every check of the sign-off, as CI runs it
 signoff: setup encoder
 	signoff run $(CONFIG)
+
+# Every code at every start position at tt, with mismatch samples 1 and 2, to check the
+# ramp bench's composition
+ramp-full: setup
+	signoff sim benches/long.toml ramp_full --corner tt --samples 2
 
 # Regenerate the gm/ID, mismatch and delay tables
 tables:

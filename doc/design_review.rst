@@ -35,8 +35,9 @@ which part will cover it, and that part stands in ``signoff/pending``.
        ``settle`` prints ``hold_margin_ns`` and fails below 0.2 ns. Every
        clocked bench fails where a switch gate moves while CLK is high.
      - ``settle.hold_margin_ns`` at every corner, the gate check of ``full``,
-       ``settle`` and ``glitch``. The crossings run at that supply pair is not
-       done yet.
+       ``settle`` and ``glitch``. ``settle`` was run once at that supply pair
+       at -20 C outside CI (0.27 ns, README); the crossings run as a whole is
+       not built yet.
    * - 3
      - Integrating the glitch from the CLK edge against the final value counts
        the latency and the wanted step, so an ideal converter reads 7.8 pV s.
@@ -94,5 +95,7 @@ which part will cover it, and that part stands in ``signoff/pending``.
        that is longer than the clock chain, so the hold time at the CLK pin is
        at most zero. ``full`` drives the inputs from flip-flops clocked at the
        CLK pin.
-     - ``full.errors`` at every corner. The flow's minimum input delay and the
-       crossings run are not built yet.
+     - ``full.errors`` at every corner (rows function_tt and function). With
+       the input chains taken out, ``full`` at ff_hot failed 35 cycles of 35
+       (design note "Encoder takes the next code"). The flow's minimum input
+       delay and the crossings run are not built yet.

@@ -5,7 +5,7 @@ import pytest
 
 from dac8 import MeasureError
 from dac8.measure import endpoint_inl_dnl
-from dac8.ramp import compose_levels
+from dac8.ramp import compose_levels, largest_difference
 
 LSB = 3.922e-3
 
@@ -56,3 +56,32 @@ def test_short_or_garbled_levels_fail():
         compose_levels([0.1], ideal_binary())
     with pytest.raises(MeasureError, match="not finite"):
         compose_levels(ideal_unary(), [0.0, float("nan")])
+
+
+def test_largest_difference_finds_code_and_sign():
+    measured = ideal_binary()
+    composed = measured.copy()
+    composed[3] += 0.25 * LSB
+    composed[11] -= 0.5 * LSB
+    value, code = largest_difference(measured, composed, LSB)
+    assert code == 11
+    assert value == pytest.approx(-0.5)
+    value, code = largest_difference(composed, measured, LSB)
+    assert code == 11
+    assert value == pytest.approx(0.5)
+
+
+def test_largest_difference_scales_with_the_lsb():
+    measured = ideal_binary()
+    composed = measured + 0.1 * LSB
+    assert largest_difference(measured, composed, LSB)[0] == pytest.approx(0.1)
+    assert largest_difference(measured, composed, 2 * LSB)[0] == pytest.approx(0.05)
+
+
+def test_largest_difference_rejects_bad_input():
+    with pytest.raises(MeasureError, match="one length"):
+        largest_difference(ideal_binary(), ideal_binary()[:8], LSB)
+    with pytest.raises(MeasureError, match="not finite"):
+        largest_difference([0.0, float("nan")], [0.0, 0.0], LSB)
+    with pytest.raises(MeasureError, match="positive"):
+        largest_difference([0.0, 1.0], [0.0, 1.0], 0.0)

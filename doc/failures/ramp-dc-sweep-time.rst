@@ -16,5 +16,16 @@ the 16 binary words once (codes 0 to 15), 272 points in all. The post script
 composes code 16 m + b as the unary level m plus the step of binary word b,
 because the binary cells stay in place whichever unary cells are on. What this
 leaves out is the change of the binary step with the output level through the
-cells' output resistance. The 4096-point sweep that would measure that is a
-longer run that has not been made yet, and it stands in ``signoff/pending``.
+cells' output resistance.
+
+Even the 272 points took 6.4 to 10.4 min a run, against 1.5 min in the CPU
+budget. The gmin stepping came from each solve starting at the kit's junction
+guesses, where the IREF node and the outputs start far from their answers.
+Nodesets on IREF (0.8 V) and on both outputs (a quarter volt below AVDD) start
+each solve close enough that it converges directly, in about 34 iterations
+instead of about 170. The levels agree with the old ones within 1 uV, the
+figures of all 15 runs are unchanged, and a run now takes about 1 min.
+
+The same nodesets make the 4096-point sweep an 11 to 14 minute run, so it is kept as
+``make ramp-full``, which reads the linearity from every code and from the
+composition side by side.

@@ -20,3 +20,21 @@ def compose_levels(unary_levels, binary_levels):
     if not (np.all(np.isfinite(unary)) and np.all(np.isfinite(binary))):
         raise MeasureError("a level is not finite")
     return (unary[:, None] + (binary - binary[0])[None, :]).ravel()
+
+
+def largest_difference(measured, composed, lsb):
+    """Largest |composed - measured| over all codes, in LSB, with the code where it falls.
+
+    The sign is kept, so a composition that reads high gives a positive figure.
+    """
+    measured = np.asarray(measured, dtype=float)
+    composed = np.asarray(composed, dtype=float)
+    if measured.ndim != 1 or measured.shape != composed.shape or measured.size == 0:
+        raise MeasureError(f"need two level lists of one length, got {measured.shape} and {composed.shape}")
+    if not (np.all(np.isfinite(measured)) and np.all(np.isfinite(composed))):
+        raise MeasureError("a level is not finite")
+    if not (np.isfinite(lsb) and lsb > 0):
+        raise MeasureError(f"the LSB is {lsb:.6g}, it must be positive")
+    difference = (composed - measured) / lsb
+    code = int(np.argmax(np.abs(difference)))
+    return float(difference[code]), code

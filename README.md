@@ -40,7 +40,7 @@ worst of the mismatch samples. CPU time is for one run at one thread.
 | power | `full.power_mw` | at most 5 | 2.22 | (1.98) | (2.48) | same run |
 | | `full.slope_mv` | 3.922 +/- 20% | 3.928 | 4.369 | 3.467 | same run |
 | | `full.max_error_lsb` | | 0.003 | 0.004 | 0.004 | same run |
-| dnl | `ramp.dnl_lsb`, 5 samples | at most 0.5 | 0.063 to 0.130 | 0.071 to 0.146 | 0.059 to 0.117 | 6.4 to 10.4 min |
+| dnl | `ramp.dnl_lsb`, 5 samples | at most 0.5 | 0.063 to 0.130 | 0.071 to 0.146 | 0.059 to 0.117 | 0.9 to 1.1 min |
 | inl | `ramp.inl_lsb`, 5 samples | at most 1 | 0.097 to 0.233 | 0.107 to 0.258 | 0.088 to 0.210 | same run |
 | settling | `settle.settle_ns` | at most 15 | 3.59 | 4.76 | 2.85 | 0.6 min |
 | | `settle.hold_margin_ns` | at least 0.2 | 0.44 | 0.73 | 0.32 | same run |
@@ -59,8 +59,25 @@ The DVDD rejection rows read well above 150 dB because the AC path from DVDD
 ends at kit buffers whose outputs sit at a rail. Substrate and package coupling
 are not modelled, so these figures only show that no circuit path exists.
 The ramp composes each start position from its 16 unary levels and the 16
-binary words (see `doc/failures/ramp-dc-sweep-time.rst`). Three supply and
-temperature crossings were run once with `signoff sim` outside CI:
+binary words (the design note "Static ramp too slow for the sign-off" in
+`doc/failures/` tells why). `make ramp-full` sweeps all 4096 codes at tt with
+mismatch samples 1 and 2 (the seeds of the ramp's samples 1 and 2), 11 to 14
+minutes a run at one thread, and reads the linearity in LSB from every code and
+from the composition side by side:
+
+| `make ramp-full` at tt, schematic | INL, every code | INL, composed | DNL, every code | DNL, composed | largest composed less measured |
+|---|---|---|---|---|---|
+| sample 1 | 0.2328 | 0.2329 | 0.1304 | 0.1305 | 0.00015 LSB |
+| sample 2 | 0.2073 | 0.2073 | 0.0833 | 0.0833 | 0.00009 LSB |
+| no mismatch | 0.0029 | 0.0028 | 0.0031 | 0.0030 | 0.00011 LSB |
+
+The row without mismatch is from `signoff sim benches/long.toml ramp_full
+--corner tt`. At tt the composition leaves out less than 0.001 LSB, so there
+the ramp's 272 points stand for the 4096. The other corners were not swept
+code by code.
+
+Three supply and temperature crossings were run once with `signoff sim`
+outside CI:
 
 | Crossing | Bench | Result |
 |---|---|---|
@@ -162,6 +179,7 @@ tests in `tests/`.
 |---|---|
 | `full` | dac8 with the encoder's gate netlist: reset, the MSB sequence 7, 4, 5, 2, 6, 3, 1, 5, then one 32-point full-scale sine, with inputs from flip-flops clocked at the CLK pin. Each cycle fails where VOUT lies over 0.5 LSB from the fitted line, where the switched cells differ from the Python reference, or where a switch gate moves while CLK is high. Every cycle fails where the slope is negative or off 3.922 mV per code by more than 20%. |
 | `ramp` | DC sweeps with the drivers in circuit, CLK low and the data through kit buffers: the 16 unary levels at each of the 16 start positions and the 16 binary words once, composed into the 256 codes of each start position; end-point INL and DNL, worst start position |
+| `ramp_full` | the same circuit swept over all 256 codes at each start position, with the ramp's composition taken from the same points; not part of the sign-off (`make ramp-full`, configuration `benches/long.toml`) |
 | `settle` | 0 to 255 and back through the encoder's own flip-flops and clock chain; settling to 0.5 LSB from the falling CLK edge, and the drivers' hold margin |
 | `glitch` | 127 to 128 and back with the start position held; integral of VOUT less a step at its midpoint crossing over 10 ns |
 | `psrr` | AC analysis at 1 MHz with 50 mV in series with AVDD, then DVDD, at codes 128 and 255 |
