@@ -2,7 +2,6 @@
 """Datasheet plots from sign-off run folders"""
 
 import argparse
-import sys
 from pathlib import Path
 
 import matplotlib
@@ -11,35 +10,41 @@ import numpy as np
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "python"))
+from post_ramp import MIN_SPAN, composed_ramps  # noqa: E402  (also puts python/ on the path)
+
 from dac8.measure import endpoint_inl_dnl  # noqa: E402
-from dac8.ramp import compose_levels  # noqa: E402
 from dac8.waves import read_wrdata  # noqa: E402
+
+
+def trace(time, vout, ylabel, title, output, height, linewidth):
+    """One output trace against time, written to output."""
+    figure, axis = plt.subplots(figsize=(7, height))
+    axis.plot(time, vout, linewidth=linewidth)
+    axis.set_xlabel("time (ns)")
+    axis.set_ylabel(ylabel)
+    axis.set_title(title, fontsize=9)
+    axis.grid(alpha=0.3)
+    save(figure, output)
+
+
+def save(figure, output):
+    figure.tight_layout()
+    figure.savefig(output, dpi=90)
+    print(f"wrote {output}")
 
 
 def plot_full(folder, output, note):
     waves = read_wrdata(folder / "full.txt", names=["v(outp)", "v(outn)", "v(clk)"])
-    time = waves.time * 1e9
-    figure, axis = plt.subplots(figsize=(7, 3.2))
-    axis.plot(time, waves["v(outp)"] - waves["v(outn)"], linewidth=0.8)
-    axis.set_xlabel("time (ns)")
-    axis.set_ylabel("VOUT (V)")
-    axis.set_title(f"Whole circuit with its encoder: reset, MSB sequence, one sine period\n{note}", fontsize=9)
-    axis.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(output, dpi=90)
-    print(f"wrote {output}")
+    trace(waves.time * 1e9, waves["v(outp)"] - waves["v(outn)"], "VOUT (V)",
+          f"Whole circuit with its encoder: reset, MSB sequence, one sine period\n{note}", output, 3.2, 0.8)
 
 
 def plot_ramp(folders, output, note):
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(7, 4.2), sharex=True)
     codes = np.arange(256)
     for folder in folders:
-        binary = read_wrdata(folder / "ramp_binary.txt")
-        binary = binary[binary.names[0]]
-        for start in range(16):
-            unary = read_wrdata(folder / f"ramp_unary_{start}.txt")
-            linearity = endpoint_inl_dnl(compose_levels(unary[unary.names[0]], binary), 0.8)
+        for vout in composed_ramps(folder).values():
+            linearity = endpoint_inl_dnl(vout, MIN_SPAN)
             top.plot(codes, linearity.inl, linewidth=0.5, color="tab:blue", alpha=0.4)
             bottom.plot(codes[:-1], linearity.dnl[:255], linewidth=0.5, color="tab:red", alpha=0.4)
     top.set_ylabel("INL (LSB)")
@@ -48,24 +53,15 @@ def plot_ramp(folders, output, note):
     top.set_title(f"Static linearity, 16 start positions x {len(folders)} mismatch samples\n{note}", fontsize=9)
     for axis in (top, bottom):
         axis.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(output, dpi=90)
-    print(f"wrote {output}")
+    save(figure, output)
 
 
 def plot_glitch(folder, output, note):
     waves = read_wrdata(folder / "glitch.txt", names=["v(outp)", "v(outn)"])
     time = waves.time * 1e9
     window = (time > 78) & (time < 92)
-    figure, axis = plt.subplots(figsize=(7, 3))
-    axis.plot(time[window], 1e3 * (waves["v(outp)"] - waves["v(outn)"])[window], linewidth=0.9)
-    axis.set_xlabel("time (ns)")
-    axis.set_ylabel("VOUT (mV)")
-    axis.set_title(f"Mid-scale carry 127 to 128, start position held\n{note}", fontsize=9)
-    axis.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(output, dpi=90)
-    print(f"wrote {output}")
+    trace(time[window], 1e3 * (waves["v(outp)"] - waves["v(outn)"])[window], "VOUT (mV)",
+          f"Mid-scale carry 127 to 128, start position held\n{note}", output, 3, 0.9)
 
 
 def main():

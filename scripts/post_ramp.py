@@ -24,17 +24,19 @@ def levels(path, codes):
     return waves[waves.names[0]]
 
 
-def main():
-    folder = run_folder()
+def composed_ramps(folder):
+    """The 256 codes of each start position, composed from a ramp run's sweeps."""
     binary = levels(folder / "ramp_binary.txt", np.arange(16))
+    return {start: compose_levels(levels(folder / f"ramp_unary_{start}.txt", np.arange(0, 241, 16)), binary)
+            for start in STARTS}
+
+
+def main():
     inl = {}
     dnl = {}
     span = {}
 
-    # compose the 256 codes of each start position
-    for start in STARTS:
-        unary = levels(folder / f"ramp_unary_{start}.txt", np.arange(0, 241, 16))
-        vout = compose_levels(unary, binary)
+    for start, vout in composed_ramps(run_folder()).items():
         linearity = endpoint_inl_dnl(vout, MIN_SPAN)
         inl[start] = linearity.inl_worst
         dnl[start] = linearity.dnl_worst
