@@ -4,11 +4,12 @@ PYTHON ?= python3
 CONFIG := signoff/dac8.toml
 export TMPDIR ?= /tmp
 
-.PHONY: all setup full test signoff tables stimulus ramp-full clean
+.PHONY: all setup full test signoff tables stimulus ramp-full psrr-transient clean
 
 all: encoder
 
 include logic/encoder.mk
+include layout/layout.mk
 
 # Install the Python packages that the scripts import
 setup: build/.setup
@@ -34,6 +35,10 @@ signoff: setup encoder
 # ramp bench's composition
 ramp-full: setup
 	signoff sim benches/long.toml ramp_full --corner tt --samples 2
+
+# Clocked 1 MHz ripple on AVDD and on DVDD at codes 128 and 255, tt, the four runs side by side
+psrr-transient: setup encoder
+	signoff sim benches/long.toml psrr_tran --corner tt --at psrr_code=128,255 --at rippled=1,2 -j 4
 
 # Regenerate the gm/ID, mismatch and delay tables
 tables:

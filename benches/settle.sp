@@ -70,14 +70,22 @@ XCN outn 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 
 * KLU factors the 16,000 equations of the kit cells about twice as fast as the default solver
 .option klu
+
+* Tighten reltol from its default of 1e-3, where the time step decided what a kit
+* flip-flop captured at a clock edge. The hold margin needs 1e-5 to hold within 1%.
+* Check a figure with --at tran_reltol=1e-6.
+.param tran_reltol=1e-5
+.options reltol={tran_reltol}
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
 save v(clk) v(outp) v(outn) v(avdd) v(dvdd_src) v(xdut.ck) v(xdut.ckb) v(du_0) v(du_1) v(du_2) v(du_3) v(du_4) v(du_5) v(du_6) v(du_7) v(du_8) v(du_9) v(du_10) v(du_11) v(du_12) v(du_13) v(du_14) v(du_15) v(db_0) v(db_1) v(db_2) v(db_3) v(xdut.gnu_0) v(xdut.gpu_0) v(xdut.gnu_1) v(xdut.gpu_1) v(xdut.gnu_2) v(xdut.gpu_2) v(xdut.gnu_3) v(xdut.gpu_3) v(xdut.gnu_4) v(xdut.gpu_4) v(xdut.gnu_5) v(xdut.gpu_5) v(xdut.gnu_6) v(xdut.gpu_6) v(xdut.gnu_7) v(xdut.gpu_7) v(xdut.gnu_8) v(xdut.gpu_8) v(xdut.gnu_9) v(xdut.gpu_9) v(xdut.gnu_10) v(xdut.gpu_10) v(xdut.gnu_11) v(xdut.gpu_11) v(xdut.gnu_12) v(xdut.gpu_12) v(xdut.gnu_13) v(xdut.gpu_13) v(xdut.gnu_14) v(xdut.gpu_14) v(xdut.gnu_15) v(xdut.gpu_15) v(xdut.gnb_0) v(xdut.gpb_0) v(xdut.gnb_1) v(xdut.gpb_1) v(xdut.gnb_2) v(xdut.gpb_2) v(xdut.gnb_3) v(xdut.gpb_3)
-tran 0.1n 145n 0 1n
+* Cap the step at 0.1 ns, because the settling time is read where VOUT leaves the band
+* and a longer step would set it by interpolation.
+tran 0.1n 145n 0 0.1n
 wrdata settle.txt v(clk) v(outp) v(outn) v(avdd) v(dvdd_src) v(xdut.ck) v(xdut.ckb) v(du_0) v(du_1) v(du_2) v(du_3) v(du_4) v(du_5) v(du_6) v(du_7) v(du_8) v(du_9) v(du_10) v(du_11) v(du_12) v(du_13) v(du_14) v(du_15) v(db_0) v(db_1) v(db_2) v(db_3) v(xdut.gnu_0) v(xdut.gpu_0) v(xdut.gnu_1) v(xdut.gpu_1) v(xdut.gnu_2) v(xdut.gpu_2) v(xdut.gnu_3) v(xdut.gpu_3) v(xdut.gnu_4) v(xdut.gpu_4) v(xdut.gnu_5) v(xdut.gpu_5) v(xdut.gnu_6) v(xdut.gpu_6) v(xdut.gnu_7) v(xdut.gpu_7) v(xdut.gnu_8) v(xdut.gpu_8) v(xdut.gnu_9) v(xdut.gpu_9) v(xdut.gnu_10) v(xdut.gpu_10) v(xdut.gnu_11) v(xdut.gpu_11) v(xdut.gnu_12) v(xdut.gpu_12) v(xdut.gnu_13) v(xdut.gpu_13) v(xdut.gnu_14) v(xdut.gpu_14) v(xdut.gnu_15) v(xdut.gpu_15) v(xdut.gnb_0) v(xdut.gpb_0) v(xdut.gnb_1) v(xdut.gpb_1) v(xdut.gnb_2) v(xdut.gpb_2) v(xdut.gnb_3) v(xdut.gpb_3)
-rusage totaltime
+rusage time
 .endc
 .end

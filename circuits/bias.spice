@@ -5,8 +5,8 @@ XU D G S S sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends bias_unit
 
 * IREF enters VBN and sets it through a replica of one unary source and its cascode, so the
-* array copies IREF at the same drain voltages. VCN is a diode of 15.7 uA mirrored
-* from VBN.
+* array copies IREF at the same drain voltages. VCN is a thick-oxide diode of 15.7 uA
+* mirrored from VBN.
 .subckt bias VBN VCN AVDD AVSS
 
 * replica source, sixteen unit devices as in the array
@@ -38,9 +38,12 @@ XB3 PD VBN AVSS bias_unit
 * L 1 and the sinks below need 0.3 V at ss_cold. L 1 keeps VCN off the AVDD ripple.
 XP1 PD PD AVDD AVDD sky130_fd_pr__pfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
 XP2 VCN PD AVDD AVDD sky130_fd_pr__pfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
-* VCN diode W 0.6 L 2: 1.29 V at 15.7 uA, which puts the sources' drains at
-* 0.41 V (ss_cold) to 0.48 V (ff_hot), 0.2 V over their vdsat
-XD VCN VCN AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.6 l=2 ad=0.174 as=0.174 pd=1.78 ps=1.78
+* VCN diode, thick-oxide W 6 L 4 at 2.6 uA/um, near its density of zero temperature
+* coefficient: 1.22 V (ff) to 1.28 V (ss) over -20 to 85 C. The cascodes' VGS moves
+* with the process by about as much, so the sources' drains stay at 0.38 to 0.43 V
+* everywhere. A thin-oxide diode at this voltage is strongly inverted and rises about
+* 1 mV/K, which pushed the cascodes out of saturation when slow and hot.
+XD VCN VCN AVSS AVSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * decoupling, 1.8 pF each at tt
 XCB VBN AVSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30

@@ -59,15 +59,9 @@ XSB3 OUTP OUTN B_3 GPB_3 GNB_3 AVSS switch_pair w=6
 * loads
 XLOAD OUTP OUTN AVDD AVSS output_load
 
-* Estimated wire capacitance. The array stands apart from the switches, so
-* node A runs about 150 um on metal 2, and the output and clock lines span
-* the twenty cells (about 400 um).
-CWOP OUTP AVSS 80f
-CWON OUTN AVSS 80f
-CWCK CK AVSS 60f
-CWCKB CKB AVSS 60f
-CWVBN IREF AVSS 40f
-CWVCN VCN AVSS 40f
+* Estimated capacitance of the wires that are not drawn. The extraction of the
+* array holds its own VBN, VCN and AVSS straps and the cells' inner nodes.
+* node A from the array to the switches, about 150 um on metal 2
 CWAU0 A_0 AVSS 20f
 CWAU1 A_1 AVSS 20f
 CWAU2 A_2 AVSS 20f
@@ -84,10 +78,12 @@ CWAU12 A_12 AVSS 20f
 CWAU13 A_13 AVSS 20f
 CWAU14 A_14 AVSS 20f
 CWAU15 A_15 AVSS 20f
+* node A of the binary cells, the same run
 CWAB0 B_0 AVSS 20f
 CWAB1 B_1 AVSS 20f
 CWAB2 B_2 AVSS 20f
 CWAB3 B_3 AVSS 20f
+* encoder outputs to the drivers
 CWDU0 UNARY_0 AVSS 25f
 CWDU1 UNARY_1 AVSS 25f
 CWDU2 UNARY_2 AVSS 25f
@@ -108,4 +104,10 @@ CWDB0 BIN_0 AVSS 25f
 CWDB1 BIN_1 AVSS 25f
 CWDB2 BIN_2 AVSS 25f
 CWDB3 BIN_3 AVSS 25f
+
+* outputs and clock phases, along the twenty cells (about 400 um)
+CWOP OUTP AVSS 80f
+CWON OUTN AVSS 80f
+CWCK CK AVSS 60f
+CWCKB CKB AVSS 60f
 .ends dac8_core

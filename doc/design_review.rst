@@ -86,6 +86,80 @@ which part will cover it, and that part stands in ``signoff/pending``.
        ripple transient is a make target.
      - The CPU time of each bench, recorded in the README.
    * - 9
+     - At ss, 85 C, AVDD 1.62 V and high resistance, the unary cascode had vds
+       0.195 V against a vdsat of 0.207 V and AVDD rejection at full scale fell
+       to 41.4 dB. VCN rose with temperature and lifted the sources' drains
+       faster than node A rose. No locked corner is slow and hot.
+     - near-miss of a row at a legal condition
+     - COVER9FIX
+     - COVER9
+   * - 10
+     - At ff, 85 C, high resistance and AVDD 1.62 V, OUTP at code 0 sits
+       0.626 V below AVDD, outside the pin table's AVDD - 0.6 V.
+     - wrong datasheet claim
+     - The pin table states the range that the crossings reach.
+     - COVER10
+   * - 11
+     - The AC analysis reads 154 to 218 dB of DVDD rejection because no
+       small-signal path exists, which tells nothing about a clocked circuit
+       whose start position jumps every four codes.
+     - a row measured where it cannot fail
+     - A clocked ripple transient of the whole circuit at tt on both supplies,
+       recorded beside the AC figures.
+     - COVER11
+   * - 12
+     - The first planned ring order, one cross-linear pattern inside each
+       quadrant, reads 0.27 LSB of INL under a 1% gradient along x, worse than
+       plain row order (0.11 LSB), and a rotated pattern ties row order on the
+       bowl, so a layout fault aimed at the bowl would pass.
+     - the drawn matching loses to no matching
+     - The ring order is chosen by a short search that must beat row order
+       along x, y, the diagonal and on the bowl. The layout fault is aimed at
+       the worst linear figure.
+     - COVER12
+   * - 13
+     - A model agreement against the ramp as ``ramp`` composes it compares
+       the model's sum of 20 cell currents with the same sum, so a model
+       without its conductance term, or with its sign flipped, agrees within
+       0.006 LSB. End-point INL also cancels gain and polarity.
+     - a row that cannot fail for a wrong model
+     - The transistor side sweeps every code at two or more start positions
+       on the whole core. A row of the project's own holds the model's slope
+       within 1%, and a unit test plants a model-side error.
+     - ``agreement`` and its tests, with the behavioural model, which is not
+       built yet (``signoff/pending``: ``model``).
+   * - 14
+     - The DVDD clock chain and input chains exist only in the SPICE writer.
+       The OpenROAD flow builds its own clock tree and removes buffers that
+       are not dont_touch, and its constraints cover only the inputs, so a
+       routed tree 70 ps shorter breaks the drivers' 0.2 ns hold margin with
+       no figure moving.
+     - a routed encoder that fails while every row passes
+     - Output minimum and maximum delays in the flow's SDC from the drivers'
+       latch timing, and the transistor benches simulate the routed block's
+       clock and data paths.
+     - ``flow`` slack and ``settle.hold_margin_ns``, with the flow, which is
+       not built yet (``signoff/pending``: ``flow``).
+   * - 15
+     - A planted fault reruns its row after the specification's runs, so the
+       fault on ``full`` adds a whole ``full`` run in series. Signing off the
+       configurations one after another and adding the model, the flow and
+       the array's runs would take CI to about 60 minutes on 8 cores.
+     - breaks the 30-minute aim
+     - ``.ci/run`` signs off both configurations at once and logs each
+       stage's wall time. Each new fault is aimed at the shortest bench that
+       catches it, and the array bench solves 17 points a run.
+     - COVER15
+   * - 16
+     - A 2.5 us run of the whole circuit at tt with the tolerances of ``full``
+       had cycles in which the encoder's output register took a mixture of
+       the old and the new word at a start-position hop. With ripple on
+       AVDD, which cannot reach the encoder, the wrong cycles moved to other
+       edges. The simulator's time step decided what a flip-flop captured.
+     - the function row rests on numerics
+     - COVER16FIX
+     - COVER16
+   * - 17
      - The encoder's clock insertion delays its capture of CODE, RTC_EN and
        RST_N. Chip logic on the same CLK launches the next code about 0.2 ns
        after the edge, before the encoder's flip-flops are clocked, so the

@@ -1,0 +1,79 @@
+dac8 whole circuit with 50 mV of 1 MHz ripple on AVDD or DVDD, code held
+
+.include $ROOT/circuits/dac8_core.spice
+.include $ROOT/circuits/dac8.spice
+.include $ROOT/build/encoder/rtc_encoder.spice
+
+* Code 128 or 255, and the supply that carries the ripple (1 AVDD, 2 DVDD, 0 neither).
+* Run the cases side by side with --at psrr_code=128,255 --at rippled=1,2.
+.param psrr_code=128
+.param rippled=1
+.param ripple=50m
+
+* supplies through 1 ohm, each with a ripple source in series, bench logic on a supply of its own
+VAVDD avdd_src 0 {vdd}
+VRIPA avdd_rip avdd_src SIN(0 {rippled == 1 ? ripple : 0} 1meg)
+RAVDD avdd_rip avdd 1
+VDVDD dvdd_src 0 {dvdd}
+VRIPD dvdd_rip dvdd_src SIN(0 {rippled == 2 ? ripple : 0} 1meg)
+RDVDD dvdd_rip dvdd 1
+VBENCH vbench 0 {dvdd}
+
+* reference current
+IREF avdd iref 62.75u
+RIREF avdd iref 10meg
+
+* 50 MHz clock with 100 ps edges through the bench clock buffer
+VCLK clk_src 0 PULSE(0 {dvdd} 9.95n 100p 100p 9.9n 20n)
+XCLK clk_src 0 0 vbench vbench clk sky130_fd_sc_hd__clkbuf_4
+
+* reset for three cycles, then the code held with RTC on
+VRSTN rst_n_d 0 PWL(0n 0 40n 0 40.1n {dvdd})
+VRTCEN rtc_en_d 0 {dvdd}
+VCODE0 code_d_0 0 {dvdd * (floor(psrr_code / 1) - 2 * floor(psrr_code / 2))}
+VCODE1 code_d_1 0 {dvdd * (floor(psrr_code / 2) - 2 * floor(psrr_code / 4))}
+VCODE2 code_d_2 0 {dvdd * (floor(psrr_code / 4) - 2 * floor(psrr_code / 8))}
+VCODE3 code_d_3 0 {dvdd * (floor(psrr_code / 8) - 2 * floor(psrr_code / 16))}
+VCODE4 code_d_4 0 {dvdd * (floor(psrr_code / 16) - 2 * floor(psrr_code / 32))}
+VCODE5 code_d_5 0 {dvdd * (floor(psrr_code / 32) - 2 * floor(psrr_code / 64))}
+VCODE6 code_d_6 0 {dvdd * (floor(psrr_code / 64) - 2 * floor(psrr_code / 128))}
+VCODE7 code_d_7 0 {dvdd * (floor(psrr_code / 128) - 2 * floor(psrr_code / 256))}
+
+* Inputs come from flip-flops clocked straight from the CLK pin, as in the full bench.
+XFRST clk rst_n_d 0 0 vbench vbench rst_n sky130_fd_sc_hd__dfxtp_1
+XFRTC clk rtc_en_d 0 0 vbench vbench rtc_en sky130_fd_sc_hd__dfxtp_1
+XFC0 clk code_d_0 0 0 vbench vbench code_0 sky130_fd_sc_hd__dfxtp_1
+XFC1 clk code_d_1 0 0 vbench vbench code_1 sky130_fd_sc_hd__dfxtp_1
+XFC2 clk code_d_2 0 0 vbench vbench code_2 sky130_fd_sc_hd__dfxtp_1
+XFC3 clk code_d_3 0 0 vbench vbench code_3 sky130_fd_sc_hd__dfxtp_1
+XFC4 clk code_d_4 0 0 vbench vbench code_4 sky130_fd_sc_hd__dfxtp_1
+XFC5 clk code_d_5 0 0 vbench vbench code_5 sky130_fd_sc_hd__dfxtp_1
+XFC6 clk code_d_6 0 0 vbench vbench code_6 sky130_fd_sc_hd__dfxtp_1
+XFC7 clk code_d_7 0 0 vbench vbench code_7 sky130_fd_sc_hd__dfxtp_1
+
+XDUT clk rst_n rtc_en code_0 code_1 code_2 code_3 code_4 code_5 code_6 code_7 iref outp outn avdd 0 dvdd 0 dac8
+
+* 1 pF kit MIM loads
+XCP outp 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+XCN outn 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+
+* KLU factors the 16,000 equations of the kit cells about twice as fast as the default solver
+.option klu
+
+* Tighten reltol as in the full bench, so that the time step does not decide what a
+* flip-flop captures at a clock edge.
+.param tran_reltol=1e-4
+.options reltol={tran_reltol}
+
+* The post script takes two ripple periods from 200 ns, a whole number of clock cycles too.
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+save v(clk) v(outp) v(outn) v(avdd) v(dvdd_src) v(avdd_rip) v(dvdd_rip) v(xdut.xcore.gnu_0) v(xdut.xcore.gpu_0) v(xdut.xcore.gnu_1) v(xdut.xcore.gpu_1) v(xdut.xcore.gnu_2) v(xdut.xcore.gpu_2) v(xdut.xcore.gnu_3) v(xdut.xcore.gpu_3) v(xdut.xcore.gnu_4) v(xdut.xcore.gpu_4) v(xdut.xcore.gnu_5) v(xdut.xcore.gpu_5) v(xdut.xcore.gnu_6) v(xdut.xcore.gpu_6) v(xdut.xcore.gnu_7) v(xdut.xcore.gpu_7) v(xdut.xcore.gnu_8) v(xdut.xcore.gpu_8) v(xdut.xcore.gnu_9) v(xdut.xcore.gpu_9) v(xdut.xcore.gnu_10) v(xdut.xcore.gpu_10) v(xdut.xcore.gnu_11) v(xdut.xcore.gpu_11) v(xdut.xcore.gnu_12) v(xdut.xcore.gpu_12) v(xdut.xcore.gnu_13) v(xdut.xcore.gpu_13) v(xdut.xcore.gnu_14) v(xdut.xcore.gpu_14) v(xdut.xcore.gnu_15) v(xdut.xcore.gpu_15) v(xdut.xcore.gnb_0) v(xdut.xcore.gpb_0) v(xdut.xcore.gnb_1) v(xdut.xcore.gpb_1) v(xdut.xcore.gnb_2) v(xdut.xcore.gpb_2) v(xdut.xcore.gnb_3) v(xdut.xcore.gpb_3)
+tran 0.25n 2205n 0 2n
+wrdata psrr_tran.txt v(clk) v(outp) v(outn) v(avdd) v(dvdd_src) v(avdd_rip) v(dvdd_rip) v(xdut.xcore.gnu_0) v(xdut.xcore.gpu_0) v(xdut.xcore.gnu_1) v(xdut.xcore.gpu_1) v(xdut.xcore.gnu_2) v(xdut.xcore.gpu_2) v(xdut.xcore.gnu_3) v(xdut.xcore.gpu_3) v(xdut.xcore.gnu_4) v(xdut.xcore.gpu_4) v(xdut.xcore.gnu_5) v(xdut.xcore.gpu_5) v(xdut.xcore.gnu_6) v(xdut.xcore.gpu_6) v(xdut.xcore.gnu_7) v(xdut.xcore.gpu_7) v(xdut.xcore.gnu_8) v(xdut.xcore.gpu_8) v(xdut.xcore.gnu_9) v(xdut.xcore.gpu_9) v(xdut.xcore.gnu_10) v(xdut.xcore.gpu_10) v(xdut.xcore.gnu_11) v(xdut.xcore.gpu_11) v(xdut.xcore.gnu_12) v(xdut.xcore.gpu_12) v(xdut.xcore.gnu_13) v(xdut.xcore.gpu_13) v(xdut.xcore.gnu_14) v(xdut.xcore.gpu_14) v(xdut.xcore.gnu_15) v(xdut.xcore.gpu_15) v(xdut.xcore.gnb_0) v(xdut.xcore.gpb_0) v(xdut.xcore.gnb_1) v(xdut.xcore.gpb_1) v(xdut.xcore.gnb_2) v(xdut.xcore.gpb_2) v(xdut.xcore.gnb_3) v(xdut.xcore.gpb_3)
+rusage time
+.endc
+.end
