@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/dac8.toml
 export TMPDIR ?= /tmp
 
-.PHONY: all setup full test signoff tables stimulus ramp-full psrr-transient clean
+.PHONY: all setup full test signoff tables stimulus ramp-full psrr-transient crossings clean
 
 all: encoder
 
@@ -19,26 +19,40 @@ build/.setup: requirements.txt
 	touch $@
 
 # Run the whole circuit at the typical corner and print its figures
-full: setup encoder
+full: setup encoder gds
+	@echo "full: the whole circuit at tt, about 8 minutes of CPU at one thread, silent while ngspice runs"
 	signoff sim $(CONFIG) full --corner tt
 
 # Unit tests of the measurements and the netlist writer, then the encoder bench
 test: setup encoder
+	@echo "test: the unit tests and the encoder's testbench, about 10 s"
 	$(PYTHON) -m pytest -q tests
 	bash logic/run.sh
 
 # Every check of the sign-off, as CI runs it
-signoff: setup encoder
-	signoff run $(CONFIG)
+signoff: setup encoder gds
+	@echo "signoff: both configurations at once, about 25 minutes on 8 cores"
+	signoff run signoff/unary_array.toml -j 2 & signoff run $(CONFIG) -j 6; wait
 
 # Every code at every start position at tt, with mismatch samples 1 and 2, to check the
 # ramp bench's composition
-ramp-full: setup
+ramp-full: setup gds
+	@echo "ramp-full: 4096 DC points at tt for each of three runs, 11 to 14 minutes of CPU each"
 	signoff sim benches/long.toml ramp_full --corner tt --samples 2
 
 # Clocked 1 MHz ripple on AVDD and on DVDD at codes 128 and 255, tt, the four runs side by side
 psrr-transient: setup encoder
 	signoff sim benches/long.toml psrr_tran --corner tt --at psrr_code=128,255 --at rippled=1,2 -j 4
+
+# Every bench at the supply, temperature and passives crossings, recorded in the README
+CROSSINGS := slow_cold_low_passives,slow_hot_low_supply,fast_hot_low_avdd,fast_cold_low_avdd,slow_cold_low_dvdd
+CROSSINGS_OUT := build/signoff/crossings
+crossings: setup encoder gds
+	@echo "crossings: about 75 minutes of CPU, 25 minutes on 4 cores"
+	signoff sim benches/crossings.toml headroom --schematic --corner tt,ss_cold,ff_hot,$(CROSSINGS) --samples 0 -j 4 --out $(CROSSINGS_OUT)/headroom
+	signoff sim benches/crossings.toml settle glitch psrr --corner $(CROSSINGS) --samples 0 -j 4 --out $(CROSSINGS_OUT)/short
+	signoff sim benches/crossings.toml ramp --corner $(CROSSINGS) --samples 2 -j 4 --out $(CROSSINGS_OUT)/ramp
+	signoff sim benches/crossings.toml full --corner fast_hot_low_avdd,fast_cold_low_avdd -j 2 --out $(CROSSINGS_OUT)/full
 
 # Regenerate the gm/ID, mismatch and delay tables
 tables:

@@ -65,7 +65,7 @@ XCN outn 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 .param tran_reltol=1e-4
 .options reltol={tran_reltol}
 
-* The post script takes two ripple periods from 200 ns, a whole number of clock cycles too.
+* The post script reads two ripple periods, once a cycle, from the first update after 200 ns.
 .control
 set num_threads=1
 set wr_singlescale

@@ -35,9 +35,9 @@ which part will cover it, and that part stands in ``signoff/pending``.
        ``settle`` prints ``hold_margin_ns`` and fails below 0.2 ns. Every
        clocked bench fails where a switch gate moves while CLK is high.
      - ``settle.hold_margin_ns`` at every corner, the gate check of ``full``,
-       ``settle`` and ``glitch``. ``settle`` was run once at that supply pair
-       at -20 C outside CI (0.27 ns, README); the crossings run as a whole is
-       not built yet.
+       ``settle`` and ``glitch``. The crossings run (``make crossings``,
+       README) reads 0.256 ns at fast_cold_low_avdd and 0.286 ns at
+       fast_hot_low_avdd, where ``full`` has no failing cycle.
    * - 3
      - Integrating the glitch from the CLK edge against the final value counts
        the latency and the wanted step, so an ideal converter reads 7.8 pV s.
@@ -54,7 +54,8 @@ which part will cover it, and that part stands in ``signoff/pending``.
      - Node A stays at or above 0.55 V at ss_cold. The cascode stays saturated
        at the lowest output while the switch may leave saturation.
      - The operating points in the header of ``circuits/unary_array.spice``,
-       read against the gm/ID tables. The crossings run is not done yet.
+       read against the gm/ID tables, and the ``headroom`` bench of the
+       crossings run (``make crossings``), whose node A is at least 0.67 V.
    * - 5
      - ``full`` fitted gain and offset, so swapped outputs (slope -3.922 mV per
        code) or half the full scale passed.
@@ -77,7 +78,8 @@ which part will cover it, and that part stands in ``signoff/pending``.
        include the limits of kind models.
      - blocks CI once the layout lands
      - A locked ``unary_array.limits.toml`` comes before the layout.
-     - ``signoff/unary_array.toml``, with the drawn core (not built yet).
+     - ``signoff run signoff/unary_array.toml``, which includes the locked
+       limits and ends SIGNOFF PASS.
    * - 8
      - The first CPU table added up wrong and ran ``psrr`` as four clocked
        transients, past the CI time limit on two cores.
@@ -91,14 +93,21 @@ which part will cover it, and that part stands in ``signoff/pending``.
        to 41.4 dB. VCN rose with temperature and lifted the sources' drains
        faster than node A rose. No locked corner is slow and hot.
      - near-miss of a row at a legal condition
-     - COVER9FIX
-     - COVER9
+     - VCN comes from a thick-oxide diode near its current density of zero
+       temperature coefficient, so the sources' drains stay at 0.38 to 0.43 V
+       and every cascode keeps at least 50 mV over vdsat.
+     - The ``headroom`` bench at the three corners and the five crossings
+       (``make crossings``, README), least cascode margin 98.9 mV at
+       slow_hot_low_supply, and ``psrr`` there (45.0 dB extracted). Design
+       note "Cascodes out of saturation when slow and hot".
    * - 10
      - At ff, 85 C, high resistance and AVDD 1.62 V, OUTP at code 0 sits
        0.626 V below AVDD, outside the pin table's AVDD - 0.6 V.
      - wrong datasheet claim
      - The pin table states the range that the crossings reach.
-     - COVER10
+     - ``headroom.out_drop_v`` at every crossing (largest 0.626 V at
+       fast_hot_low_avdd), in the README's crossings table. The pin table
+       states AVDD - 0.63 V.
    * - 11
      - The AC analysis reads 154 to 218 dB of DVDD rejection because no
        small-signal path exists, which tells nothing about a clocked circuit
@@ -106,7 +115,9 @@ which part will cover it, and that part stands in ``signoff/pending``.
      - a row measured where it cannot fail
      - A clocked ripple transient of the whole circuit at tt on both supplies,
        recorded beside the AC figures.
-     - COVER11
+     - ``make psrr-transient`` (``psrr_tran``), whose four figures stand in
+       the README beside the AC ones. The DVDD rows of the sign-off still
+       come from the AC analysis.
    * - 12
      - The first planned ring order, one cross-linear pattern inside each
        quadrant, reads 0.27 LSB of INL under a 1% gradient along x, worse than
@@ -116,7 +127,10 @@ which part will cover it, and that part stands in ``signoff/pending``.
      - The ring order is chosen by a short search that must beat row order
        along x, y, the diagonal and on the bowl. The layout fault is aimed at
        the worst linear figure.
-     - COVER12
+     - ``array.gradient_lsb`` and ``array.bowl_lsb`` beside the row-order
+       figures, the project's own row array_gradient, the planted fault
+       ``tests/faults/row_order.patch`` aimed at it, and
+       ``tests/test_gradient.py``.
    * - 13
      - A model agreement against the ramp as ``ramp`` composes it compares
        the model's sum of 20 cell currents with the same sum, so a model
@@ -149,7 +163,8 @@ which part will cover it, and that part stands in ``signoff/pending``.
      - ``.ci/run`` signs off both configurations at once and logs each
        stage's wall time. Each new fault is aimed at the shortest bench that
        catches it, and the array bench solves 17 points a run.
-     - COVER15
+     - The wall time of each stage, which ``.ci/run`` logs and the README
+       records. The model's and the flow's runs are not built yet.
    * - 16
      - A 2.5 us run of the whole circuit at tt with the tolerances of ``full``
        had cycles in which the encoder's output register took a mixture of
@@ -157,8 +172,12 @@ which part will cover it, and that part stands in ``signoff/pending``.
        AVDD, which cannot reach the encoder, the wrong cycles moved to other
        edges. The simulator's time step decided what a flip-flop captured.
      - the function row rests on numerics
-     - COVER16FIX
-     - COVER16
+     - Each clocked deck sets its own reltol (``full`` and ``glitch`` 1e-4,
+       ``settle`` 1e-5 with a 0.1 ns largest step), and each figure was shown
+       unchanged at a tenfold tighter reltol.
+     - ``full.errors`` at every corner, and the convergence runs of
+       ``full``, ``settle``, ``glitch`` and ``psrr_tran`` in the design note
+       "Clocked runs decided by the time step".
    * - 17
      - The encoder's clock insertion delays its capture of CODE, RTC_EN and
        RST_N. Chip logic on the same CLK launches the next code about 0.2 ns
@@ -171,5 +190,5 @@ which part will cover it, and that part stands in ``signoff/pending``.
        CLK pin.
      - ``full.errors`` at every corner (rows function_tt and function). With
        the input chains taken out, ``full`` at ff_hot failed 35 cycles of 35
-       (design note "Encoder takes the next code"). The flow's minimum input
-       delay and the crossings run are not built yet.
+       (design note "Encoder takes the next code"). ``full`` at the two fast
+       crossings has none. The flow's minimum input delay is not built yet.

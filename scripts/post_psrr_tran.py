@@ -106,7 +106,9 @@ def main():
         print(f"{supply.upper()} ripple {amplitude * 1e3:.4f} mV at 1 MHz")
     supply = rippled_supply(ripples, RIPPLE_V)
 
-    # take the 1 MHz component once a cycle, and the neighbouring bins for the floor
+    # Read VOUT once a cycle, 1 ns before each update. The RTC hops leave pseudo-random
+    # glitches that put about 1.6 uV into every bin near 1 MHz of the whole waveform, an
+    # 88 dB floor, while the settled samples keep the floor below 0.1 uV.
     response = tone(time, vout, RIPPLE_HZ, start, stop, cycles, PERIODS)
     neighbours = [tone(time, vout, frequency, start, stop, cycles).amplitude
                   for frequency in (0.5 * RIPPLE_HZ, 1.5 * RIPPLE_HZ)]
@@ -127,6 +129,9 @@ def main():
     if supply is None:
         print("neither supply carries ripple, so no rejection is read")
         return
+    if response.amplitude < 2 * max(neighbours):
+        print(f"the 1 MHz component is within twice the neighbouring bins, so {supply}_{name}_db "
+              f"is set by the floor and the ripple's own share is not resolved")
     figure(f"{supply}_{name}_db", rejection_db(RIPPLE_V, response.amplitude))
 
 

@@ -30,89 +30,129 @@ binary cells of 1, 2, 4 and 8 LSB.
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet), from one
-`signoff run signoff/dac8.toml` on this design. A range gives the least and the
-worst of the mismatch samples. CPU time is for one run at one thread.
+The unary array is drawn and extracted (capacitance only), and every dac8
+bench below simulates that extraction with the other blocks as schematics.
+The schematic figures beside them come from the same benches with the
+array's schematic (`signoff sim signoff/dac8.toml ramp settle glitch psrr
+--schematic`). A range gives the least and the worst of the mismatch samples.
+CPU time is for one run at one thread.
 
-| Row | Figure | Limit | tt | ss_cold | ff_hot | CPU per run |
-|---|---|---|---|---|---|---|
-| function_tt, function | `full.errors` (cycles) | 0 | 0 | 0 | 0 | 6.6 to 8.2 min |
-| power | `full.power_mw` | at most 5 | 2.22 | (1.98) | (2.48) | same run |
-| | `full.slope_mv` | 3.922 +/- 20% | 3.928 | 4.369 | 3.467 | same run |
-| | `full.max_error_lsb` | | 0.003 | 0.004 | 0.004 | same run |
-| dnl | `ramp.dnl_lsb`, 5 samples | at most 0.5 | 0.063 to 0.130 | 0.071 to 0.146 | 0.059 to 0.117 | 0.9 to 1.1 min |
-| inl | `ramp.inl_lsb`, 5 samples | at most 1 | 0.097 to 0.233 | 0.107 to 0.258 | 0.088 to 0.210 | same run |
-| settling | `settle.settle_ns` | at most 15 | 3.59 | 4.76 | 2.85 | 0.6 min |
-| | `settle.hold_margin_ns` | at least 0.2 | 0.44 | 0.73 | 0.32 | same run |
-| glitch | `glitch.impulse_pvs` | at most 15 | 6.00 | 5.36 | 6.68 | 0.6 min |
-| | `glitch.latency_ns` | | 0.21 | 0.36 | 0.14 | same run |
-| psrr_avdd_mid | `psrr.avdd_mid_db`, 3 samples | at least 40 | 68.4 | 66.5 | 69.8 | 0.3 min |
-| psrr_avdd_full | `psrr.avdd_full_db`, 3 samples | at least 40 | 51.2 | 47.9 | 53.0 | same run |
-| psrr_dvdd_mid | `psrr.dvdd_mid_db`, 3 samples | at least 40 | 215 | 218 | 178 | same run |
-| psrr_dvdd_full | `psrr.dvdd_full_db`, 3 samples | at least 40 | 190 | 192 | 154 | same run |
-| logic_bench, logic_reset | `logic.failures`, `logic.unknowns` | 0 | 0, 0 | | | under 1 s |
-| sfdr, sfdr_stretch, randomization, model_inl | model | | not built | | | |
-| flow_violations, flow_slack_slow, flow_slack_fast | flow | | not built | | | |
+@@RESULTS@@
 
 Power is judged at tt only, and the other corners are printed for reference.
-The DVDD rejection rows read well above 150 dB because the AC path from DVDD
-ends at kit buffers whose outputs sit at a rail. Substrate and package coupling
-are not modelled, so these figures only show that no circuit path exists.
-The ramp composes each start position from its 16 unary levels and the 16
-binary words (the design note "Static ramp too slow for the sign-off" in
-`doc/failures/` tells why). `make ramp-full` sweeps all 4096 codes at tt with
-mismatch samples 1 and 2 (the seeds of the ramp's samples 1 and 2), 11 to 14
-minutes a run at one thread, and reads the linearity in LSB from every code and
-from the composition side by side:
+The DVDD rejection rows of the AC bench read well above 150 dB because the AC
+path from DVDD ends at kit buffers whose outputs sit at a rail. Substrate and
+package coupling are not modelled, so these figures only show that no
+small-signal path exists. The clocked ripple transient below measures the
+rejection with the encoder running.
 
-| `make ramp-full` at tt, schematic | INL, every code | INL, composed | DNL, every code | DNL, composed | largest composed less measured |
-|---|---|---|---|---|---|
-| sample 1 | 0.2328 | 0.2329 | 0.1304 | 0.1305 | 0.00015 LSB |
-| sample 2 | 0.2073 | 0.2073 | 0.0833 | 0.0833 | 0.00009 LSB |
-| no mismatch | 0.0029 | 0.0028 | 0.0031 | 0.0030 | 0.00011 LSB |
+@@RIPPLE@@
 
-The row without mismatch is from `signoff sim benches/long.toml ramp_full
---corner tt`. At tt the composition leaves out less than 0.001 LSB, so there
-the ramp's 272 points stand for the 4096. The other corners were not swept
-code by code.
+### The drawn array
 
-Three supply and temperature crossings were run once with `signoff sim`
-outside CI:
+`signoff run signoff/unary_array.toml` ends `SIGNOFF PASS`: Magic's full
+rules and the kit's KLayout deck find no error, netgen matches 340 devices
+and 19 ports, and the array's rows are met. The row array_inl names no
+corners, so the sign-off runs its five mismatch samples at tt. The same bench
+was also run once at every corner (`signoff sim signoff/unary_array.toml
+array --corner tt,ss_cold,ff_hot`).
 
-| Crossing | Bench | Result |
+| Figure | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| `array.inl_lsb`, 5 samples, extracted | at most 1 | 0.069 to 0.216 | 0.120 to 0.236 | 0.098 to 0.192 |
+
+The bench also computes the INL of the 16 unary levels under systematic
+errors of 1% of the cell current, from each unit's position read back from
+the GDS, for the drawn ring order and for plain row-by-row order:
+
+| 1% error | Drawn ring order | Row-by-row order |
 |---|---|---|
-| ff, -20 C, DVDD 1.98 V, AVDD 1.62 V | `settle` | hold margin 0.27 ns, settling 2.29 ns |
-| ss, -20 C, DVDD 1.62 V, AVDD 1.98 V | `settle` | hold margin 0.77 ns, settling 4.61 ns |
-| ff, 85 C, DVDD 1.98 V, AVDD 1.62 V | `glitch` | 5.26 pV s |
+| linear gradient along x | 0.078 LSB | 0.103 LSB |
+| linear gradient along y | 0.128 LSB | 0.412 LSB |
+| linear gradient along the diagonal | 0.082 LSB | 0.184 LSB |
+| bowl, centre to corner | 0.094 LSB | 0.217 LSB |
 
-The other crossings (passives against transistors, the lowest output at high
-resistance, and each block's shortest bench) are not run yet.
+The drawn order cuts the worst linear-gradient INL from 0.41 to 0.13 LSB and
+the bowl's from 0.22 to 0.09 LSB, and beats row order along every direction.
+The project's own row array_gradient holds the worst linear figure at or
+below 0.2 LSB, which the planted fault `tests/faults/row_order.patch` (the ring
+order reverted to row order) fails.
 
-![Whole circuit at tt](doc/plots/full_tt.png)
+### Crossings
 
-![Static linearity at tt](doc/plots/linearity_tt.png)
+Each bench was run once outside CI at the crossings that the specification's
+ranges allow (`make crossings`, configuration `benches/crossings.toml`). The
+headroom figures are from the schematic array, because that bench reads each
+device's vdsat by its schematic path, and every other figure is from the
+extracted array. `ramp` ran two mismatch samples and the others none.
 
-![Mid-scale glitch at ss_cold](doc/plots/glitch_ss_cold.png)
+| Crossing | Process | AVDD | DVDD | Temp | Passives |
+|---|---|---|---|---|---|
+| slow_cold_low_passives | ss | 1.62 V | 1.62 V | -20 C | low |
+| slow_hot_low_supply | ss | 1.62 V | 1.62 V | 85 C | high |
+| fast_hot_low_avdd | ff | 1.62 V | 1.98 V | 85 C | high |
+| fast_cold_low_avdd | ff | 1.62 V | 1.98 V | -20 C | low |
+| slow_cold_low_dvdd | ss | 1.98 V | 1.62 V | -20 C | low |
 
-The plots are written by `scripts/plot_datasheet.py` from the run folders of
-the same sign-off run.
+| Figure | Limit | slow_cold_low_passives | slow_hot_low_supply | fast_hot_low_avdd | fast_cold_low_avdd | slow_cold_low_dvdd |
+|---|---|---|---|---|---|---|
+| `headroom.cascode_margin_mv` | at least 50 | 142.4 | 98.9 | 180.7 | 252.9 | 464.5 |
+| `headroom.source_margin_mv` | at least 100 | 172.5 | 129.4 | 139.9 | 182.5 | 181.6 |
+| `headroom.node_a_min_v` | | 0.691 | 0.723 | 0.787 | 0.786 | 1.019 |
+| `headroom.out_drop_v` | | 0.444 | 0.623 | 0.626 | 0.446 | 0.445 |
+| `settle.settle_ns` | at most 15 | 3.17 | 5.42 | 5.42 | 3.07 | 3.02 |
+| `settle.hold_margin_ns` | at least 0.2 | 0.656 | 0.674 | 0.286 | 0.256 | 0.687 |
+| `glitch.impulse_pvs` | at most 15 | 4.96 | 5.23 | 5.68 | 5.14 | 5.96 |
+| `psrr.avdd_mid_db` | at least 40 | 68.7 | 65.0 | 65.8 | 69.4 | 69.8 |
+| `psrr.avdd_full_db` | at least 40 | 49.6 | 45.0 | 46.5 | 50.7 | 51.9 |
+| `psrr.dvdd_mid_db` | at least 40 | 221 | 205 | 216 | 220 | 206 |
+| `psrr.dvdd_full_db` | at least 40 | 194 | 178 | 189 | 194 | 180 |
+| `ramp.inl_lsb`, 2 samples | at most 1 | 0.153 to 0.273 | 0.120 to 0.216 | 0.125 to 0.224 | 0.158 to 0.283 | 0.153 to 0.273 |
+| `ramp.dnl_lsb`, 2 samples | at most 0.5 | 0.098 to 0.164 | 0.080 to 0.127 | 0.078 to 0.136 | 0.097 to 0.172 | 0.098 to 0.164 |
+| `full.errors` | 0 | not run | not run | 0 | 0 | not run |
+| `full.max_error_lsb` | | | | 0.014 | 0.007 | |
+| `full.slope_mv` | 3.922 +/- 20% | | | 4.618 | 3.292 | |
+
+The source margin's limit of 0.1 V and the cascode's of 50 mV are the
+design's own headroom rules, and both hold at every crossing and corner.
+Before the bias was repaired, the cascodes sat 11.6 mV inside triode at
+slow_hot_low_supply and `psrr.avdd_full_db` read 41.7 dB there (design note
+"Cascodes out of saturation when slow and hot"). The lowest output, AVDD less
+0.626 V, is reached at fast_hot_low_avdd. At fast_cold_low_avdd every point
+of the ramp needs gmin stepping, so that run takes about 4.5 minutes against
+about 1 minute elsewhere.
+
+@@CPU@@
 
 ## Quick start
 
-You need ngspice 45, Yosys with `read_slang`, Icarus Verilog, Python 3 with pip,
-the sky130A PDK under `PDK_ROOT`, and the sign-off command `signoff`, which
-judges every figure against the specification. Two commands do all the set-up
-on a fresh machine:
+You need ngspice 45, Yosys with `read_slang`, Icarus Verilog, Magic, netgen,
+KLayout, Python 3 with pip, the sky130A PDK under `PDK_ROOT`, and the sign-off
+command `signoff`, which judges every figure against the specification. Two
+commands do all the set-up on a fresh machine:
 
-| Command | What it does |
-|---|---|
-| `make full` | installs the Python packages, synthesises the encoder, and runs the whole circuit with its encoder at the typical corner, printing its figures |
-| `make test` | installs the Python packages, synthesises the encoder, runs the unit tests of the measurements and the encoder's logic testbench |
+| Command | What it does | Time |
+|---|---|---|
+| `make full` | installs the Python packages, synthesises the encoder, draws the array, and runs the whole circuit with its encoder at the typical corner, printing its figures | about 8 minutes of CPU, silent while ngspice runs |
+| `make test` | installs the Python packages, synthesises the encoder, runs the unit tests of the measurements, the layout and the netlist writer, and the encoder's logic testbench | about 10 s |
 
-`signoff run signoff/dac8.toml` runs every bench at every corner and sample and
-holds each figure to its limit. Only a last line of `SIGNOFF PASS` is signed off.
-The run ends `SIGNOFF OPEN` while rows or parts stand in `signoff/pending`, which
-lists each with its reason. `.ci/run` runs the tests and the sign-off as CI does.
+`signoff run signoff/dac8.toml` and `signoff run signoff/unary_array.toml`
+run every bench at every corner and sample and hold each figure to its limit.
+Only a last line of `SIGNOFF PASS` is signed off. A run ends `SIGNOFF OPEN`
+while rows or parts stand in `signoff/pending`, which lists each with its
+reason. `make signoff` runs both at once. `.ci/run` installs what Debian
+serves and is missing, builds everything, runs the tests and both sign-offs
+as CI does, and prints the wall time of each stage. The sign-off compares the
+project's limits files with the locked copies in `../shared/lock`, so a clone
+must have the project's `shared` folder beside it, or the lock check fails.
+
+| Target | What it runs | Time |
+|---|---|---|
+| `make gds` | writes `build/gds/unary_array.gds` from `layout/unary_array.py` | about 2 s |
+| `make signoff` | both sign-offs side by side | @@SIGNOFF_TIME@@ |
+| `make crossings` | every bench at the five crossings below | about 75 minutes of CPU |
+| `make psrr-transient` | the clocked ripple transient, four runs side by side | @@PSRR_TIME@@ |
+| `make ramp-full` | all 4096 codes at tt, schematic array, two mismatch samples | 11 to 14 minutes of CPU a run |
 
 ## Pins
 
@@ -125,7 +165,7 @@ lists each with its reason. `.ci/run` runs the tests and the sign-off as CI does
 | CODE[7:0] | input | DVDD | offset-binary code, sampled at the rising edge of CLK |
 | RTC_EN | input | DVDD | 1 randomizes the start position, 0 holds it (plain thermometer coding) |
 | IREF | input | 0.77 to 0.84 V | reference current of 62.75 uA sunk by the DAC from AVDD |
-| OUTP, OUTN | output | AVDD - 0.6 V to AVDD | VOUT = V(OUTP) - V(OUTN) = 500 ohm x 3.922 uA x (2 CODE - 271) |
+| OUTP, OUTN | output | AVDD - 0.63 V to AVDD | VOUT = V(OUTP) - V(OUTN) = 500 ohm x 3.922 uA x (2 CODE - 271) |
 
 CODE, RTC_EN and RST_N have a hold time of zero at the CLK pin, because each
 passes a delay chain of kit cells that is longer than the encoder's clock
@@ -143,14 +183,14 @@ reason for each size is given beside the device.
 
 | Block | File | Contents |
 |---|---|---|
-| unary_array | `circuits/unary_array.spice` | 16 cells, each sixteen unit sources (nfet W 2 L 4) and a cascode (W 16 L 1), with a dummy ring |
+| unary_array | `circuits/unary_array.spice`, drawn by `layout/unary_array.py` | 16 cells, each sixteen unit sources (nfet W 2 L 4) and a cascode (W 16 L 1), with a ring of 68 dummy units |
 | binary_sources | `circuits/binary_sources.spice` | 1, 2, 4 and 8 unit sources with their cascodes |
 | switch_pair | `circuits/switch_pair.spice` | NMOS switch pair, W 6 L 0.15 in every cell |
 | latch_driver | `circuits/latch_driver.spice` | transmission-gate latch, open while CLK is low, with clocked keepers and an output stage that crosses high |
 | clock_buffer | `circuits/clock_buffer.spice` | CLK to the drivers' two clock phases on AVDD |
-| bias | `circuits/bias.spice` | replica of one unary source and its cascode at IREF, VCN diode, MIM decoupling |
+| bias | `circuits/bias.spice` | replica of one unary source and its cascode at IREF, a thick-oxide VCN diode near its zero-temperature-coefficient density, MIM decoupling |
 | output_load | `circuits/output_load.spice` | two res_high_po 5.73 x 16.37 um in parallel on each side |
-| dac8_core | `circuits/dac8_core.spice` | the blocks above with estimated wire capacitance |
+| dac8_core | `circuits/dac8_core.spice` | the blocks above with estimated capacitance of the wires that are not drawn |
 | rtc_encoder | `rtl/rtc_encoder.sv` | SystemVerilog, synthesised to sky130_fd_sc_hd cells (`make encoder`) |
 | dac8 | `circuits/dac8.spice` | dac8_core with the encoder's gate netlist |
 
@@ -163,10 +203,44 @@ keepers are cut while the latch is open, so the input never fights them, which
 is the reference paper's cut of the short-circuit path (section 4, the
 low-glitch latch) mirrored for NMOS switches.
 
+The cascode bias VCN comes from a thick-oxide diode (nfet_g5v0d10v5 W 6 L 4)
+at 15.7 uA, close to its current density of zero temperature coefficient, so
+VCN stays between 1.22 and 1.28 V at every corner and crossing and the
+sources' drains between 0.38 and 0.43 V. The gm/ID tables hold no
+thick-oxide device, so that diode was sized from a DC sweep of its VGS. A
+thin-oxide diode at that voltage rises about 1 mV/K, which pushed the
+cascodes out of saturation when slow and hot.
+
+No block has a feedback amplifier or a self-biased loop. The bias is a
+chain of mirrors driven by IREF, which comes from the chip's bias generator,
+so it has no second operating point to start from and no loop whose phase
+margin could be shown. The driver latches regenerate only while CLK is high,
+as digital storage.
+
 The encoder registers its 20 outputs at each rising edge of CLK through a
 chain of three kit clock buffers on DVDD. That insertion keeps the drivers'
-hold margin at the rising edge at 0.27 ns at the worst crossing (ff, -20 C,
-DVDD 1.98 V, AVDD 1.62 V).
+hold margin at the rising edge at 0.26 ns at the worst crossing
+(fast_cold_low_avdd: ff, -20 C, DVDD 1.98 V, AVDD 1.62 V).
+
+## Layout
+
+`layout/unary_array.py` draws the unary array with gdstk (`make gds`), and
+the GDS is built, never committed. The 16 cells stand in a 4 x 4 grid, each
+with its sixteen unit sources in four rows and its cascode above them,
+inside a ring of dummy units and substrate taps. VBN, VCN and AVSS run on
+metal 1 with metal 2 straps, and each port A_k is labelled on its cascode's
+drain. The wire from A_k to the switches is not drawn, so `dac8_core` keeps
+an estimate for it. The ring order is the result of a short search, written
+into the script's header with its table, that beats plain row order under a
+1% linear gradient along x, y and the diagonal and under a 1% bowl.
+
+Every unit source is a reference of one cell (`unit_source`) whose GDS
+property 1 holds its ring index, so the array bench reads each unit's drawn
+position back from the GDS. The array measures 96.4 x 65.0 um.
+
+![The drawn unary array](doc/plots/unary_array.png)
+
+The plot is written by `scripts/plot_layout.py` from the GDS.
 
 ## Benches
 
@@ -183,11 +257,15 @@ tests in `tests/`.
 | `settle` | 0 to 255 and back through the encoder's own flip-flops and clock chain; settling to 0.5 LSB from the falling CLK edge, and the drivers' hold margin |
 | `glitch` | 127 to 128 and back with the start position held; integral of VOUT less a step at its midpoint crossing over 10 ns |
 | `psrr` | AC analysis at 1 MHz with 50 mV in series with AVDD, then DVDD, at codes 128 and 255 |
+| `array` | the drawn array with the real bias, switch pairs, drivers and loads, CLK low and the data through kit buffers: each cell steered into OUTN alone, 17 DC points; end-point INL of the 16 unary levels, worst start position, and the systematic figures from the GDS |
+| `headroom` | operating points at codes 0, 128 and 255: each cascode's and source's vds less its vdsat, node A, VCN and the lowest output (`benches/crossings.toml`, schematic array) |
+| `psrr_tran` | the whole circuit with its encoder running at tt, 50 mV of 1 MHz ripple on AVDD or DVDD, codes 128 and 255 held, the 1 MHz component of VOUT by a DFT over whole periods (`make psrr-transient`) |
 | `logic` | the encoder's self-checking testbench in Icarus, with an X check of every output from reset on |
 
 ## Status
 
-The circuit is schematic only. Nothing is drawn yet, the behavioural model and
-the OpenROAD flow of the encoder are not built, and three of the four planted
-faults are missing. Each of these stands in `signoff/pending` with its reason,
-together with every row that is not met.
+The unary array is drawn, and dac8 is signed off on its extraction. The
+behavioural model and the OpenROAD flow of the encoder are not built, and so
+neither are the two planted faults that they need. Each of these stands in
+`signoff/pending` with its reason, together with the model's and the flow's
+rows.
