@@ -31,22 +31,70 @@ binary cells of 1, 2, 4 and 8 LSB.
 ## Results
 
 The unary array is drawn and extracted (capacitance only), and every dac8
-bench below simulates that extraction with the other blocks as schematics.
-The schematic figures beside them come from the same benches with the
-array's schematic (`signoff sim signoff/dac8.toml ramp settle glitch psrr
---schematic`). A range gives the least and the worst of the mismatch samples.
-CPU time is for one run at one thread.
+bench simulates that extraction with the other blocks as schematics. Each
+cell below gives the extracted figure from the sign-off run of `.ci/run`
+(`signoff run signoff/dac8.toml`), with the figure on the array's schematic
+in parentheses. A range gives the least and the worst of the mismatch
+samples. The time of a run is ngspice's analysis time for `full`, and the
+run's wall time on a core of its own for the others.
 
-@@RESULTS@@
+| Row | Figure | Limit | tt | ss_cold | ff_hot | Time per run |
+|---|---|---|---|---|---|---|
+| function_tt, function | `full.errors` (cycles) | 0 | 0 | 0 | 0 | 7.5 to 9.0 min |
+| power | `full.power_mw` | at most 5 | 2.22 | (1.98) | (2.48) | same run |
+| | `full.slope_mv` | 3.922 +/- 20% | 3.928 | 4.369 | 3.468 | same run |
+| | `full.max_error_lsb` | | 0.006 | 0.006 | 0.009 | same run |
+| dnl | `ramp.dnl_lsb`, 5 samples | at most 0.5 | 0.082 to 0.149 (0.062 to 0.111) | 0.090 to 0.164 (0.070 to 0.121) | 0.075 to 0.136 (0.053 to 0.101) | 0.8 to 1.3 min |
+| inl | `ramp.inl_lsb`, 5 samples | at most 1 | 0.136 to 0.248 (0.106 to 0.266) | 0.151 to 0.273 (0.118 to 0.294) | 0.123 to 0.225 (0.095 to 0.239) | same run |
+| settling | `settle.settle_ns` | at most 15 | 4.05 (4.03) | 5.14 (5.13) | 3.18 (3.16) | 1.2 min |
+| | `settle.hold_margin_ns` | at least 0.2 | 0.405 (0.405) | 0.655 (0.656) | 0.298 (0.298) | same run |
+| glitch | `glitch.impulse_pvs` | at most 15 | 6.09 (6.23) | 5.48 (5.68) | 6.73 (6.82) | 0.5 min |
+| | `glitch.latency_ns` | | 0.214 (0.213) | 0.353 (0.351) | 0.150 (0.150) | same run |
+| psrr_avdd_mid | `psrr.avdd_mid_db`, 3 samples | at least 40 | 67.7 to 67.8 (68.5 to 68.6) | 65.9 to 66.1 (66.8 to 67.0) | 69.0 to 69.1 (69.8 to 69.9) | 4 to 11 s |
+| psrr_avdd_full | `psrr.avdd_full_db`, 3 samples | at least 40 | 49.7 to 49.8 (51.8 to 51.8) | 47.0 to 47.1 (48.9 to 49.0) | 51.0 to 51.1 (53.1 to 53.2) | same run |
+| psrr_dvdd_mid | `psrr.dvdd_mid_db`, 3 samples | at least 40 | 215 to 216 (216 to 216) | 218 to 218 (219 to 219) | 178 to 179 (179 to 180) | same run |
+| psrr_dvdd_full | `psrr.dvdd_full_db`, 3 samples | at least 40 | 190 to 190 (192 to 192) | 191 to 191 (193 to 193) | 153 to 153 (155 to 155) | same run |
+| logic_bench, logic_reset | `logic.failures`, `logic.unknowns` | 0 | 0, 0 | | | under 1 s |
+| sfdr, sfdr_stretch, randomization, model_inl | model | | not built | | | |
+| flow_violations, flow_slack_slow, flow_slack_fast | flow | | not built | | | |
+
+The sign-off labels every dac8 row "met on the schematic", because the
+blocks around the array are schematics in every deck. The array itself is
+the netlist that Magic extracted (`build/signoff/dac8/netlists/unary_array.spice`).
+The schematic figures are from `signoff sim signoff/dac8.toml ramp settle
+glitch psrr --schematic`, and `full` was run on the schematic at tt only
+(0 errors, 2.2203 mW, design note "Clocked runs decided by the time step").
+The extracted array reads 1.5 to 2 dB less AVDD rejection at full scale than
+its schematic, a difference whose cause was not analysed. The two netlists
+list the array's devices in another order, so a mismatch sample of one need
+not match the same sample of the other.
 
 Power is judged at tt only, and the other corners are printed for reference.
 The DVDD rejection rows of the AC bench read well above 150 dB because the AC
 path from DVDD ends at kit buffers whose outputs sit at a rail. Substrate and
 package coupling are not modelled, so these figures only show that no
-small-signal path exists. The clocked ripple transient below measures the
-rejection with the encoder running.
+small-signal path exists.
 
-@@RIPPLE@@
+The clocked ripple transient (`make psrr-transient`, bench `psrr_tran` in
+`benches/long.toml`) runs the whole circuit with its encoder at tt, RTC on,
+with 50 mV of 1 MHz ripple in series with AVDD or with DVDD and the code held
+at 128 or 255. It takes the 1 MHz component of VOUT by a DFT over two whole
+ripple periods after settling, from VOUT sampled 1 ns before each update. It
+simulates the array's schematic without mismatch, and each of its four runs
+takes 19 to 23 minutes of CPU.
+
+| Figure | Limit | Clocked transient, tt | AC analysis, tt, extracted, 3 samples |
+|---|---|---|---|
+| AVDD ripple, code 128 | at least 40 dB | 68.8 dB | 67.7 to 67.8 dB |
+| AVDD ripple, code 255 | at least 40 dB | 51.8 dB | 49.7 to 49.8 dB |
+| DVDD ripple, code 128 | at least 40 dB | above 129 dB | 215 to 216 dB |
+| DVDD ripple, code 255 | at least 40 dB | above 119 dB | 190 dB |
+
+With the encoder running, the DVDD records read the same 1 MHz component as
+records without ripple, within 2 nV, so the DVDD figures are bounds set by
+the record's own floor (0.02 to 0.06 uV). Sampling between updates keeps the
+start-position hops out of the record, which would otherwise put a floor of
+about 88 dB into every bin near 1 MHz.
 
 ### The drawn array
 
@@ -122,7 +170,52 @@ slow_hot_low_supply and `psrr.avdd_full_db` read 41.7 dB there (design note
 of the ramp needs gmin stepping, so that run takes about 4.5 minutes against
 about 1 minute elsewhere.
 
-@@CPU@@
+### CI time
+
+`.ci/run` on a clean clone, on this 8-core machine with nothing else
+running, took 17 minutes of wall time. It signs off both configurations at
+once, dac8 on 6 cores and unary_array on 2, and logs each stage:
+
+| Stage | Wall time |
+|---|---|
+| set-up, encoder synthesis, GDS, unit tests | 6 s, with the Python packages already installed |
+| `signoff run signoff/unary_array.toml -j 2` (DRC, LVS, extraction, 6 array runs, the layout fault) | 36 s |
+| `signoff run signoff/dac8.toml -j 6`, specification runs | 549 s |
+| `signoff run signoff/dac8.toml -j 6`, the planted fault (a whole `full` run at tt) | 472 s |
+| whole run | 1028 s |
+
+The CPU times of the runs are in the results table above. An `array` run
+takes about 10 s and the encoder's testbench under 1 s. The whole run used 56 minutes of CPU,
+so a 2-core machine, which runs the dac8 sign-off on one core, would need
+about an hour (not measured).
+
+### Longer records
+
+The ramp composes each start position from its 16 unary levels and the 16
+binary words (the design note "Static ramp too slow for the sign-off" tells
+why). `make ramp-full` sweeps all 4096 codes at tt and reads the linearity
+from every code and from the composition side by side. It was run on the
+first circuit, with the array's schematic and the first bias, and has not
+been run again since the array was drawn.
+
+| `make ramp-full` at tt, schematic | INL, every code | INL, composed | DNL, every code | DNL, composed | largest composed less measured |
+|---|---|---|---|---|---|
+| sample 1 | 0.2328 | 0.2329 | 0.1304 | 0.1305 | 0.00015 LSB |
+| sample 2 | 0.2073 | 0.2073 | 0.0833 | 0.0833 | 0.00009 LSB |
+| no mismatch | 0.0029 | 0.0028 | 0.0031 | 0.0030 | 0.00011 LSB |
+
+At tt the composition leaves out less than 0.001 LSB, so there the ramp's
+272 points stand for the 4096. The other corners were not swept code by code.
+
+![Whole circuit at tt](doc/plots/full_tt.png)
+
+![Static linearity at tt](doc/plots/linearity_tt.png)
+
+![Mid-scale glitch at ss_cold](doc/plots/glitch_ss_cold.png)
+
+These plots are written by `scripts/plot_datasheet.py` from the run folders
+of the sign-off run in the results table, and show the extracted array.
+
 
 ## Quick start
 
@@ -149,9 +242,9 @@ must have the project's `shared` folder beside it, or the lock check fails.
 | Target | What it runs | Time |
 |---|---|---|
 | `make gds` | writes `build/gds/unary_array.gds` from `layout/unary_array.py` | about 2 s |
-| `make signoff` | both sign-offs side by side | @@SIGNOFF_TIME@@ |
+| `make signoff` | both sign-offs side by side | about 17 minutes on 8 cores |
 | `make crossings` | every bench at the five crossings below | about 75 minutes of CPU |
-| `make psrr-transient` | the clocked ripple transient, four runs side by side | @@PSRR_TIME@@ |
+| `make psrr-transient` | the clocked ripple transient, four runs side by side | 19 to 23 minutes of CPU a run, about 23 minutes on 4 cores |
 | `make ramp-full` | all 4096 codes at tt, schematic array, two mismatch samples | 11 to 14 minutes of CPU a run |
 
 ## Pins
