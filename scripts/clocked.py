@@ -3,7 +3,7 @@
 import numpy as np
 
 from dac8 import MeasureError
-from dac8.measure import crossings, moves_in
+from dac8.measure import crossings, moves_in, value_at
 
 UNARY = 16
 BINARY = 4
@@ -53,3 +53,15 @@ def hold_margin(waves, rises):
     if not margins:
         raise MeasureError("no data change follows a rising clock edge, so no hold margin")
     return min(margins)
+
+
+def gate_word(waves, time, kind, count, half):
+    """Word of the cells whose GN gate is high, checking that GP is its complement."""
+    word = 0
+    for index in range(count):
+        high = value_at(waves.time, waves[f"v(xdut.xcore.gn{kind}_{index})"], time) > half
+        low = value_at(waves.time, waves[f"v(xdut.xcore.gp{kind}_{index})"], time) > half
+        if high == low:
+            raise MeasureError(f"cell {kind}{index}: both switch gates {'high' if high else 'low'} at {time * 1e9:.2f} ns")
+        word |= int(high) << index
+    return word

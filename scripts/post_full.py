@@ -6,6 +6,7 @@ import sys
 
 import numpy as np
 from benchpath import ROOT, figure, run_folder
+from clocked import gate_word
 
 from dac8 import MeasureError
 from dac8.function import Cycle, check_cycles
@@ -27,18 +28,6 @@ def read_codes():
                 raise MeasureError(f"full_codes.csv: bad row {row}")
             rows.append((float(row[0]) * 1e-9, row[1], int(row[2])))
     return rows
-
-
-def gate_word(waves, time, kind, count, half):
-    """Word of the cells whose GN gate is high, checking that GP is its complement."""
-    word = 0
-    for index in range(count):
-        high = value_at(waves.time, waves[f"v(xdut.xcore.gn{kind}_{index})"], time) > half
-        low = value_at(waves.time, waves[f"v(xdut.xcore.gp{kind}_{index})"], time) > half
-        if high == low:
-            raise MeasureError(f"cell {kind}{index}: both switch gates {'high' if high else 'low'} at {time * 1e9:.2f} ns")
-        word |= int(high) << index
-    return word
 
 
 def main():

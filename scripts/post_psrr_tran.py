@@ -5,6 +5,7 @@ import sys
 
 import numpy as np
 from benchpath import figure, run_folder
+from clocked import gate_word
 
 from dac8 import MeasureError
 from dac8.measure import crossings, moves_in, value_at
@@ -26,18 +27,6 @@ LSB_VOLTS = 2 * 500.0 * 1e-3 / 255
 CODE_NAMES = {128: "mid", 255: "full"}
 UNARY = 16
 BINARY = 4
-
-
-def gate_word(waves, time, kind, count, half):
-    """Word of the cells whose GN gate is high, checking that GP is its complement."""
-    word = 0
-    for index in range(count):
-        high = value_at(waves.time, waves[f"v(xdut.xcore.gn{kind}_{index})"], time) > half
-        low = value_at(waves.time, waves[f"v(xdut.xcore.gp{kind}_{index})"], time) > half
-        if high == low:
-            raise MeasureError(f"cell {kind}{index}: both switch gates {'high' if high else 'low'} at {time * 1e9:.2f} ns")
-        word |= int(high) << index
-    return word
 
 
 def main():

@@ -173,21 +173,22 @@ about 1 minute elsewhere.
 ### CI time
 
 `.ci/run` on a clean clone, on this 8-core machine with nothing else
-running, took 17 minutes of wall time. It signs off both configurations at
+running, took 18 minutes of wall time (17 minutes in an earlier run of the
+same circuits). It signs off both configurations at
 once, dac8 on 6 cores and unary_array on 2, and logs each stage:
 
 | Stage | Wall time |
 |---|---|
 | set-up, encoder synthesis, GDS, unit tests | 6 s, with the Python packages already installed |
-| `signoff run signoff/unary_array.toml -j 2` (DRC, LVS, extraction, 6 array runs, the layout fault) | 36 s |
-| `signoff run signoff/dac8.toml -j 6`, specification runs | 549 s |
-| `signoff run signoff/dac8.toml -j 6`, the planted fault (a whole `full` run at tt) | 472 s |
-| whole run | 1028 s |
+| `signoff run signoff/unary_array.toml -j 2` (DRC, LVS, extraction, 6 array runs, the layout fault) | 40 s |
+| `signoff run signoff/dac8.toml -j 6`, specification runs | 580 s |
+| `signoff run signoff/dac8.toml -j 6`, the planted fault (a whole `full` run at tt) | 497 s |
+| whole run | 1084 s |
 
 The CPU times of the runs are in the results table above. An `array` run
-takes about 10 s and the encoder's testbench under 1 s. The whole run used 56 minutes of CPU,
-so a 2-core machine, which runs the dac8 sign-off on one core, would need
-about an hour (not measured).
+takes about 10 s and the encoder's testbench under 1 s. The whole run used
+59 minutes of CPU, so a 2-core machine, which runs the dac8 sign-off on one
+core, would need about an hour (not measured).
 
 ### Longer records
 
@@ -242,7 +243,7 @@ must have the project's `shared` folder beside it, or the lock check fails.
 | Target | What it runs | Time |
 |---|---|---|
 | `make gds` | writes `build/gds/unary_array.gds` from `layout/unary_array.py` | about 2 s |
-| `make signoff` | both sign-offs side by side | about 17 minutes on 8 cores |
+| `make signoff` | both sign-offs side by side | about 18 minutes on 8 cores |
 | `make crossings` | every bench at the five crossings below | about 75 minutes of CPU |
 | `make psrr-transient` | the clocked ripple transient, four runs side by side | 19 to 23 minutes of CPU a run, about 23 minutes on 4 cores |
 | `make ramp-full` | all 4096 codes at tt, schematic array, two mismatch samples | 11 to 14 minutes of CPU a run |
