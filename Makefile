@@ -31,8 +31,8 @@ test: setup encoder
 
 # Every check of the sign-off, as CI runs it
 signoff: setup encoder gds
-	@echo "signoff: both configurations at once, about 25 minutes on 8 cores"
-	signoff run signoff/unary_array.toml -j 2 & signoff run $(CONFIG) -j 6; wait
+	@echo "signoff: both configurations at once, about 18 minutes on 8 cores"
+	signoff run signoff/unary_array.toml -j 2 & array=$$!; signoff run $(CONFIG) -j 6; status=$$?; wait $$array && exit $$status
 
 # Every code at every start position at tt, with mismatch samples 1 and 2, to check the
 # ramp bench's composition

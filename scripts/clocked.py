@@ -8,8 +8,8 @@ from dac8.measure import crossings, moves_in, value_at
 UNARY = 16
 BINARY = 4
 DATA = [f"v(du_{index})" for index in range(UNARY)] + [f"v(db_{index})" for index in range(BINARY)]
-GATES = [f"v(xdut.g{side}{kind}_{index})" for kind, count in (("u", UNARY), ("b", BINARY))
-         for index in range(count) for side in "np"]
+SHORT_BENCH_CORE = "xdut"
+WHOLE_CIRCUIT_CORE = "xdut.xcore"
 HOLD_MARGIN_MIN = 0.2e-9
 
 
@@ -20,7 +20,13 @@ def clock_edges(waves):
     return crossings(waves.time, clock, half, "rise"), crossings(waves.time, clock, half, "fall")
 
 
-def gate_moves(waves, rises, falls):
+def gate_names(core):
+    """Both switch gates of every cell of the dac8_core instance core."""
+    return [f"v({core}.g{side}{kind}_{index})" for kind, count in (("u", UNARY), ("b", BINARY))
+            for index in range(count) for side in "np"]
+
+
+def gate_moves(waves, rises, falls, core=SHORT_BENCH_CORE):
     """Times at which a switch gate crosses half of AVDD while CLK is high."""
     windows = []
     for rise in rises:
@@ -28,7 +34,7 @@ def gate_moves(waves, rises, falls):
         if len(later):
             windows.append((rise, later[0]))
     half = 0.5 * float(np.median(waves["v(avdd)"]))
-    return sorted({move for name in GATES for move in moves_in(waves.time, waves[name], half, windows)})
+    return sorted({move for name in gate_names(core) for move in moves_in(waves.time, waves[name], half, windows)})
 
 
 def hold_margin(waves, rises):
@@ -59,8 +65,8 @@ def gate_word(waves, time, kind, count, half):
     """Word of the cells whose GN gate is high, checking that GP is its complement."""
     word = 0
     for index in range(count):
-        high = value_at(waves.time, waves[f"v(xdut.xcore.gn{kind}_{index})"], time) > half
-        low = value_at(waves.time, waves[f"v(xdut.xcore.gp{kind}_{index})"], time) > half
+        high = value_at(waves.time, waves[f"v({WHOLE_CIRCUIT_CORE}.gn{kind}_{index})"], time) > half
+        low = value_at(waves.time, waves[f"v({WHOLE_CIRCUIT_CORE}.gp{kind}_{index})"], time) > half
         if high == low:
             raise MeasureError(f"cell {kind}{index}: both switch gates {'high' if high else 'low'} at {time * 1e9:.2f} ns")
         word |= int(high) << index

@@ -9,7 +9,7 @@ from benchpath import ROOT, figure, run_folder
 
 from dac8 import MeasureError
 from dac8.cells import cell_weights
-from dac8.gradient import cell_currents, read_unit_positions, ring_inl_lsb, row_order
+from dac8.gradient import gradient_figures, read_unit_positions, ring_inl_lsb, row_order
 from dac8.waves import read_wrdata
 
 GDS = ROOT / "build" / "gds" / "unary_array.gds"
@@ -28,9 +28,8 @@ def measured_weights(folder):
 
 def drawn_figures(positions):
     """Worst linear-gradient INL and bowl INL of one placement."""
-    linear = {kind: ring_inl_lsb(cell_currents(positions, kind))[0] for kind in LINEAR}
-    bowl = ring_inl_lsb(cell_currents(positions, "bowl"))[0]
-    return linear, bowl
+    figures = gradient_figures(positions)
+    return {kind: figures[kind].inl_lsb for kind in LINEAR}, figures["bowl"].inl_lsb
 
 
 def main():

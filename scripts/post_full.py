@@ -6,11 +6,11 @@ import sys
 
 import numpy as np
 from benchpath import ROOT, figure, run_folder
-from clocked import gate_word
+from clocked import WHOLE_CIRCUIT_CORE, gate_moves, gate_word
 
 from dac8 import MeasureError
 from dac8.function import Cycle, check_cycles
-from dac8.measure import crossings, mean_power, moves_in, value_at
+from dac8.measure import crossings, mean_power, value_at
 from dac8.rtc import selections
 from dac8.waves import read_wrdata
 
@@ -50,15 +50,8 @@ def main():
     for row, selection in zip(code_rows, reference):
         expected[row[0]] = (selection.unary, selection.binary)
 
-    # windows where CLK is high
-    windows = []
-    for rise in rises:
-        later = falls[falls > rise]
-        if len(later):
-            windows.append((rise, later[0]))
-    gate_names = [f"v(xdut.xcore.g{side}{kind}_{index})" for kind, count in (("u", UNARY), ("b", BINARY))
-                  for index in range(count) for side in "np"]
-    moves = sorted({move for name in gate_names for move in moves_in(time, waves[name], half, windows)})
+    # switch-gate moves while CLK is high
+    moves = gate_moves(waves, rises, falls, WHOLE_CIRCUIT_CORE)
 
     # sample each cycle 1 ns before the next update
     cycles = []

@@ -5,10 +5,10 @@ import sys
 
 import numpy as np
 from benchpath import figure, run_folder
-from clocked import gate_word
+from clocked import WHOLE_CIRCUIT_CORE, gate_moves, gate_word
 
 from dac8 import MeasureError
-from dac8.measure import crossings, moves_in, value_at
+from dac8.measure import crossings, value_at
 from dac8.rtc import selections
 from dac8.tone import rejection_db, rippled_supply, tone
 from dac8.waves import read_wrdata
@@ -41,10 +41,7 @@ def main():
     half = 0.5 * float(np.median(waves["v(avdd)"]))
 
     # fail where a switch gate moves while CLK is high
-    windows = [(rise, falls[falls > rise][0]) for rise in rises if np.any(falls > rise)]
-    gate_names = [f"v(xdut.xcore.g{side}{kind}_{index})" for kind, count in (("u", UNARY), ("b", BINARY))
-                  for index in range(count) for side in "np"]
-    moves = sorted({move for name in gate_names for move in moves_in(time, waves[name], half, windows)})
+    moves = gate_moves(waves, rises, falls, WHOLE_CIRCUIT_CORE)
     if moves:
         raise MeasureError(f"switch gates moved while CLK was high, first at {moves[0] * 1e9:.2f} ns")
 
