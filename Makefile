@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/dac8.toml
 export TMPDIR ?= /tmp
 
-.PHONY: all setup full test signoff tables stimulus ramp-full psrr-transient crossings clean
+.PHONY: all setup full test signoff tables stimulus ramp-full psrr-transient crossings noise plots flow latch-closing clean
 
 all: encoder
 
@@ -32,7 +32,7 @@ test: setup encoder
 # Every check of the sign-off, as CI runs it
 signoff: setup encoder gds
 	@echo "signoff: both configurations at once, about 18 minutes on 8 cores"
-	signoff run signoff/unary_array.toml -j 2 & array=$$!; signoff run $(CONFIG) -j 6; status=$$?; wait $$array && exit $$status
+	signoff run signoff/unary_array.toml -j 1 & array=$$!; signoff run $(CONFIG) -j 7; status=$$?; wait $$array && exit $$status
 
 # Every code at every start position at tt, with mismatch samples 1 and 2, to check the
 # ramp bench's composition
@@ -53,6 +53,24 @@ crossings: setup encoder gds
 	signoff sim benches/crossings.toml settle glitch psrr --corner $(CROSSINGS) --samples 0 -j 4 --out $(CROSSINGS_OUT)/short
 	signoff sim benches/crossings.toml ramp --corner $(CROSSINGS) --samples 2 -j 4 --out $(CROSSINGS_OUT)/ramp
 	signoff sim benches/crossings.toml full --corner fast_hot_low_avdd,fast_cold_low_avdd -j 2 --out $(CROSSINGS_OUT)/full
+
+# Place and route the encoder alone and print its violations and slacks
+flow:
+	bash logic/flow/run.sh build/flow
+
+# Measure the drivers' latch closing at ss, AVDD 1.62 V, which sets the flow's output hold
+latch-closing: setup
+	$(PYTHON) logic/flow/latch_closing.py --temp -20
+	$(PYTHON) logic/flow/latch_closing.py --temp 85
+
+# Output noise estimate by .noise at code 128 at the three corners, recorded in the datasheet
+noise: setup gds
+	@echo "noise: .noise at code 128 at tt, ss_cold and ff_hot, about 5 s of CPU each"
+	signoff sim benches/noise.toml noise --corner tt,ss_cold,ff_hot -j 2
+
+# Datasheet plots from the sign-off's run folders and the noise runs
+plots: setup
+	$(PYTHON) scripts/plot_datasheet.py build/signoff/dac8/spec build/signoff/dac8-noise/spec
 
 # Regenerate the gm/ID, mismatch and delay tables
 tables:

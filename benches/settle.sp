@@ -18,49 +18,25 @@ RIREF avdd iref 10meg
 VCLK clk_src 0 PULSE(0 {dvdd} 9.95n 100p 100p 9.9n 20n)
 XCLK clk_src 0 0 vbench vbench clk sky130_fd_sc_hd__clkbuf_4
 
-* The encoder is replaced by its own output flip-flops, clocked through its clock
-* chain, so the drivers see the encoder's timing at the rising edge.
-XCHAIN clk clk_root dvdd 0 rtc_clock_chain
-VDU_0 du_0_d 0 PWL(0n 0 60n 0 60.1n {dvdd} 100n {dvdd} 100.1n 0)
-VDU_1 du_1_d 0 PWL(0n 0 60n 0 60.1n {dvdd} 100n {dvdd} 100.1n 0)
-VDU_2 du_2_d 0 PWL(0n 0 60n 0 60.1n {dvdd} 100n {dvdd} 100.1n 0)
-VDU_3 du_3_d 0 PWL(0n 0 60n 0 60.1n {dvdd} 100n {dvdd} 100.1n 0)
-VDU_4 du_4_d 0 PWL(0n 0 60n 0 60.1n {dvdd} 100n {dvdd} 100.1n 0)
-VDU_5 du_5_d 0 PWL(0n 0 60n 0 60.1n {dvdd} 100n {dvdd} 100.1n 0)
-VDU_6 du_6_d 0 PWL(0n 0 60n 0 60.1n {dvdd} 100n {dvdd} 100.1n 0)
-VDU_7 du_7_d 0 PWL(0n 0 60n 0 60.1n {dvdd} 100n {dvdd} 100.1n 0)
-VDU_8 du_8_d 0 PWL(0n 0 60n 0 60.1n {dvdd} 100n {dvdd} 100.1n 0)
-VDU_9 du_9_d 0 PWL(0n 0 60n 0 60.1n {dvdd} 100n {dvdd} 100.1n 0)
-VDU_10 du_10_d 0 PWL(0n 0 60n 0 60.1n {dvdd} 100n {dvdd} 100.1n 0)
-VDU_11 du_11_d 0 PWL(0n 0 60n 0 60.1n {dvdd} 100n {dvdd} 100.1n 0)
-VDU_12 du_12_d 0 PWL(0n 0 60n 0 60.1n {dvdd} 100n {dvdd} 100.1n 0)
-VDU_13 du_13_d 0 PWL(0n 0 60n 0 60.1n {dvdd} 100n {dvdd} 100.1n 0)
-VDU_14 du_14_d 0 PWL(0n 0 60n 0 60.1n {dvdd} 100n {dvdd} 100.1n 0)
-VDU_15 du_15_d 0 0
-VDB_0 db_0_d 0 PWL(0n 0 60n 0 60.1n {dvdd} 100n {dvdd} 100.1n 0)
-VDB_1 db_1_d 0 PWL(0n 0 60n 0 60.1n {dvdd} 100n {dvdd} 100.1n 0)
-VDB_2 db_2_d 0 PWL(0n 0 60n 0 60.1n {dvdd} 100n {dvdd} 100.1n 0)
-VDB_3 db_3_d 0 PWL(0n 0 60n 0 60.1n {dvdd} 100n {dvdd} 100.1n 0)
-XF0 clk_root du_0_d vbench 0 0 dvdd dvdd du_0 sky130_fd_sc_hd__dfrtp_1
-XF1 clk_root du_1_d vbench 0 0 dvdd dvdd du_1 sky130_fd_sc_hd__dfrtp_1
-XF2 clk_root du_2_d vbench 0 0 dvdd dvdd du_2 sky130_fd_sc_hd__dfrtp_1
-XF3 clk_root du_3_d vbench 0 0 dvdd dvdd du_3 sky130_fd_sc_hd__dfrtp_1
-XF4 clk_root du_4_d vbench 0 0 dvdd dvdd du_4 sky130_fd_sc_hd__dfrtp_1
-XF5 clk_root du_5_d vbench 0 0 dvdd dvdd du_5 sky130_fd_sc_hd__dfrtp_1
-XF6 clk_root du_6_d vbench 0 0 dvdd dvdd du_6 sky130_fd_sc_hd__dfrtp_1
-XF7 clk_root du_7_d vbench 0 0 dvdd dvdd du_7 sky130_fd_sc_hd__dfrtp_1
-XF8 clk_root du_8_d vbench 0 0 dvdd dvdd du_8 sky130_fd_sc_hd__dfrtp_1
-XF9 clk_root du_9_d vbench 0 0 dvdd dvdd du_9 sky130_fd_sc_hd__dfrtp_1
-XF10 clk_root du_10_d vbench 0 0 dvdd dvdd du_10 sky130_fd_sc_hd__dfrtp_1
-XF11 clk_root du_11_d vbench 0 0 dvdd dvdd du_11 sky130_fd_sc_hd__dfrtp_1
-XF12 clk_root du_12_d vbench 0 0 dvdd dvdd du_12 sky130_fd_sc_hd__dfrtp_1
-XF13 clk_root du_13_d vbench 0 0 dvdd dvdd du_13 sky130_fd_sc_hd__dfrtp_1
-XF14 clk_root du_14_d vbench 0 0 dvdd dvdd du_14 sky130_fd_sc_hd__dfrtp_1
-XF15 clk_root du_15_d vbench 0 0 dvdd dvdd du_15 sky130_fd_sc_hd__dfrtp_1
-XF16 clk_root db_0_d vbench 0 0 dvdd dvdd db_0 sky130_fd_sc_hd__dfrtp_1
-XF17 clk_root db_1_d vbench 0 0 dvdd dvdd db_1 sky130_fd_sc_hd__dfrtp_1
-XF18 clk_root db_2_d vbench 0 0 dvdd dvdd db_2 sky130_fd_sc_hd__dfrtp_1
-XF19 clk_root db_3_d vbench 0 0 dvdd dvdd db_3 sky130_fd_sc_hd__dfrtp_1
+* The routed encoder takes 0, then 255 at the rising edge at 70 ns and 0 again
+* at 110 ns, from flip-flops clocked at the CLK pin. RTC_EN is low, so every run
+* starts at cell 0.
+
+* Release reset in the middle of the first clock cycle, so the encoder leaves reset
+* from a known state and registers its first code at 30 ns.
+VRST rst_src 0 PWL(0n 0 15n 0 15.1n {dvdd})
+XBRST rst_src 0 0 vbench vbench rst_n sky130_fd_sc_hd__buf_2
+XBRTC 0 0 0 vbench vbench rtc_en sky130_fd_sc_hd__buf_2
+VCODE code_d 0 PWL(0n 0 40n 0 40.1n {dvdd} 80n {dvdd} 80.1n 0)
+XFC0 clk code_d 0 0 vbench vbench code_0 sky130_fd_sc_hd__dfxtp_1
+XFC1 clk code_d 0 0 vbench vbench code_1 sky130_fd_sc_hd__dfxtp_1
+XFC2 clk code_d 0 0 vbench vbench code_2 sky130_fd_sc_hd__dfxtp_1
+XFC3 clk code_d 0 0 vbench vbench code_3 sky130_fd_sc_hd__dfxtp_1
+XFC4 clk code_d 0 0 vbench vbench code_4 sky130_fd_sc_hd__dfxtp_1
+XFC5 clk code_d 0 0 vbench vbench code_5 sky130_fd_sc_hd__dfxtp_1
+XFC6 clk code_d 0 0 vbench vbench code_6 sky130_fd_sc_hd__dfxtp_1
+XFC7 clk code_d 0 0 vbench vbench code_7 sky130_fd_sc_hd__dfxtp_1
+XENC clk rst_n rtc_en code_0 code_1 code_2 code_3 code_4 code_5 code_6 code_7 du_0 du_1 du_2 du_3 du_4 du_5 du_6 du_7 du_8 du_9 du_10 du_11 du_12 du_13 du_14 du_15 db_0 db_1 db_2 db_3 dvdd 0 rtc_encoder
 
 XDUT du_0 du_1 du_2 du_3 du_4 du_5 du_6 du_7 du_8 du_9 du_10 du_11 du_12 du_13 du_14 du_15 db_0 db_1 db_2 db_3 clk iref outp outn avdd 0 dac8_core
 

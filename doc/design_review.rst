@@ -140,8 +140,13 @@ which part will cover it, and that part stands in ``signoff/pending``.
      - The transistor side sweeps every code at two or more start positions
        on the whole core. A row of the project's own holds the model's slope
        within 1%, and a unit test plants a model-side error.
-     - ``agreement`` and its tests, with the behavioural model, which is not
-       built yet (``signoff/pending``: ``model``).
+     - ``agreement`` (rows model_inl and model_slope, 3 samples at every
+       corner), which sweeps every code at start positions 0 and 8 on the
+       whole core with its outputs open, and runs the model from the cell
+       currents, conductances and loads measured with the outputs held, in
+       the same ngspice run. ``tests/test_agreement.py`` plants a model with
+       its conductance term left out or flipped, a full scale 2% high and a
+       flipped sign, and each fails its figure.
    * - 14
      - The DVDD clock chain and input chains exist only in the SPICE writer.
        The OpenROAD flow builds its own clock tree and removes buffers that
@@ -152,8 +157,10 @@ which part will cover it, and that part stands in ``signoff/pending``.
      - Output minimum and maximum delays in the flow's SDC from the drivers'
        latch timing, and the transistor benches simulate the routed block's
        clock and data paths.
-     - ``flow`` slack and ``settle.hold_margin_ns``, with the flow, which is
-       not built yet (``signoff/pending``: ``flow``).
+     - ``flow`` (rows flow_violations, flow_slack_slow, flow_slack_fast,
+       and the project's own flow_netlist, which holds the routed netlist
+       equal to the simulated one), and ``settle.hold_margin_ns`` at every
+       corner, now measured with the routed encoder driven from its pins.
    * - 15
      - A planted fault reruns its row after the specification's runs, so the
        fault on ``full`` adds a whole ``full`` run in series. Signing off the
@@ -164,7 +171,10 @@ which part will cover it, and that part stands in ``signoff/pending``.
        stage's wall time. Each new fault is aimed at the shortest bench that
        catches it, and the array bench solves 17 points a run.
      - The wall time of each stage, which ``.ci/run`` logs and the README
-       records. The model's and the flow's runs are not built yet.
+       records. The swapped-output fault moved from ``full`` to the two-point
+       ``polarity`` deck, the model fault is aimed at ``sfdr`` and the logic
+       fault at ``logic``. ``full``'s sine was cut from 32 to 20 points once
+       the routed encoder took it past 10 minutes.
    * - 16
      - A 2.5 us run of the whole circuit at tt with the tolerances of ``full``
        had cycles in which the encoder's output register took a mixture of
@@ -191,4 +201,6 @@ which part will cover it, and that part stands in ``signoff/pending``.
      - ``full.errors`` at every corner (rows function_tt and function). With
        the input chains taken out, ``full`` at ff_hot failed 35 cycles of 35
        (design note "Encoder takes the next code"). ``full`` at the two fast
-       crossings has none. The flow's minimum input delay is not built yet.
+       crossings has none. The delay chains were later replaced by the
+       flow's own hold repair against a minimum input delay of 0 at the CLK
+       pin, and ``full`` simulates the routed netlist.

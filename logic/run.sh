@@ -2,6 +2,14 @@
 # Encoder logic testbench
 set -euo pipefail
 
+# With --report, print the figures and leave the judgement to the sign-off
+report=0
+case "${1:-}" in
+  --report) report=1 ;;
+  "") ;;
+  *) echo "usage: run.sh [--report]" >&2; exit 2 ;;
+esac
+
 out=build/logic
 log="$out/tb_rtc_encoder.log"
 mkdir -p "$out"
@@ -27,6 +35,10 @@ if [ "$(printf '%s\n' "$failures" | grep -c .)" -ne 1 ] || \
    [ "$(printf '%s\n' "$unknowns" | grep -c .)" -ne 1 ]; then
   echo "run.sh: the bench did not print exactly one failures line and one unknowns line" >&2
   exit 1
+fi
+if [ "$report" -eq 1 ]; then
+  echo "run.sh: $failures failures, $unknowns unknowns"
+  exit 0
 fi
 if [ "$failures" -ne 0 ] || [ "$unknowns" -ne 0 ]; then
   echo "run.sh: FAIL" >&2

@@ -10,12 +10,9 @@ from collections import Counter
 from pathlib import Path
 
 TOP = "rtc_encoder"
-CLOCK_CHAIN = "rtc_clock_chain"
-INPUT_DELAY = "rtc_input_delay"
 KIT_PREFIX = "sky130_fd_sc_hd__"
 POWER_PINS = {"VPWR": "DVDD", "VPB": "DVDD", "VGND": "DVSS", "VNB": "DVSS"}
 PORT_ORDER = ("clk", "rst_n", "rtc_en", "code", "unary", "bin")
-CLOCK_PORT = "clk"
 
 
 class NetlistError(Exception):
@@ -63,7 +60,7 @@ def group_end(text, opening):
 
 
 class Liberty:
-    """Pin directions and functions of the cells that are asked for."""
+    """Pin directions of the cells that are asked for."""
 
     def __init__(self, path):
         self.path = path
@@ -86,12 +83,8 @@ class Liberty:
         for pin in re.finditer(r'\bpin\s*\(\s*"?(\w+)"?\s*\)\s*\{', body):
             block = body[pin.end() - 1:group_end(body, pin.end() - 1)]
             direction = re.search(r'\bdirection\s*:\s*"?(\w+)"?', block)
-            function = re.search(r'\bfunction\s*:\s*"([^"]*)"', block)
-            pins[pin.group(1)] = {
-                "direction": direction.group(1) if direction else None,
-                "function": function.group(1).replace(" ", "") if function else None,
-            }
-        info = {"pins": pins, "sequential": re.search(r'\b(ff|latch)\s*\(', body) is not None}
+            pins[pin.group(1)] = {"direction": direction.group(1) if direction else None}
+        info = {"pins": pins}
         self.cells[name] = info
         return info
 
@@ -99,24 +92,13 @@ class Liberty:
         return [pin for pin, info in self.cell(name)["pins"].items()
                 if info["direction"] == "output"]
 
-    def buffer_polarity(self, name):
-        """True for a buffer, False for an inverter, an error for anything else."""
-        pins = self.cell(name)["pins"]
-        inputs = [pin for pin, info in pins.items() if info["direction"] == "input"]
-        outputs = self.outputs(name)
-        if len(inputs) != 1 or len(outputs) != 1:
-            raise NetlistError(f"{name} is not a one-input, one-output cell")
-        function = pins[outputs[0]]["function"]
-        if function in (inputs[0], f"({inputs[0]})"):
-            return True
-        if function in (f"!{inputs[0]}", f"(!{inputs[0]})", f"!({inputs[0]})"):
-            return False
-        raise NetlistError(f"{name} is neither a buffer nor an inverter ({function})")
-
 
 def spice_name(text):
     name = re.sub(r"[^A-Za-z0-9_]", "_", text).strip("_")
-    return name or "net"
+    # Prefix numbered nets, because ngspice may read 000 as ground
+    if not name or name[0].isdigit():
+        name = f"n{name}"
+    return name
 
 
 def port_nodes(module):
@@ -149,27 +131,6 @@ class Namer:
         return name
 
 
-def chain_lines(name, prefix, stages, kit_ports, liberty, input_node, output_node):
-    """Instance lines of a buffer chain from input_node to output_node."""
-    inverting = sum(not liberty.buffer_polarity(cell) for cell in stages)
-    if inverting % 2:
-        raise NetlistError(f"{name} would invert its signal ({inverting} inverting stages)")
-    if not stages:
-        return [f"Vshort {input_node} {output_node} 0"]
-    lines = []
-    node = input_node
-    for number, cell in enumerate(stages, start=1):
-        cell_input = next(pin for pin, info in liberty.cell(cell)["pins"].items()
-                          if info["direction"] == "input")
-        cell_output = liberty.outputs(cell)[0]
-        last = number == len(stages)
-        following = output_node if last else f"{prefix}_{number}"
-        connections = {cell_input: node, cell_output: following}
-        lines.append(instance_line(f"Xstage_{number}", cell, kit_ports, connections))
-        node = following
-    return lines
-
-
 def instance_line(instance, cell, kit_ports, connections):
     if cell not in kit_ports:
         raise NetlistError(f"{cell} has no .subckt in the kit netlist")
@@ -194,7 +155,46 @@ def wrap(words, width=100):
     return lines
 
 
-def convert(design, kit_ports, liberty, clock_stages, input_stages, source):
+def read_spef(text):
+    """Total capacitance of every net of a SPEF file, in farads, by net name."""
+    scale = {"PF": 1e-12, "FF": 1e-15, "NF": 1e-9, "F": 1.0}
+    unit = re.search(r"^\*C_UNIT\s+(\S+)\s+(\S+)", text, re.MULTILINE)
+    if not unit or unit.group(2).upper() not in scale:
+        raise NetlistError("SPEF file has no capacitance unit")
+    factor = float(unit.group(1)) * scale[unit.group(2).upper()]
+    names = {}
+    name_map = re.search(r"^\*NAME_MAP\s*$(.*?)^\s*$", text, re.MULTILINE | re.DOTALL)
+    if name_map:
+        for line in name_map.group(1).splitlines():
+            fields = line.split()
+            if len(fields) == 2:
+                names[fields[0]] = fields[1]
+    totals = {}
+    for match in re.finditer(r"^\*D_NET\s+(\S+)\s+(\S+)", text, re.MULTILINE):
+        name = names.get(match.group(1), match.group(1)).replace("\\", "")
+        try:
+            totals[name] = float(match.group(2)) * factor
+        except ValueError:
+            raise NetlistError(f"SPEF net {name} has capacitance {match.group(2)!r}") from None
+    if not totals:
+        raise NetlistError("SPEF file has no nets")
+    return totals
+
+
+def net_bits(module):
+    """Bit of every named net, with bus bits as name[index]."""
+    bits = {}
+    nets = {**module.get("ports", {}), **module.get("netnames", {})}
+    for netname, net in nets.items():
+        offset = net.get("offset", 0)
+        count = len(net["bits"])
+        for index, bit in enumerate(net["bits"]):
+            number = offset + (count - 1 - index if net.get("upto") else index)
+            bits[netname if count == 1 else f"{netname}[{number}]"] = bit
+    return bits
+
+
+def convert(design, kit_ports, liberty, source, wire_loads=None):
     modules = design.get("modules", {})
     if TOP not in modules:
         raise NetlistError(f"module {TOP} not in the netlist")
@@ -211,21 +211,14 @@ def convert(design, kit_ports, liberty, clock_stages, input_stages, source):
         types[kind] += 1
 
     # Name the nets
-    namer = Namer([node for _, _, _, node in ports] + ["DVDD", "DVSS", "clk_root"])
+    namer = Namer([node for _, _, _, node in ports] + ["DVDD", "DVSS"])
     names = {}
-    port_bits = {}
     for port, direction, bit, node in ports:
         if not isinstance(bit, int):
             raise NetlistError(f"port {node} is tied to constant {bit}")
-        if bit in port_bits:
-            raise NetlistError(f"ports {port_bits[bit]} and {node} share one net")
-        port_bits[bit] = node
-        if port == CLOCK_PORT:
-            names[bit] = "clk_root"
-        elif direction == "input":
-            names[bit] = namer.take(f"{node.lower()}_delayed")
-        else:
-            names[bit] = node
+        if bit in names:
+            raise NetlistError(f"ports {names[bit]} and {node} share one net")
+        names[bit] = node
     for netname, net in sorted(module.get("netnames", {}).items()):
         if net.get("hide_name"):
             continue
@@ -272,33 +265,29 @@ def convert(design, kit_ports, liberty, clock_stages, input_stages, source):
                 raise NetlistError(f"output {node} has no driving cell")
             output_types[drivers[bit]] += 1
 
+    # Load every routed net with its extracted capacitance
+    loads = []
+    if wire_loads is not None:
+        bits = net_bits(module)
+        for net, capacitance in sorted(wire_loads.items()):
+            if net not in bits:
+                raise NetlistError(f"SPEF net {net} is not in the netlist")
+            node = node_of(bits[net], f"SPEF net {net}")
+            loads.append(f"Cwire_{spice_name(node)} {node} DVSS {capacitance * 1e15:.4f}f")
+
     # Assemble the file
     port_list = [node for _, _, _, node in ports] + ["DVDD", "DVSS"]
     lines = [
-        f"* {TOP} gate netlist, generated by scripts/gates_to_spice.py from {source} (Yosys JSON)",
-        f"* Kit cells are sky130_fd_sc_hd subcircuits, to be included from the kit netlist",
-        "",
-        f".subckt {CLOCK_CHAIN} CLK CLK_ROOT DVDD DVSS",
-        *chain_lines(CLOCK_CHAIN, "clk", clock_stages, kit_ports, liberty, "CLK", "CLK_ROOT"),
-        f".ends {CLOCK_CHAIN}",
-        "",
-        f".subckt {INPUT_DELAY} IN OUT DVDD DVSS",
-        *chain_lines(INPUT_DELAY, "tap", input_stages, kit_ports, liberty, "IN", "OUT"),
-        f".ends {INPUT_DELAY}",
+        f"* {TOP} gate netlist, generated by scripts/gates_to_spice.py from {source}",
+        "* Kit cells are sky130_fd_sc_hd subcircuits, to be included from the kit netlist",
         "",
         *wrap([".subckt", TOP] + port_list),
+        *body,
     ]
-    for port, direction, bit, node in ports:
-        if port == CLOCK_PORT:
-            lines.append(f"Xclock {node} clk_root DVDD DVSS {CLOCK_CHAIN}")
-    for port, direction, bit, node in ports:
-        if port != CLOCK_PORT and direction == "input":
-            lines.append(f"Xdelay_{node.lower()} {node} {names[bit]} DVDD DVSS {INPUT_DELAY}")
-    lines += body
+    if loads:
+        lines += ["* extracted wire capacitance of each net, lumped to DVSS", *loads]
     lines += [f".ends {TOP}", ""]
-
-    sequential = {kind for kind in output_types if liberty.cell(kind)["sequential"]}
-    return "\n".join(lines), types, output_types, sequential
+    return "\n".join(lines), types, output_types, len(loads)
 
 
 def main(argv=None):
@@ -306,16 +295,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Write the encoder gate netlist as a SPICE subcircuit.")
     parser.add_argument("netlist", type=Path, help="Yosys JSON netlist")
     parser.add_argument("-o", "--output", type=Path, required=True, help="SPICE file to write")
-    parser.add_argument("--clock-stages", type=int, default=2,
-                        help="buffers from CLK to the flip-flops, counting the root (default 2)")
-    parser.add_argument("--clock-cell", default=f"{KIT_PREFIX}clkbuf_4",
-                        help="cell of every clock stage before the root")
-    parser.add_argument("--clock-root-cell", default=f"{KIT_PREFIX}clkbuf_16",
-                        help="cell of the last clock stage, which drives every flip-flop")
-    parser.add_argument("--input-stages", type=int, default=3,
-                        help="buffers in front of every data input (default 3, 0 for none)")
-    parser.add_argument("--input-cell", default=f"{KIT_PREFIX}clkbuf_1",
-                        help="cell of the input delay stages")
+    parser.add_argument("--spef", type=Path, help="extracted parasitics, lumped onto each net")
     parser.add_argument("--liberty", type=Path, default=liberty_default,
                         help="kit liberty file for pin directions (default from PDK_ROOT)")
     parser.add_argument("--kit-spice", type=Path, default=spice_default,
@@ -324,23 +304,17 @@ def main(argv=None):
 
     if args.liberty is None or args.kit_spice is None:
         parser.error("PDK_ROOT is not set and --liberty or --kit-spice is missing")
-    if args.clock_stages < 1:
-        parser.error("--clock-stages must be at least 1")
-    if args.input_stages < 0:
-        parser.error("--input-stages cannot be negative")
-    for path in (args.netlist, args.liberty, args.kit_spice):
-        if not path.is_file():
+    for path in (args.netlist, args.liberty, args.kit_spice, args.spef):
+        if path is not None and not path.is_file():
             parser.error(f"{path} not found")
-
-    clock_stages = [args.clock_cell] * (args.clock_stages - 1) + [args.clock_root_cell]
-    input_stages = [args.input_cell] * args.input_stages
 
     try:
         design = json.loads(args.netlist.read_text())
         kit_ports = read_subckt_ports(args.kit_spice)
         liberty = Liberty(args.liberty)
-        text, types, output_types, sequential = convert(
-            design, kit_ports, liberty, clock_stages, input_stages, args.netlist.name)
+        wire_loads = read_spef(args.spef.read_text()) if args.spef else None
+        source = args.netlist.name + (f" and {args.spef.name}" if args.spef else "")
+        text, types, output_types, loads = convert(design, kit_ports, liberty, source, wire_loads)
     except (NetlistError, json.JSONDecodeError, KeyError) as error:
         print(f"gates_to_spice: {error}", file=sys.stderr)
         return 1
@@ -353,20 +327,10 @@ def main(argv=None):
     print(f"{sum(types.values())} cells in {TOP}")
     for kind, count in sorted(types.items()):
         print(f"  {count:4d}  {kind}")
-    print("clock chain: " + " -> ".join(clock_stages))
-    ports = design["modules"][TOP]["ports"]
-    delayed = sum(len(port["bits"]) for name, port in ports.items()
-                  if port["direction"] == "input" and name != CLOCK_PORT)
-    if input_stages:
-        print(f"input delay: {len(input_stages)} x {args.input_cell} on each of {delayed} inputs")
-    else:
-        print("input delay: none")
     for kind, count in sorted(output_types.items()):
-        role = "flip-flop" if kind in sequential else "combinational cell"
-        print(f"outputs: {count} driven by {role} {kind}")
-    if len(sequential) != len(output_types):
-        print("gates_to_spice: some outputs are not driven by flip-flops", file=sys.stderr)
-        return 1
+        print(f"outputs: {count} driven by {kind}")
+    if args.spef:
+        print(f"wire loads: {loads} nets from {args.spef.name}")
     return 0
 
 

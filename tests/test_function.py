@@ -3,7 +3,7 @@
 import pytest
 
 from dac8 import MeasureError
-from dac8.function import NOMINAL_SLOPE, Cycle, check_cycles
+from dac8.function import NOMINAL_SLOPE, Cycle, check_cycles, two_code_slope
 
 CODES = [0, 115, 74, 85, 44, 105, 48, 31, 255, 128, 127, 3]
 
@@ -84,3 +84,18 @@ def test_garbled_output_fails():
     cycles[0] = cycles[0]._replace(vout="n/a")
     with pytest.raises(MeasureError, match="not a number"):
         check_cycles(cycles)
+
+
+def test_two_code_slope_reads_one_lsb_per_code():
+    assert two_code_slope((0, 255), (-0.5, 0.5)) == pytest.approx(1.0 / 255)
+
+
+def test_two_code_slope_keeps_its_sign_in_either_order():
+    assert two_code_slope((255, 0), (0.5, -0.5)) == pytest.approx(1.0 / 255)
+    assert two_code_slope((0, 255), (0.5, -0.5)) == pytest.approx(-1.0 / 255)
+
+
+@pytest.mark.parametrize("codes, levels", [((0, 0), (0.1, 0.2)), ((0,), (0.1,)), ((0, 255), (0.1, float("nan")))])
+def test_two_code_slope_rejects_bad_input(codes, levels):
+    with pytest.raises(MeasureError):
+        two_code_slope(codes, levels)

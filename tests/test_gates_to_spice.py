@@ -91,52 +91,63 @@ def test_kit_port_order_and_supplies(tmp_path, kit):
     status, text = convert(tmp_path, kit, small_design())
     assert status == 0
     body = subckt(text, "rtc_encoder")
-    assert "Xcell_0 clk_root code_0_delayed rst_n_delayed DVSS DVSS DVDD DVDD UNARY_0 " \
-           f"{KIT}dfrtp_1" in body
-    assert f"Xcell_2 code_1_delayed rtc_en_delayed DVSS DVSS DVDD DVDD hop {KIT}nand2_1" in body
+    assert f"Xcell_0 CLK CODE_0 RST_N DVSS DVSS DVDD DVDD UNARY_0 {KIT}dfrtp_1" in body
+    assert f"Xcell_2 CODE_1 RTC_EN DVSS DVSS DVDD DVDD hop {KIT}nand2_1" in body
     assert not any(line.startswith(f".subckt {KIT}") for line in text.splitlines())
 
 
-def test_default_chains(tmp_path, kit):
+def test_only_the_encoder_is_written(tmp_path, kit):
     status, text = convert(tmp_path, kit, small_design())
     assert status == 0
-    clock = subckt(text, "rtc_clock_chain")
-    assert clock[0] == ".subckt rtc_clock_chain CLK CLK_ROOT DVDD DVSS"
-    assert [line.split()[-1] for line in clock[1:]] == [f"{KIT}clkbuf_4", f"{KIT}clkbuf_16"]
-    assert clock[-1].split()[-2] == "CLK_ROOT"
-    delay = subckt(text, "rtc_input_delay")
-    assert delay[0] == ".subckt rtc_input_delay IN OUT DVDD DVSS"
-    assert [line.split()[-1] for line in delay[1:]] == [f"{KIT}clkbuf_1"] * 3
+    assert [line.split()[1] for line in text.splitlines() if line.startswith(".subckt")] == ["rtc_encoder"]
+    assert not any(line.startswith(("V", "C")) for line in subckt(text, "rtc_encoder"))
+
+
+def test_numbered_nets_are_prefixed(tmp_path, kit):
+    design = small_design()
+    design["modules"]["rtc_encoder"]["netnames"] = {"_000_": {"hide_name": 0, "bits": [20]}}
+    status, text = convert(tmp_path, kit, design)
+    assert status == 0
+    assert f"Xcell_2 CODE_1 RTC_EN DVSS DVSS DVDD DVDD n000 {KIT}nand2_1" in subckt(text, "rtc_encoder")
+
+
+def test_wire_loads_from_spef(tmp_path, kit, cases):
+    status, text = convert(tmp_path, kit, small_design(), "--spef", str(cases / "flow_small.spef"))
+    assert status == 0
     body = subckt(text, "rtc_encoder")
-    assert "Xclock CLK clk_root DVDD DVSS rtc_clock_chain" in body
-    for port in ("RST_N", "RTC_EN", "CODE_0", "CODE_1"):
-        assert f"Xdelay_{port.lower()} {port} {port.lower()}_delayed DVDD DVSS rtc_input_delay" in body
+    loads = sorted(line for line in body if line.startswith("C"))
+    assert loads == ["Cwire_CLK CLK DVSS 3.5000f", "Cwire_CODE_1 CODE_1 DVSS 2.1000f",
+                     "Cwire_hop hop DVSS 1.2500f"]
+    assert "6_final" not in text.splitlines()[0] and "flow_small.spef" in text.splitlines()[0]
 
 
-def test_chain_options(tmp_path, kit):
-    status, text = convert(tmp_path, kit, small_design(), "--clock-stages", "3",
-                           "--clock-cell", f"{KIT}clkbuf_2", "--input-stages", "5",
-                           "--input-cell", f"{KIT}dlygate4sd3_1")
+def test_spef_in_femtofarads(tmp_path, kit, cases):
+    spef = tmp_path / "ff.spef"
+    spef.write_text((cases / "flow_small.spef").read_text().replace("*C_UNIT 1 PF", "*C_UNIT 1 FF")
+                    .replace("*D_NET *1 0.00125", "*D_NET *1 1.25"))
+    status, text = convert(tmp_path, kit, small_design(), "--spef", str(spef))
     assert status == 0
-    clock = [line.split()[-1] for line in subckt(text, "rtc_clock_chain")[1:]]
-    assert clock == [f"{KIT}clkbuf_2", f"{KIT}clkbuf_2", f"{KIT}clkbuf_16"]
-    delay = [line.split()[-1] for line in subckt(text, "rtc_input_delay")[1:]]
-    assert delay == [f"{KIT}dlygate4sd3_1"] * 5
+    assert "Cwire_hop hop DVSS 1.2500f" in subckt(text, "rtc_encoder")
 
 
-def test_no_input_delay(tmp_path, kit):
-    status, text = convert(tmp_path, kit, small_design(), "--input-stages", "0")
-    assert status == 0
-    assert subckt(text, "rtc_input_delay")[1:] == ["Vshort IN OUT 0"]
-
-
-def test_inverting_chain_is_refused(tmp_path, kit):
-    status, _ = convert(tmp_path, kit, small_design(), "--input-stages", "3",
-                        "--input-cell", f"{KIT}clkinv_1")
+@pytest.mark.parametrize("garble", [
+    lambda text: text.replace("*1 hop", "*1 elsewhere"),
+    lambda text: text.replace("*C_UNIT 1 PF", ""),
+    lambda text: text.replace("*D_NET *1 0.00125", "*D_NET *1 1.2.5"),
+    lambda text: "\n".join(line for line in text.splitlines() if not line.startswith("*D_NET")),
+])
+def test_garbled_spef_is_refused(tmp_path, kit, cases, capsys, garble):
+    spef = tmp_path / "garbled.spef"
+    spef.write_text(garble((cases / "flow_small.spef").read_text()))
+    status, text = convert(tmp_path, kit, small_design(), "--spef", str(spef))
     assert status == 1
-    status, text = convert(tmp_path, kit, small_design(), "--input-stages", "2",
-                           "--input-cell", f"{KIT}clkinv_1")
-    assert status == 0
+    assert text == ""
+    assert "gates_to_spice:" in capsys.readouterr().err
+
+
+def test_missing_spef_is_refused(tmp_path, kit):
+    with pytest.raises(SystemExit):
+        convert(tmp_path, kit, small_design(), "--spef", str(tmp_path / "none.spef"))
 
 
 def test_internal_cell_is_refused(tmp_path, kit, capsys):
@@ -158,4 +169,4 @@ def test_report(tmp_path, kit, capsys):
     assert status == 0
     report = capsys.readouterr().out
     assert f"4  {KIT}dfrtp_1" in report
-    assert f"outputs: 4 driven by flip-flop {KIT}dfrtp_1" in report
+    assert f"outputs: 4 driven by {KIT}dfrtp_1" in report

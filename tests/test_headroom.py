@@ -1,13 +1,14 @@
 """Cascode and source headroom tests"""
 
-import subprocess
-import sys
 from pathlib import Path
 
 import pytest
 
 from dac8 import MeasureError
 from dac8.headroom import CELLS, asserted_cells, headroom, operating_point, unit_count
+
+import post_scripts
+from post_scripts import printed_figures
 
 ROOT = Path(__file__).resolve().parents[1]
 POST = ROOT / "scripts" / "post_headroom.py"
@@ -62,16 +63,7 @@ def write_bench_files(folder, code, op):
 
 
 def run_post(folder):
-    return subprocess.run([sys.executable, str(POST), str(folder)], capture_output=True, text=True)
-
-
-def figures(text):
-    found = {}
-    for line in text.splitlines():
-        name, equals, value = line.partition(" = ")
-        if equals:
-            found[name.strip()] = float(value)
-    return found
+    return post_scripts.run_post(POST, folder)
 
 
 def test_cells_and_units():
@@ -210,7 +202,7 @@ def test_post_script_prints_the_figures(tmp_path):
         write_bench_files(tmp_path, code, op)
     result = run_post(tmp_path)
     assert result.returncode == 0, result.stderr
-    found = figures(result.stdout)
+    found = printed_figures(result.stdout)
     assert found["cascode_margin_mv"] == pytest.approx((0.62 - SOURCE - CASCODE_VDSAT) * 1e3, abs=1e-3)
     assert found["source_margin_mv"] == pytest.approx((SOURCE - SOURCE_VDSAT) * 1e3, abs=1e-3)
     assert found["node_a_min_v"] == pytest.approx(0.62)

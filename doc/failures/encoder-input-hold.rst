@@ -17,6 +17,10 @@ showing the binary word of the next code, and a largest error of 14.9 LSB.
 Each data input now passes a chain of four clkbuf_1 cells before its
 flip-flop, a longer delay than the clock chain's, so that the pins can be
 specified with a hold time of zero at CLK. With these chains ``full`` reads 0
-failing cycles at tt, ss_cold and ff_hot. The hold time at the pin has not been
-measured apart; the flow, with its minimum input delay set to match, is to
-check it and is not built yet.
+failing cycles at tt, ss_cold and ff_hot.
+
+The chains have since been replaced by the OpenROAD flow's own hold repair.
+Its SDC sets a minimum input delay of 0 at the CLK pin, the flow delays each
+input beyond the routed clock insertion, and the benches simulate the routed
+netlist. The input hold slack is 0.60 ns at the slow corner and 0.18 ns at the
+fast corner (the `flow` bench), and ``full`` reads 0 failing cycles on it.

@@ -75,3 +75,16 @@ def check_cycles(cycles, nominal_slope=NOMINAL_SLOPE, tolerance=SLOPE_TOLERANCE)
         if reasons:
             failed.append((index, reasons))
     return FunctionResult(len(failed), float(np.max(error_lsb)), fit.slope * 1e3, slope_ok, failed)
+
+
+def two_code_slope(codes, vout):
+    """Slope of VOUT in V per code between two codes, lower code first or not."""
+    codes = [float(code) for code in codes]
+    vout = [float(value) for value in vout]
+    if len(codes) != 2 or len(vout) != 2:
+        raise MeasureError(f"two codes and two levels are needed, not {len(codes)} and {len(vout)}")
+    if not all(np.isfinite(codes + vout)):
+        raise MeasureError("a code or a level is not a finite number")
+    if codes[0] == codes[1]:
+        raise MeasureError("both codes are the same, so no slope can be taken")
+    return (vout[1] - vout[0]) / (codes[1] - codes[0])

@@ -1,0 +1,66 @@
+"""Shared set-up of the model's command benches"""
+
+import os
+import sys
+import time
+from pathlib import Path
+
+from benchpath import figure
+
+from dac8 import MeasureError
+from dac8.parameters import describe, format_parameters, read_parameters, run_deck
+
+__all__ = ["figure", "characterise", "environment", "main_guard"]
+
+
+def environment():
+    """Run folder, deck header, cell netlist and AVDD from the sign-off's variables."""
+    values = {}
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"):
+        value = os.environ.get(name)
+        if not value:
+            raise MeasureError(f"{name} is not set, so the bench has no corner to run")
+        values[name] = value
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        if not Path(values[name]).is_file():
+            raise MeasureError(f"{name} names {values[name]}, which does not exist")
+    try:
+        vdd = float(values["SIGNOFF_VDD"])
+    except ValueError:
+        raise MeasureError(f"SIGNOFF_VDD is {values['SIGNOFF_VDD']!r}, not a number") from None
+    folder = Path(values["SIGNOFF_DIR"])
+    folder.mkdir(parents=True, exist_ok=True)
+    return folder, values["SIGNOFF_HEADER"], values["SIGNOFF_NETLIST"], vdd
+
+
+def characterise(folder, header, netlist, vdd, ramp_starts=(), clocked=True):
+    """Run the parameter deck, print every parameter and write the model's parameter file."""
+    cpu = run_deck(folder, header, netlist, vdd, ramp_starts, clocked)
+    print(f"ngspice took {cpu:.1f} s of CPU", flush=True)
+    parameters, checks = read_parameters(folder, vdd, clocked)
+    for line in describe(parameters):
+        print(line)
+    if not clocked:
+        print("latency and glitch areas not measured: the static ramp holds each code for whole cycles")
+    for name, side, error in checks["superposition"]:
+        print(f"superposition check, every cell {name}, side {side.upper()}: {error * 1e9:+.3f} nA")
+    if "latencies" in checks:
+        on, off = checks["latencies"]
+        print(f"latency at turn-on {on * 1e9:.4f} ns, at turn-off {off * 1e9:.4f} ns, "
+              f"differential tau {checks['tau'] * 1e9:.4f} ns")
+    path = folder / "model_parameters.txt"
+    path.write_text(format_parameters([parameters]))
+    print(f"wrote {path}", flush=True)
+    return parameters, path
+
+
+def main_guard(main):
+    """Run main, turning a measurement error into a non-zero exit."""
+    started = time.process_time()
+    try:
+        main()
+    except MeasureError as error:
+        sys.exit(f"error: {error}")
+    children = os.times()
+    print(f"CPU time: {time.process_time() - started + children.children_user + children.children_system:.1f} s "
+          f"(Python, ngspice and Icarus)", flush=True)

@@ -132,7 +132,9 @@ Each bench was run once outside CI at the crossings that the specification's
 ranges allow (`make crossings`, configuration `benches/crossings.toml`). The
 headroom figures are from the schematic array, because that bench reads each
 device's vdsat by its schematic path, and every other figure is from the
-extracted array. `ramp` ran two mismatch samples and the others none.
+extracted array. `ramp` ran two mismatch samples and the others none. The
+rows of `settle`, `glitch` and `full` were run again on the routed encoder;
+`headroom`, `psrr` and `ramp` have no encoder in them and were not.
 
 | Crossing | Process | AVDD | DVDD | Temp | Passives |
 |---|---|---|---|---|---|
@@ -148,9 +150,9 @@ extracted array. `ramp` ran two mismatch samples and the others none.
 | `headroom.source_margin_mv` | at least 100 | 172.5 | 129.4 | 139.9 | 182.5 | 181.6 |
 | `headroom.node_a_min_v` | | 0.691 | 0.723 | 0.787 | 0.786 | 1.019 |
 | `headroom.out_drop_v` | | 0.444 | 0.623 | 0.626 | 0.446 | 0.445 |
-| `settle.settle_ns` | at most 15 | 3.17 | 5.42 | 5.42 | 3.07 | 3.02 |
-| `settle.hold_margin_ns` | at least 0.2 | 0.656 | 0.674 | 0.286 | 0.256 | 0.687 |
-| `glitch.impulse_pvs` | at most 15 | 4.96 | 5.23 | 5.68 | 5.14 | 5.96 |
+| `settle.settle_ns` | at most 15 | 3.20 | 5.46 | 5.43 | 3.09 | 3.04 |
+| `settle.hold_margin_ns` | at least 0.2 | 0.798 | 0.806 | 0.347 | 0.314 | 0.829 |
+| `glitch.impulse_pvs` | at most 15 | 4.98 | 5.26 | 5.68 | 5.17 | 6.00 |
 | `psrr.avdd_mid_db` | at least 40 | 68.7 | 65.0 | 65.8 | 69.4 | 69.8 |
 | `psrr.avdd_full_db` | at least 40 | 49.6 | 45.0 | 46.5 | 50.7 | 51.9 |
 | `psrr.dvdd_mid_db` | at least 40 | 221 | 205 | 216 | 220 | 206 |
@@ -158,7 +160,7 @@ extracted array. `ramp` ran two mismatch samples and the others none.
 | `ramp.inl_lsb`, 2 samples | at most 1 | 0.153 to 0.273 | 0.120 to 0.216 | 0.125 to 0.224 | 0.158 to 0.283 | 0.153 to 0.273 |
 | `ramp.dnl_lsb`, 2 samples | at most 0.5 | 0.098 to 0.164 | 0.080 to 0.127 | 0.078 to 0.136 | 0.097 to 0.172 | 0.098 to 0.164 |
 | `full.errors` | 0 | not run | not run | 0 | 0 | not run |
-| `full.max_error_lsb` | | | | 0.014 | 0.007 | |
+| `full.max_error_lsb` | | | | 0.019 | 0.007 | |
 | `full.slope_mv` | 3.922 +/- 20% | | | 4.618 | 3.292 | |
 
 The source margin's limit of 0.1 V and the cascode's of 50 mV are the
@@ -221,14 +223,15 @@ of the sign-off run in the results table, and show the extracted array.
 ## Quick start
 
 You need ngspice 45, Yosys with `read_slang`, Icarus Verilog, Magic, netgen,
-KLayout, Python 3 with pip, the sky130A PDK under `PDK_ROOT`, and the sign-off
+KLayout, OpenROAD with OpenROAD-flow-scripts under `FLOW_HOME`, Python 3 with
+pip, the sky130A PDK under `PDK_ROOT`, and the sign-off
 command `signoff`, which judges every figure against the specification. Two
 commands do all the set-up on a fresh machine:
 
 | Command | What it does | Time |
 |---|---|---|
-| `make full` | installs the Python packages, synthesises the encoder, draws the array, and runs the whole circuit with its encoder at the typical corner, printing its figures | about 8 minutes of CPU, silent while ngspice runs |
-| `make test` | installs the Python packages, synthesises the encoder, runs the unit tests of the measurements, the layout and the netlist writer, and the encoder's logic testbench | about 10 s |
+| `make full` | installs the Python packages, places and routes the encoder, draws the array, and runs the whole circuit with its encoder at the typical corner, printing its figures | about 2 minutes for the flow, then about 9 minutes of CPU, silent while ngspice runs |
+| `make test` | installs the Python packages, places and routes the encoder, runs the unit tests of the measurements, the model, the flow's report reader, the layout and the netlist writer, and the encoder's logic testbench | about 2 minutes for the flow, then about 15 s |
 
 `signoff run signoff/dac8.toml` and `signoff run signoff/unary_array.toml`
 run every bench at every corner and sample and hold each figure to its limit.
@@ -261,12 +264,13 @@ must have the project's `shared` folder beside it, or the lock check fails.
 | IREF | input | 0.77 to 0.84 V | reference current of 62.75 uA sunk by the DAC from AVDD |
 | OUTP, OUTN | output | AVDD - 0.63 V to AVDD | VOUT = V(OUTP) - V(OUTN) = 500 ohm x 3.922 uA x (2 CODE - 271) |
 
-CODE, RTC_EN and RST_N have a hold time of zero at the CLK pin, because each
-passes a delay chain of kit cells that is longer than the encoder's clock
-insertion. They can therefore come from flip-flops clocked by the same CLK
-net. A code sampled at a rising edge of CLK reaches the switches at the next
-falling edge, 1.5 cycles after it was sampled by the chip's logic. Reset clears
-every selection, so all current goes to OUTP.
+CODE, RTC_EN and RST_N have a hold time of zero and a setup time of 6 ns at
+the CLK pin, so they can come from flip-flops clocked by the same CLK net. The
+encoder's flow holds it to both, with a minimum input delay of 0 and a maximum
+of 14 ns, and its hold repair delays each input beyond the encoder's clock
+insertion. A code sampled at a rising edge of CLK reaches the switches at the
+next falling edge, 1.5 cycles after it was launched by the chip's logic.
+Reset clears every selection, so all current goes to OUTP.
 
 ## Design
 
@@ -311,10 +315,12 @@ so it has no second operating point to start from and no loop whose phase
 margin could be shown. The driver latches regenerate only while CLK is high,
 as digital storage.
 
-The encoder registers its 20 outputs at each rising edge of CLK through a
-chain of three kit clock buffers on DVDD. That insertion keeps the drivers'
-hold margin at the rising edge at 0.26 ns at the worst crossing
-(fast_cold_low_avdd: ff, -20 C, DVDD 1.98 V, AVDD 1.62 V).
+The encoder registers its 20 outputs at each rising edge of CLK. It is placed
+and routed by the stock OpenROAD flow (see "Encoder flow" below), and the
+benches simulate the routed netlist with its clock tree, hold buffers and
+wire capacitance. The drivers' latches close 0.26 ns after CLK rises at the
+slow AVDD, and the flow keeps every output from changing until 0.2 ns after
+that.
 
 ## Layout
 
@@ -336,6 +342,91 @@ position back from the GDS. The array measures 96.4 x 65.0 um.
 
 The plot is written by `scripts/plot_layout.py` from the GDS.
 
+## Behavioural model
+
+The behavioural model `model/dac8_model.sv` is real-number SystemVerilog run
+in Icarus. It instantiates the encoder's own RTL for the selection of cells,
+and at every falling edge of CLK it moves each output toward the level that
+the new selection settles at.
+
+Each output side s (P or N) is a Norton source of its load, with open-circuit
+voltage V_Ls and conductance G_Ls, which includes the leakage of the cells
+steered away from it. A cell k on side s draws I_ks + g_ks (V - V0), where V0
+is the voltage at which it was measured. The settled side voltage is
+
+    V_s = (G_Ls V_Ls - sum (I_ks - g_ks V0)) / (G_Ls + sum g_ks)
+
+summed over the cells on s. Each side leaves its present value for that level
+after a fixed latency L from the falling edge, with a time constant
+tau_s = C_s / (G_Ls + sum g_ks). A cell adds the glitch area A_on (data going
+high) or A_off (data going low) to the cycle in which it switches. Once per
+cycle the model writes VOUT = V_P - V_N as the exact average of the
+exponentials over the cycle, plus the glitch areas divided by the period.
+
+Each model bench first measures the parameters on the core
+(`benches/model_core.spice`) at the corner and mismatch sample of its run,
+in one ngspice run on one instance, so every parameter shares one mismatch
+draw. Nothing is cached, and no bench reads another's results.
+
+| Parameter | Measured by |
+|---|---|
+| I_ks, g_ks, and the side that each data level steers to | outputs held by sources, each cell alone against all others low and all others high, at V0 = AVDD - 0.25 V and 0.1 V away |
+| V_Ls, G_Ls | the same holds with no cell on the side, OUTN moving against OUTP so that the 1 ohm supply resistor carries no signal |
+| C_s | AC analysis of the open output at 100 MHz, mid-scale |
+| L, A_on, A_off | clocked transient in which unary cell 8 turns on and off; each area is the integral over the cycle of VOUT less the model's own response |
+
+Every cell takes the glitch areas of unary cell 8, because all 20 cells have
+the same switch pair and driver. At tt, without mismatch, the bench reads
+62.854 uA and 2.03 nS for each unary cell, 3.924 uA and 0.18 nS for the 1 LSB
+cell, 500.0 ohm and 1.20 pF on each side, L = 0.296 ns, A_on = -0.23 pV s
+and A_off = +0.25 pV s. The cells' conductance is about 1/60,000 of the
+loads', so it moves the INL by under 0.01 LSB.
+
+| Bench | What it runs |
+|---|---|
+| `sfdr` | the six tones (bins 31, 251, 1021, 2039, 3067 and 4093 of 8192) of a 12-bit sine at -0.5 dBFS, truncated to 8 bits after triangular dither of plus or minus one LSB from a fixed seed, each record twice in a row with RTC on; the SFDR to Nyquist of the second record's 8192 cycle averages, worst tone |
+| `spurs` | the nominal tt currents with 20 seeds of 1% unit-cell mismatch (binary cells 1% x sqrt(16/n)), the worst spur over the six tones for each seed with RTC off and on; the median with RTC off less the median with RTC on |
+| `agreement` | every code at start positions 0 and 8 on the transistors with the outputs open, and the model's static ramp at the same start positions from the held-output measurements of the same run; the largest difference of end-point INL, and the slope error |
+
+The transistor side of `agreement` is never composed from cell currents,
+because that sum is the one that the model makes, so a model without its
+conductance term would still agree. End-point INL cancels gain and polarity, so the project's own row
+model_slope holds the model's slope within 1% of the transistors'.
+
+## Encoder flow
+
+The encoder is placed and routed by the stock OpenROAD flow for sky130hd
+(`logic/flow/config.mk` and `logic/flow/constraint.sdc`). `make encoder`
+runs it in `build/encoder/flow` on two threads in about 2 minutes, and
+`bash logic/flow/run.sh FOLDER` runs it anywhere else. The flow synthesises
+`rtl/rtc_encoder.sv` with Yosys's slang front end and repairs timing at the
+slow and fast Liberty corners (ss_100C_1v60 and ff_n40C_1v95) with 0.1 ns of
+setup and hold margin. It then times each corner alone in OpenSTA on the
+routed block with its extracted parasitics. The bench `flow` reruns it in its
+own run folder and prints the routing and antenna violations, the worst slack
+at each corner, and the number of lines in which its routed netlist differs
+from the one that the transistor benches simulate.
+
+| Constraint | Value |
+|---|---|
+| Clock | 20 ns at CLK, with a 5% early and late derate on cells and nets |
+| Input delay of CODE, RTC_EN and RST_N | at least 0 ns and at most 14 ns after CLK rises |
+| Output delay of UNARY and BIN | no change before 0.46 ns after CLK rises, settled 1 ns before CLK falls |
+| Drive and load | dfxtp_1 on the data inputs, clkbuf_4 on CLK, 30 fF on each output |
+
+The minimum output delay is the latest closing of the drivers' latches plus
+0.2 ns. The latches close 0.26 ns after CLK, measured on `dac8_core` at ss,
+AVDD 1.62 V and -20 C by `logic/flow/latch_closing.py` as the time by which
+CK has risen and CKB has fallen through half of AVDD (`make latch-closing`).
+
+`scripts/gates_to_spice.py` converts the final netlist into the subcircuit
+`rtc_encoder`, with the extracted capacitance of each net lumped to DVSS.
+Taps, fill and decap cells are left out, and the routing's resistance is not
+simulated. `full` simulates the subcircuit inside `dac8`, and `settle` and
+`glitch` drive it from its pins with RTC_EN low and CODE from flip-flops
+clocked at the CLK pin, so the drivers see the routed clock tree, its hold
+buffers and its output buffers.
+
 ## Benches
 
 The benches are plain ngspice decks in `benches/`. Each prints its figures as
@@ -345,21 +436,26 @@ tests in `tests/`.
 
 | Bench | What it runs |
 |---|---|
-| `full` | dac8 with the encoder's gate netlist: reset, the MSB sequence 7, 4, 5, 2, 6, 3, 1, 5, then one 32-point full-scale sine, with inputs from flip-flops clocked at the CLK pin. Each cycle fails where VOUT lies over 0.5 LSB from the fitted line, where the switched cells differ from the Python reference, or where a switch gate moves while CLK is high. Every cycle fails where the slope is negative or off 3.922 mV per code by more than 20%. |
+| `full` | dac8 with the encoder's gate netlist: reset, the MSB sequence 7, 4, 5, 2, 6, 3, 1, 5, then one 20-point full-scale sine, with inputs from flip-flops clocked at the CLK pin. Each cycle fails where VOUT lies over 0.5 LSB from the fitted line, where the switched cells differ from the Python reference, or where a switch gate moves while CLK is high. Every cycle fails where the slope is negative or off 3.922 mV per code by more than 20%. |
 | `ramp` | DC sweeps with the drivers in circuit, CLK low and the data through kit buffers: the 16 unary levels at each of the 16 start positions and the 16 binary words once, composed into the 256 codes of each start position; end-point INL and DNL, worst start position |
 | `ramp_full` | the same circuit swept over all 256 codes at each start position, with the ramp's composition taken from the same points; not part of the sign-off (`make ramp-full`, configuration `benches/long.toml`) |
-| `settle` | 0 to 255 and back through the encoder's own flip-flops and clock chain; settling to 0.5 LSB from the falling CLK edge, and the drivers' hold margin |
-| `glitch` | 127 to 128 and back with the start position held; integral of VOUT less a step at its midpoint crossing over 10 ns |
+| `settle` | 0 to 255 and back through the routed encoder from its pins, RTC_EN low; settling to 0.5 LSB from the falling CLK edge, and the drivers' hold margin, which fails the bench below 0.2 ns |
+| `glitch` | 127 to 128 and back through the routed encoder with RTC_EN low; integral of VOUT less a step at its midpoint crossing over 10 ns |
+| `polarity` | the core at codes 0 and 255, CLK low and the data through kit buffers; VOUT's slope in mV per code, which the project's own row polarity holds at 3.922 mV within 20% |
 | `psrr` | AC analysis at 1 MHz with 50 mV in series with AVDD, then DVDD, at codes 128 and 255 |
 | `array` | the drawn array with the real bias, switch pairs, drivers and loads, CLK low and the data through kit buffers: each cell steered into OUTN alone, 17 DC points; end-point INL of the 16 unary levels, worst start position, and the systematic figures from the GDS |
 | `headroom` | operating points at codes 0, 128 and 255: each cascode's and source's vds less its vdsat, node A, VCN and the lowest output (`benches/crossings.toml`, schematic array) |
 | `psrr_tran` | the whole circuit with its encoder running at tt, 50 mV of 1 MHz ripple on AVDD or DVDD, codes 128 and 255 held, the 1 MHz component of VOUT by a DFT over whole periods (`make psrr-transient`) |
 | `logic` | the encoder's self-checking testbench in Icarus, with an X check of every output from reset on |
+| `flow` | the encoder through the OpenROAD flow, its violations and slacks (see "Encoder flow") |
+| `sfdr`, `spurs`, `agreement` | the behavioural model with parameters measured on the core (see "Behavioural model") |
 
 ## Status
 
-The unary array is drawn, and dac8 is signed off on its extraction. The
-behavioural model and the OpenROAD flow of the encoder are not built, and so
-neither are the two planted faults that they need. Each of these stands in
-`signoff/pending` with its reason, together with the model's and the flow's
-rows.
+Every row of the specification is built and measured: the transistor rows on
+the drawn and extracted array, the model's rows from parameters measured on
+the same netlists, and the encoder's flow. `signoff/pending` is empty, and
+both configurations end `SIGNOFF PASS`. Four planted faults are caught: the
+swapped outputs (`polarity`), the array in row order (`array_gradient`), the
+8 LSB binary source with seven units (`randomization`) and the LFSR's
+feedback from bit 13 (`logic_bench`).

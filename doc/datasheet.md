@@ -1,0 +1,297 @@
+# dac8 datasheet
+
+dac8 is an 8-bit, 50 MS/s current-steering DAC for SKY130 (sky130A). It
+synthesises the excitation sine of a bioimpedance-spectroscopy chip and is
+built to sit on the same die as the chip's logic. It sinks 1 mA full scale,
+differential, into two on-chip 500 ohm kit poly loads returned to AVDD, and
+gives 1 Vpp differential into 1 pF on each output.
+
+The four MSBs of the code select a run of consecutive cells from a ring of 16
+unary cells of 16 LSB each. The run starts at the same cell for four codes and
+then jumps to a cell picked by a 15-bit LFSR, so the mismatch of the unary
+cells turns into noise instead of harmonics (randomized thermometer coding, or
+RTC). The four LSBs drive binary cells of 1, 2, 4 and 8 LSB. Every cell is a
+cascoded NMOS source with an NMOS switch pair, driven by a latch on AVDD that
+is open while CLK is low. The encoder is synthesised logic on DVDD.
+
+## Pins
+
+| Pin | Direction | Level | Description |
+|---|---|---|---|
+| AVDD, AVSS | supply | 1.62 to 1.98 V | analog supply and ground |
+| DVDD, DVSS | supply | 1.62 to 1.98 V | encoder supply and ground, independent of AVDD |
+| CLK | input | DVDD | conversion clock, 50 MHz, 50% duty cycle |
+| RST_N | input | DVDD | encoder reset, asserted low, released synchronously to CLK |
+| CODE[7:0] | input | DVDD | offset-binary code, sampled at the rising edge of CLK |
+| RTC_EN | input | DVDD | 1 randomizes the start position, 0 holds it (plain thermometer coding) |
+| IREF | input | 0.77 to 0.84 V | reference current of 62.75 uA sunk by the DAC from AVDD |
+| OUTP, OUTN | output | AVDD - 0.63 V to AVDD | differential output, see the transfer function below |
+
+## Operating conditions
+
+| Condition | Value |
+|---|---|
+| AVDD and DVDD | 1.62 to 1.98 V each, in any combination |
+| Temperature | -20 to 85 C |
+| IREF | 62.75 uA (16 LSB) from the chip's bias generator |
+| CLK | 50 MHz, 50% duty cycle |
+| Load on each output | 1 pF |
+
+The sign-off runs every bench at three corners. AVDD is the corner's supply and
+DVDD its parameter `dvdd`.
+
+| Corner | Process | AVDD | DVDD | Temperature | Resistors and capacitors |
+|---|---|---|---|---|---|
+| tt | tt | 1.80 V | 1.80 V | 27 C | typical |
+| ss_cold | ss | 1.62 V | 1.62 V | -20 C | high |
+| ff_hot | ff | 1.98 V | 1.98 V | 85 C | low |
+
+Every bench except `full` was also run once at five crossings that the ranges
+above allow (`benches/crossings.toml`), and `full` at two of them. The
+crossings pair the process with the other extreme of supply, temperature or
+passives.
+
+| Crossing | Process | AVDD | DVDD | Temperature | Resistors and capacitors |
+|---|---|---|---|---|---|
+| slow_cold_low_passives | ss | 1.62 V | 1.62 V | -20 C | low |
+| slow_hot_low_supply | ss | 1.62 V | 1.62 V | 85 C | high |
+| fast_hot_low_avdd | ff | 1.62 V | 1.98 V | 85 C | high |
+| fast_cold_low_avdd | ff | 1.62 V | 1.98 V | -20 C | low |
+| slow_cold_low_dvdd | ss | 1.98 V | 1.62 V | -20 C | low |
+
+## Transfer function
+
+One LSB is 1 mA / 255 = 3.922 uA, and one code moves VOUT by 3.922 mV with
+the nominal 500 ohm loads. The total output current is 271 LSB (1.063 mA) at every code,
+because one unary cell is always idle, so the output is
+
+VOUT = V(OUTP) - V(OUTN) = 500 ohm x 3.922 uA x (2 CODE - 271)
+
+which is -531 mV at code 0 and +469 mV at code 255. The load resistance
+follows the process and temperature of the kit's poly, so the span moves with
+it (1.00 V at tt, 1.11 V at ss_cold and 0.88 V at ff_hot in the `ramp` runs).
+Each output stays between AVDD - 0.63 V and AVDD at every corner and crossing.
+
+An asserted cell steers its current into the load of OUTN. Reset clears every
+selection, so all current goes to OUTP and VOUT reads as at code 0.
+
+## Timing
+
+CODE and RTC_EN are sampled at the rising edge of CLK. The drivers' latches
+are open while CLK is low, so VOUT moves at the next falling edge, half a
+cycle after the sampling edge. Counted from the rising edge at which your
+logic launches CODE, the output follows 1.5 cycles later. RST_N clears the
+encoder as soon as it is asserted and must be released synchronously to CLK.
+
+| Parameter | Value | Notes |
+|---|---|---|
+| Hold time of CODE, RTC_EN and RST_N at CLK | 0 | the flow's minimum input delay; its hold repair delays each input beyond the clock insertion, so the inputs can come from flip-flops on the same CLK net |
+| Setup time of CODE, RTC_EN and RST_N at CLK | 6 ns | the flow's maximum input delay of 14 ns, timed at ss_100C_1v60 and ff_n40C_1v95 with a 5% derate |
+| Sampling edge to output step | 0.5 cycle (10 ns) | the falling edge of CLK |
+| Falling CLK edge to the midpoint of a one-LSB step (`glitch.latency_ns`) | 0.15 to 0.35 ns | ff_hot to ss_cold |
+| Settling of a full-scale step to 0.5 LSB, from the falling CLK edge (`settle.settle_ns`) | 3.18 to 5.14 ns | ff_hot to ss_cold, at most 5.42 ns at the crossings |
+| Drivers' hold margin at the rising edge (`settle.hold_margin_ns`) | 0.298 to 0.655 ns | at least 0.256 ns at the crossings, 0.2 ns required |
+
+With RTC_EN high, the start cell of the run is 0 for the first four codes after
+reset and then changes every fourth code to the four low bits of the LFSR
+(polynomial 1 + x + x^15, seeded with 1 at reset). With RTC_EN low the start
+cell holds, and the DAC is a plain thermometer DAC.
+
+## Performance
+
+The table holds every row that the sign-off holds dac8 and the drawn unary
+array to, with the project's own rows model_slope and array_gradient among
+them. "Extracted" means the unary array's capacitance extraction with
+every other block as a schematic, which is how every dac8 bench runs. A range
+gives the least and the worst of the mismatch samples, and a row without
+samples runs without mismatch. Unless noted, each figure is from the sign-off
+run of CI (`signoff run signoff/dac8.toml`).
+
+| Row | Figure | Limit | tt | ss_cold | ff_hot | Run |
+|---|---|---|---|---|---|---|
+| function_tt | `full.errors` (cycles) | 0 | 0 | | | extracted, whole circuit with its encoder |
+| function | `full.errors` (cycles) | 0 | 0 | 0 | 0 | extracted, whole circuit with its encoder |
+| power | `full.power_mw` | at most 5, at tt | 2.22 | 1.98 | 2.48 | extracted, the other corners printed for reference |
+| dnl | `ramp.dnl_lsb` | at most 0.5 | 0.082 to 0.149 | 0.090 to 0.164 | 0.075 to 0.136 | extracted, 5 samples |
+| inl | `ramp.inl_lsb` | at most 1 | 0.136 to 0.248 | 0.151 to 0.273 | 0.123 to 0.225 | extracted, 5 samples |
+| settling | `settle.settle_ns` | at most 15 | 4.05 | 5.14 | 3.18 | extracted |
+| glitch | `glitch.impulse_pvs` | at most 15 | 6.09 | 5.48 | 6.73 | extracted |
+| psrr_avdd_mid | `psrr.avdd_mid_db` | at least 40 | 67.7 to 67.8 | 65.9 to 66.1 | 69.0 to 69.1 | extracted, 3 samples |
+| psrr_avdd_full | `psrr.avdd_full_db` | at least 40 | 49.7 to 49.8 | 47.0 to 47.1 | 51.0 to 51.1 | extracted, 3 samples |
+| psrr_dvdd_mid | `psrr.dvdd_mid_db` | at least 40 | 215 to 216 | 218 | 178 to 179 | extracted, 3 samples |
+| psrr_dvdd_full | `psrr.dvdd_full_db` | at least 40 | 190 | 191 | 153 | extracted, 3 samples |
+| sfdr | `sfdr.sfdr_dbc` | at least 56 | not yet measured | | | model |
+| sfdr_stretch | `sfdr.sfdr_dbc` | at least 62, stretch | not yet measured | | | model |
+| randomization | `spurs.improvement_db` | at least 6, at tt | not yet measured | | | model |
+| model_inl | `agreement.inl_error_lsb` | at most 0.2 | not yet measured | | | model against the transistors |
+| model_slope | `agreement.slope_error_pct` | at most 1 | not yet measured | | | model against the transistors |
+| logic_bench | `logic.failures` | 0 | 0 | | | RTL in Icarus, once |
+| logic_reset | `logic.unknowns` | 0 | 0 | | | RTL in Icarus, once |
+| flow_violations | `flow.violations` | 0 | not yet measured | | | encoder through OpenROAD |
+| flow_slack_slow | `flow.slack_slow_ns` | at least 0 | not yet measured | | | encoder through OpenROAD |
+| flow_slack_fast | `flow.slack_fast_ns` | at least 0 | not yet measured | | | encoder through OpenROAD |
+| array_inl | `array.inl_lsb` | at most 1 | 0.069 to 0.216 | 0.120 to 0.236 | 0.098 to 0.192 | extracted array with the bias, switches, drivers and loads as schematics, 5 samples, `signoff run signoff/unary_array.toml` at tt and `signoff sim` at the other corners |
+| array_gradient | `array.gradient_lsb` | at most 0.2, at tt | 0.128 | | | drawn unit positions read from the GDS |
+
+The power row holds at tt only, because the specification sets power at the
+typical corner with the encoder included. `full.slope_mv` reads 3.928, 4.369
+and 3.468 mV per code at tt, ss_cold and ff_hot against 3.922 mV plus or minus
+20%, and `full.max_error_lsb` stays at or below 0.009 LSB.
+
+`array.inl_lsb` is the end-point INL of the 16 unary levels alone, worst of
+the 16 start positions. `array.gradient_lsb` is the worst of that INL under a
+linear gradient of 1% of the cell current along x, y or the diagonal, for the
+drawn ring order (0.078, 0.128 and 0.082 LSB). Plain row-by-row order would
+read 0.412 LSB along y.
+
+The DVDD rows read far above their limit because the only small-signal path
+from DVDD ends at kit buffers whose outputs sit at a rail. Substrate and
+package coupling are not modelled. A clocked transient at tt with 50 mV of
+1 MHz ripple, the encoder running and the array's schematic without mismatch
+reads 68.8 and 51.8 dB for AVDD at codes 128 and 255, and above 129 and 119 dB
+for DVDD. The DVDD figures are bounds set by the record's own floor.
+
+### At the crossings
+
+The worst figure over the five crossings, each from one run without mismatch
+except `ramp`, which ran two mismatch samples:
+
+| Figure | Limit | Worst | At |
+|---|---|---|---|
+| `settle.settle_ns` | at most 15 | 5.46 | slow_hot_low_supply |
+| `settle.hold_margin_ns` | at least 0.2 | 0.314 | fast_cold_low_avdd |
+| `glitch.impulse_pvs` | at most 15 | 6.00 | slow_cold_low_dvdd |
+| `psrr.avdd_mid_db` | at least 40 | 65.0 | slow_hot_low_supply |
+| `psrr.avdd_full_db` | at least 40 | 45.0 | slow_hot_low_supply |
+| `psrr.dvdd_mid_db`, `psrr.dvdd_full_db` | at least 40 | 205, 178 | slow_hot_low_supply |
+| `ramp.inl_lsb` | at most 1 | 0.283 | fast_cold_low_avdd |
+| `ramp.dnl_lsb` | at most 0.5 | 0.172 | fast_cold_low_avdd |
+| `headroom.cascode_margin_mv` | at least 50 | 98.9 | slow_hot_low_supply, schematic array |
+| `headroom.source_margin_mv` | at least 100 | 129.4 | slow_hot_low_supply, schematic array |
+| `full.errors` | 0 | 0 | fast_hot_low_avdd and fast_cold_low_avdd, the only crossings run |
+| `full.slope_mv` | 3.922 +/- 20% | 4.618 and 3.292 | fast_hot_low_avdd and fast_cold_low_avdd |
+
+The margins of the headroom bench are the design's own rules for the cascodes
+and the sources, and they come from the array's schematic because the bench
+reads each device's vdsat by its schematic path.
+
+## Plots
+
+The plots are written by `scripts/plot_datasheet.py` from the run folders of
+`signoff sim`, and each title names the run, the corner, the mismatch and the
+netlist. The linearity, settling and glitch runs gave the same figures as the
+sign-off run in the table above. To write them again, run
+
+```
+signoff sim signoff/dac8.toml ramp --corner tt,ss_cold,ff_hot -j 2 --out build/work/ramp
+signoff sim signoff/dac8.toml settle glitch --corner tt,ss_cold,ff_hot -j 2 --out build/work/short
+signoff sim benches/noise.toml noise --corner tt,ss_cold,ff_hot -j 2 --out build/work/noise
+python3 scripts/plot_datasheet.py build/work/ramp/spec build/work/short/spec build/work/noise/spec \
+    --only linearity settle glitch noise --run "signoff sim"
+```
+
+Each bench folder is read from the first of the given folders that holds it.
+Without a folder the script reads the sign-off's own, `build/signoff/dac8/spec`.
+It stops with an error where a bench or a corner is missing.
+
+### Static linearity
+
+INL and DNL against the end-point line of each of the 16 start positions, for
+the five mismatch samples of the sign-off.
+
+![Static linearity at tt](plots/linearity_tt.png)
+
+![Static linearity at ss_cold](plots/linearity_ss_cold.png)
+
+![Static linearity at ff_hot](plots/linearity_ff_hot.png)
+
+### Settling
+
+The full-scale steps of the `settle` bench, 0 to 255 and back, against the
+time from the falling edge at the CLK pin. The lower panel gives the error to
+the settled value with the band of 0.5 LSB.
+
+![Settling at tt](plots/settle_tt.png)
+
+![Settling at ss_cold](plots/settle_ss_cold.png)
+
+![Settling at ff_hot](plots/settle_ff_hot.png)
+
+### Glitch
+
+The mid-scale carry of the `glitch` bench, 127 to 128 and back with the start
+position held. The falling step is drawn inverted, so both steps rise by one
+LSB.
+
+![Glitch at tt](plots/glitch_tt.png)
+
+![Glitch at ss_cold](plots/glitch_ss_cold.png)
+
+![Glitch at ff_hot](plots/glitch_ff_hot.png)
+
+### Whole circuit
+
+The `full` bench at tt, with the encoder's gate netlist: reset, the MSB
+sequence 7, 4, 5, 2, 6, 3, 1, 5 and one 20-point full-scale sine. This plot is
+from the sign-off run of CI.
+
+![Whole circuit at tt](plots/full_tt.png)
+
+### Drawn array
+
+The unary array as drawn, from `scripts/plot_layout.py`.
+
+![The drawn unary array](plots/unary_array.png)
+
+### Spectrum
+
+The spectrum of the behavioural model, RTC against plain thermometer coding,
+is not yet measured. The script writes it with `--only spectrum` from the
+model's `sfdr` run folders.
+
+## Output noise
+
+The output noise is an estimate from ngspice's `.noise` about the operating
+point at mid-scale (code 128, start position 0) with CLK held low, so every
+driver latch is open and the data come through kit buffers as in the `ramp`
+bench. The output is V(OUTP, OUTN) with the extracted array and no mismatch.
+The bench (`benches/noise.sp`) is not a sign-off row, and you run it with
+`signoff sim benches/noise.toml noise --corner tt,ss_cold,ff_hot`, which takes
+about 5 s of CPU a corner.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Density at 1 MHz (`noise.density_1mhz_nv`, nV/sqrt(Hz)) | 10.59 | 11.40 | 9.78 |
+| Integrated from 1 kHz to 25 MHz (`noise.rms_1k_25m_uv`, uV rms) | 48.4 | 51.0 | 45.6 |
+| Thermal noise of the two loads alone (`noise.load_floor_nv`, nV/sqrt(Hz)) | 4.07 | 3.94 | 4.18 |
+| Share of the power at 1 MHz from the unary and binary sources (`noise.sources_share_pct`) | 81% | 84% | 78% |
+| Share of the power at 1 MHz from the loads (`noise.loads_share_pct`) | 15% | 12% | 18% |
+| Share of the power at 1 MHz that is flicker noise (`noise.flicker_share_pct`) | 21% | 26% | 16% |
+
+The current sources set the noise. Their flicker noise rises below about
+100 kHz and reaches about 90 nV/sqrt(Hz) at 1 kHz at tt, and above 100 MHz the
+output pole rolls the density off. The noise integrated to 25 MHz is about
+27 dB below the quantization noise at tt (3.922 mV / sqrt(12), 1.13 mV rms).
+
+![Output noise density](plots/noise.png)
+
+The bench checks its own inputs at every corner before it reports. One kit
+load alone, the `res_high_po` pair of `output_load`, gives 4kTR to within 0.01%
+at its own resistance and temperature. The thick-oxide VCN diode
+(`nfet_g5v0d10v5` W 6 L 4) alone at 15.7 uA gives a positive channel noise of
+1.50 to 1.52 times 4kT gm. The kit gives a fully-on `nfet_g5v0d10v5` negative
+thermal noise, but this diode is in saturation, and in the core it adds 34 to
+43 pV/sqrt(Hz) at the output. Every device's part of the density at 1 MHz is
+zero or above, and their sum matches the analysis.
+
+The estimate leaves out the following, so take it as a floor for the noise
+in use:
+
+- switching and sampled noise, because ngspice has no periodic noise analysis
+  and its devices are silent in a transient. The clocked drivers, the encoder
+  and the jitter of CLK are therefore not included.
+- the noise of IREF, which is an ideal source in the bench. At code 128 the
+  cells split almost evenly between the outputs, so its noise is mostly common
+  mode there, and it grows toward code 0 and code 255.
+- other codes and mismatch samples, which were not run.
+- coupling through the substrate, the package and DVDD.
