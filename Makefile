@@ -31,7 +31,7 @@ test: setup encoder
 
 # Every check of the sign-off, as CI runs it
 signoff: setup encoder gds
-	@echo "signoff: both configurations at once, about 18 minutes on 8 cores"
+	@echo "signoff: both configurations at once, about 21 minutes on 8 cores"
 	signoff run signoff/unary_array.toml -j 1 & array=$$!; signoff run $(CONFIG) -j 7; status=$$?; wait $$array && exit $$status
 
 # Every code at every start position at tt, with mismatch samples 1 and 2, to check the
@@ -70,7 +70,9 @@ noise: setup gds
 
 # Datasheet plots from the sign-off's run folders and the noise runs
 plots: setup
-	$(PYTHON) scripts/plot_datasheet.py build/signoff/dac8/spec build/signoff/dac8-noise/spec
+	$(PYTHON) scripts/plot_datasheet.py build/signoff/dac8/spec build/signoff/dac8-noise.sim.noise/spec \
+	  --only full linearity settle glitch noise
+	$(PYTHON) scripts/plot_datasheet.py build/signoff/dac8/spec --only spectrum --corner tt
 
 # Regenerate the gm/ID, mismatch and delay tables
 tables:

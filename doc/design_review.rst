@@ -63,7 +63,8 @@ which part will cover it, and that part stands in ``signoff/pending``.
      - A negative slope, or one outside 3.922 mV per code plus or minus 20%,
        fails every cycle. ``full`` prints ``slope_mv``.
      - ``full.errors``, ``tests/test_function.py``, and the planted fault
-       ``tests/faults/swap_outputs.patch`` aimed at the row function_tt.
+       ``tests/faults/swap_outputs.patch``, now aimed at the project's own row
+       polarity, a two-point check of the same slope on the core.
    * - 6
      - From seed 1 the low LFSR bits read 15 after any 3 to 14 shifts, so the
        first eight codes pass with a slipped or broken LFSR.
@@ -71,8 +72,9 @@ which part will cover it, and that part stands in ``signoff/pending``.
      - The start positions at codes 0, 4, 16, 20, 32, 48 and 60 are typed into
        the logic bench and the Python reference, and the bench runs past code
        64.
-     - ``logic.failures`` and ``tests/test_rtc.py``. The planted logic fault is
-       not built yet.
+     - ``logic.failures`` and ``tests/test_rtc.py``, and the planted fault
+       ``tests/faults/lfsr_tap13.patch`` (the feedback from bit 13), which the
+       row logic_bench fails with 324 failing selections.
    * - 7
      - The drawn array needs a configuration of kind analog, and it cannot
        include the limits of kind models.

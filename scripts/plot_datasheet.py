@@ -235,7 +235,7 @@ def plot_spectrum(folder, run, corner, output):
     if len(files) != 1:
         raise MeasureError(f"{folder}: {len(files)} spectrum files, expected one spectrum_BIN.csv")
     bins, rtc, thermometer = read_spectrum(files[0])
-    figure, axis = plt.subplots(figsize=(7, 3.4))
+    figure, axis = plt.subplots(figsize=(7, 3.6))
     # leave out DC, which holds the output's offset
     axis.plot(bins[1:], thermometer[1:], linewidth=0.6, label="plain thermometer", color="tab:orange")
     axis.plot(bins[1:], rtc[1:], linewidth=0.6, label="RTC", color="tab:blue", alpha=0.8)
@@ -243,8 +243,8 @@ def plot_spectrum(folder, run, corner, output):
     axis.set_ylabel("level (dBc)")
     axis.set_ylim(-120, 5)
     mismatch = f"mismatch sample {sample}" if sample else "no mismatch"
-    axis.set_title(f"Model output spectrum, RTC against plain thermometer coding\n{run}, {corner}, {mismatch}, "
-                   "model with parameters from the extracted array", fontsize=9)
+    axis.set_title(f"Model output spectrum, RTC against plain thermometer coding, {corner}, {mismatch}\n"
+                   f"{run}, model with parameters from the extracted array", fontsize=9)
     axis.legend(fontsize=8)
     axis.grid(alpha=0.3)
     save(figure, output)

@@ -31,43 +31,58 @@ binary cells of 1, 2, 4 and 8 LSB.
 ## Results
 
 The unary array is drawn and extracted (capacitance only), and every dac8
-bench simulates that extraction with the other blocks as schematics. Each
-cell below gives the extracted figure from the sign-off run of `.ci/run`
-(`signoff run signoff/dac8.toml`), with the figure on the array's schematic
-in parentheses. A range gives the least and the worst of the mismatch
-samples. The time of a run is ngspice's analysis time for `full`, and the
-run's wall time on a core of its own for the others.
+bench simulates that extraction with the other blocks as schematics, and the
+encoder as the OpenROAD flow routed it. Each cell below gives the figure from
+the sign-off run of `.ci/run` on commit 9ad4397 (`signoff run
+signoff/dac8.toml`, which ends `SIGNOFF PASS`). A range gives the least and
+the worst of the mismatch samples. The model rows come from the behavioural
+model with parameters measured on the same netlists at the same corner and
+sample. The time of a run is its wall time in that CI run, with seven runs
+sharing the machine's eight cores. The datasheet (`doc/datasheet.md`) lists
+every row with its run, corner and netlist, the timing at the pins, the plots
+at every corner and the output noise estimate.
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot | Time per run |
 |---|---|---|---|---|---|---|
-| function_tt, function | `full.errors` (cycles) | 0 | 0 | 0 | 0 | 7.5 to 9.0 min |
-| power | `full.power_mw` | at most 5 | 2.22 | (1.98) | (2.48) | same run |
-| | `full.slope_mv` | 3.922 +/- 20% | 3.928 | 4.369 | 3.468 | same run |
-| | `full.max_error_lsb` | | 0.006 | 0.006 | 0.009 | same run |
-| dnl | `ramp.dnl_lsb`, 5 samples | at most 0.5 | 0.082 to 0.149 (0.062 to 0.111) | 0.090 to 0.164 (0.070 to 0.121) | 0.075 to 0.136 (0.053 to 0.101) | 0.8 to 1.3 min |
-| inl | `ramp.inl_lsb`, 5 samples | at most 1 | 0.136 to 0.248 (0.106 to 0.266) | 0.151 to 0.273 (0.118 to 0.294) | 0.123 to 0.225 (0.095 to 0.239) | same run |
-| settling | `settle.settle_ns` | at most 15 | 4.05 (4.03) | 5.14 (5.13) | 3.18 (3.16) | 1.2 min |
-| | `settle.hold_margin_ns` | at least 0.2 | 0.405 (0.405) | 0.655 (0.656) | 0.298 (0.298) | same run |
-| glitch | `glitch.impulse_pvs` | at most 15 | 6.09 (6.23) | 5.48 (5.68) | 6.73 (6.82) | 0.5 min |
-| | `glitch.latency_ns` | | 0.214 (0.213) | 0.353 (0.351) | 0.150 (0.150) | same run |
-| psrr_avdd_mid | `psrr.avdd_mid_db`, 3 samples | at least 40 | 67.7 to 67.8 (68.5 to 68.6) | 65.9 to 66.1 (66.8 to 67.0) | 69.0 to 69.1 (69.8 to 69.9) | 4 to 11 s |
-| psrr_avdd_full | `psrr.avdd_full_db`, 3 samples | at least 40 | 49.7 to 49.8 (51.8 to 51.8) | 47.0 to 47.1 (48.9 to 49.0) | 51.0 to 51.1 (53.1 to 53.2) | same run |
-| psrr_dvdd_mid | `psrr.dvdd_mid_db`, 3 samples | at least 40 | 215 to 216 (216 to 216) | 218 to 218 (219 to 219) | 178 to 179 (179 to 180) | same run |
-| psrr_dvdd_full | `psrr.dvdd_full_db`, 3 samples | at least 40 | 190 to 190 (192 to 192) | 191 to 191 (193 to 193) | 153 to 153 (155 to 155) | same run |
+| function_tt, function | `full.errors` (cycles) | 0 | 0 | 0 | 0 | 10.5 to 12.6 min |
+| power | `full.power_mw` | at most 5, at tt | 2.32 | 2.05, printed only | 2.61, printed only | same run |
+| | `full.slope_mv` | 3.922 +/- 20% | 3.928 | 4.369 | 3.467 | same run |
+| | `full.max_error_lsb` | | 0.007 | 0.007 | 0.024 | same run |
+| dnl | `ramp.dnl_lsb`, 5 samples | at most 0.5 | 0.082 to 0.149 | 0.090 to 0.164 | 0.075 to 0.136 | 0.9 to 1.7 min |
+| inl | `ramp.inl_lsb`, 5 samples | at most 1 | 0.136 to 0.248 | 0.151 to 0.273 | 0.123 to 0.225 | same run |
+| settling | `settle.settle_ns` | at most 15 | 4.07 | 5.17 | 3.19 | 5.4 to 6.1 min |
+| | `settle.hold_margin_ns` | at least 0.2 | 0.485 | 0.798 | 0.358 | same run |
+| glitch | `glitch.impulse_pvs` | at most 15 | 6.10 | 5.51 | 6.75 | 2.2 to 2.6 min |
+| | `glitch.latency_ns` | | 0.233 | 0.384 | 0.162 | same run |
+| psrr_avdd_mid | `psrr.avdd_mid_db`, 3 samples | at least 40 | 67.7 to 67.8 | 65.9 to 66.1 | 69.0 to 69.1 | 5 to 11 s |
+| psrr_avdd_full | `psrr.avdd_full_db`, 3 samples | at least 40 | 49.7 to 49.8 | 47.0 to 47.1 | 51.0 to 51.1 | same run |
+| psrr_dvdd_mid | `psrr.dvdd_mid_db`, 3 samples | at least 40 | 215 to 216 | 218 | 178 to 179 | same run |
+| psrr_dvdd_full | `psrr.dvdd_full_db`, 3 samples | at least 40 | 190 | 191 | 153 | same run |
+| sfdr | `sfdr.sfdr_dbc`, model, 3 samples | at least 56 | 69.8 to 70.5 | 69.5 to 70.3 | 70.0 to 70.7 | 1.2 to 1.5 min |
+| sfdr_stretch | `sfdr.sfdr_dbc`, model, 3 samples | at least 62, stretch | met | met | met | same run |
+| randomization | `spurs.improvement_db`, model | at least 6, at tt | 10.26 | | | 2.9 min |
+| model_inl | `agreement.inl_error_lsb`, 3 samples | at most 0.2 | 0.00011 to 0.00024 | 0.00016 to 0.00017 | 0.00012 to 0.00013 | 2.3 to 3.4 min |
+| model_slope (own) | `agreement.slope_error_pct`, 3 samples | at most 1 | 0.00010 to 0.00022 | 0.00026 to 0.00027 | 0.00009 to 0.00010 | same run |
+| polarity (own) | `polarity.slope_mv` | 3.137 to 4.707 | 3.928 | 4.369 | 3.468 | 3 s |
 | logic_bench, logic_reset | `logic.failures`, `logic.unknowns` | 0 | 0, 0 | | | under 1 s |
-| sfdr, sfdr_stretch, randomization, model_inl | model | | not built | | | |
-| flow_violations, flow_slack_slow, flow_slack_fast | flow | | not built | | | |
+| flow_violations | `flow.violations` | 0 | 0 | | | 1.7 min |
+| flow_slack_slow, flow_slack_fast | `flow.slack_slow_ns`, `flow.slack_fast_ns` | at least 0 | 0.115, 0.099 | | | same run |
+| flow_netlist (own) | `flow.netlist_differences` (lines) | 0 | 0 | | | same run |
+
+Rows marked "own" are the project's own. The flow rows name tt only, because
+the flow times its slow and fast Liberty corners (ss_100C_1v60 and
+ff_n40C_1v95) in one run. The routed encoder raised the power at tt from
+2.22 to 2.32 mW against the synthesised netlist that the benches simulated
+before, and the hold margin at ff_hot from 0.298 to 0.358 ns.
 
 The sign-off labels every dac8 row "met on the schematic", because the
 blocks around the array are schematics in every deck. The array itself is
 the netlist that Magic extracted (`build/signoff/dac8/netlists/unary_array.spice`).
-The schematic figures are from `signoff sim signoff/dac8.toml ramp settle
-glitch psrr --schematic`, and `full` was run on the schematic at tt only
-(0 errors, 2.2203 mW, design note "Clocked runs decided by the time step").
-The extracted array reads 1.5 to 2 dB less AVDD rejection at full scale than
-its schematic, a difference whose cause was not analysed. The two netlists
-list the array's devices in another order, so a mismatch sample of one need
-not match the same sample of the other.
+On the first circuit, before the flow, the array's schematic read 1.5 to
+2 dB more AVDD rejection at full scale than its extraction, a difference
+whose cause was not analysed. The two netlists list the array's devices in
+another order, so a mismatch sample of one need not match the same sample of
+the other.
 
 Power is judged at tt only, and the other corners are printed for reference.
 The DVDD rejection rows of the AC bench read well above 150 dB because the AC
@@ -174,23 +189,31 @@ about 1 minute elsewhere.
 
 ### CI time
 
-`.ci/run` on a clean clone, on this 8-core machine with nothing else
-running, took 18 minutes of wall time (17 minutes in an earlier run of the
-same circuits). It signs off both configurations at
-once, dac8 on 6 cores and unary_array on 2, and logs each stage:
+`.ci/run` on a clean clone of commit 9ad4397, on this 8-core machine with
+nothing else running, took 23 minutes of wall time. It signs off both
+configurations at once, dac8 on 7 cores and unary_array on 1, and logs each
+stage:
 
 | Stage | Wall time |
 |---|---|
-| set-up, encoder synthesis, GDS, unit tests | 6 s, with the Python packages already installed |
-| `signoff run signoff/unary_array.toml -j 2` (DRC, LVS, extraction, 6 array runs, the layout fault) | 40 s |
-| `signoff run signoff/dac8.toml -j 6`, specification runs | 580 s |
-| `signoff run signoff/dac8.toml -j 6`, the planted fault (a whole `full` run at tt) | 497 s |
-| whole run | 1084 s |
+| set-up, with the Python packages already installed | 2 s |
+| the encoder through the OpenROAD flow (`make encoder`) | 105 s |
+| GDS and unit tests | 11 s |
+| `signoff run signoff/unary_array.toml -j 1` (DRC, LVS, extraction, the array runs, the layout fault) | 70 s |
+| `signoff run signoff/dac8.toml -j 7`, specification runs | 1100 s |
+| `signoff run signoff/dac8.toml -j 7`, the three planted faults | 153 s |
+| whole run | 1372 s |
 
-The CPU times of the runs are in the results table above. An `array` run
-takes about 10 s and the encoder's testbench under 1 s. The whole run used
-59 minutes of CPU, so a 2-core machine, which runs the dac8 sign-off on one
-core, would need about an hour (not measured).
+The three faults of dac8 rerun short benches: the swapped outputs on
+`polarity` (3 runs of 3 s), the slipped LFSR on `logic`, and the binary source
+with seven units on `spurs` (one run). A fault reruns its row on one core, so
+the same fault on `sfdr`, which it also fails (54.1 to 54.7 dBc), would take
+its 9 runs one after another, about 10 minutes. The longest runs are `full`
+(three), `settle` and `agreement`, whose times in the results table were
+taken under CI's load. With other runs sharing the machine, `full` took 8.8 min of
+analysis at tt and 8.1 min at ff_hot (`signoff sim signoff/dac8.toml full
+--corner ff_hot,tt -j 2`), under the project's budget of 10 minutes a run, so
+its sine was cut from 32 to 20 points and no further.
 
 ### Longer records
 
@@ -246,7 +269,11 @@ must have the project's `shared` folder beside it, or the lock check fails.
 | Target | What it runs | Time |
 |---|---|---|
 | `make gds` | writes `build/gds/unary_array.gds` from `layout/unary_array.py` | about 2 s |
-| `make signoff` | both sign-offs side by side | about 18 minutes on 8 cores |
+| `make signoff` | both sign-offs side by side | about 21 minutes on 8 cores |
+| `make flow` | the encoder's flow alone in `build/flow`, printing its violations and slacks | about 2 minutes |
+| `make latch-closing` | the drivers' latch closing at ss, AVDD 1.62 V, that sets the flow's output hold | about 1.6 minutes |
+| `make noise` | the output noise estimate at the three corners | about 5 s of CPU a corner |
+| `make plots` | the datasheet plots from the sign-off's and the noise runs' folders | about 5 s |
 | `make crossings` | every bench at the five crossings below | about 75 minutes of CPU |
 | `make psrr-transient` | the clocked ripple transient, four runs side by side | 19 to 23 minutes of CPU a run, about 23 minutes on 4 cores |
 | `make ramp-full` | all 4096 codes at tt, schematic array, two mismatch samples | 11 to 14 minutes of CPU a run |
@@ -289,8 +316,8 @@ reason for each size is given beside the device.
 | bias | `circuits/bias.spice` | replica of one unary source and its cascode at IREF, a thick-oxide VCN diode near its zero-temperature-coefficient density, MIM decoupling |
 | output_load | `circuits/output_load.spice` | two res_high_po 5.73 x 16.37 um in parallel on each side |
 | dac8_core | `circuits/dac8_core.spice` | the blocks above with estimated capacitance of the wires that are not drawn |
-| rtc_encoder | `rtl/rtc_encoder.sv` | SystemVerilog, synthesised to sky130_fd_sc_hd cells (`make encoder`) |
-| dac8 | `circuits/dac8.spice` | dac8_core with the encoder's gate netlist |
+| rtc_encoder | `rtl/rtc_encoder.sv` | SystemVerilog, placed and routed on sky130_fd_sc_hd by the OpenROAD flow (`make encoder`) |
+| dac8 | `circuits/dac8.spice` | dac8_core with the routed encoder's netlist |
 
 Every source is built from separate instances of one unit device, because the
 kit's models are binned by the width of the whole instance and a single wide
@@ -436,7 +463,7 @@ tests in `tests/`.
 
 | Bench | What it runs |
 |---|---|
-| `full` | dac8 with the encoder's gate netlist: reset, the MSB sequence 7, 4, 5, 2, 6, 3, 1, 5, then one 20-point full-scale sine, with inputs from flip-flops clocked at the CLK pin. Each cycle fails where VOUT lies over 0.5 LSB from the fitted line, where the switched cells differ from the Python reference, or where a switch gate moves while CLK is high. Every cycle fails where the slope is negative or off 3.922 mV per code by more than 20%. |
+| `full` | dac8 with the routed encoder's netlist: reset, the MSB sequence 7, 4, 5, 2, 6, 3, 1, 5, then one 20-point full-scale sine, with inputs from flip-flops clocked at the CLK pin. Each cycle fails where VOUT lies over 0.5 LSB from the fitted line, where the switched cells differ from the Python reference, or where a switch gate moves while CLK is high. Every cycle fails where the slope is negative or off 3.922 mV per code by more than 20%. |
 | `ramp` | DC sweeps with the drivers in circuit, CLK low and the data through kit buffers: the 16 unary levels at each of the 16 start positions and the 16 binary words once, composed into the 256 codes of each start position; end-point INL and DNL, worst start position |
 | `ramp_full` | the same circuit swept over all 256 codes at each start position, with the ramp's composition taken from the same points; not part of the sign-off (`make ramp-full`, configuration `benches/long.toml`) |
 | `settle` | 0 to 255 and back through the routed encoder from its pins, RTC_EN low; settling to 0.5 LSB from the falling CLK edge, and the drivers' hold margin, which fails the bench below 0.2 ns |

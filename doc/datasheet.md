@@ -88,9 +88,9 @@ encoder as soon as it is asserted and must be released synchronously to CLK.
 | Hold time of CODE, RTC_EN and RST_N at CLK | 0 | the flow's minimum input delay; its hold repair delays each input beyond the clock insertion, so the inputs can come from flip-flops on the same CLK net |
 | Setup time of CODE, RTC_EN and RST_N at CLK | 6 ns | the flow's maximum input delay of 14 ns, timed at ss_100C_1v60 and ff_n40C_1v95 with a 5% derate |
 | Sampling edge to output step | 0.5 cycle (10 ns) | the falling edge of CLK |
-| Falling CLK edge to the midpoint of a one-LSB step (`glitch.latency_ns`) | 0.15 to 0.35 ns | ff_hot to ss_cold |
-| Settling of a full-scale step to 0.5 LSB, from the falling CLK edge (`settle.settle_ns`) | 3.18 to 5.14 ns | ff_hot to ss_cold, at most 5.42 ns at the crossings |
-| Drivers' hold margin at the rising edge (`settle.hold_margin_ns`) | 0.298 to 0.655 ns | at least 0.256 ns at the crossings, 0.2 ns required |
+| Falling CLK edge to the midpoint of a one-LSB step (`glitch.latency_ns`) | 0.16 to 0.38 ns | ff_hot to ss_cold |
+| Settling of a full-scale step to 0.5 LSB, from the falling CLK edge (`settle.settle_ns`) | 3.19 to 5.17 ns | ff_hot to ss_cold, at most 5.46 ns at the crossings |
+| Drivers' hold margin at the rising edge (`settle.hold_margin_ns`) | 0.358 to 0.798 ns | at least 0.314 ns at the crossings, 0.2 ns required, with the routed encoder |
 
 With RTC_EN high, the start cell of the run is 0 for the first four codes after
 reset and then changes every fourth code to the four low bits of the LFSR
@@ -100,43 +100,45 @@ cell holds, and the DAC is a plain thermometer DAC.
 ## Performance
 
 The table holds every row that the sign-off holds dac8 and the drawn unary
-array to, with the project's own rows model_slope and array_gradient among
-them. "Extracted" means the unary array's capacitance extraction with
-every other block as a schematic, which is how every dac8 bench runs. A range
+array to, with the project's own rows model_slope, polarity, flow_netlist and
+array_gradient among them. "Extracted" means the unary array's capacitance extraction with
+every other block as a schematic and the encoder as routed, which is how every dac8 bench runs. A range
 gives the least and the worst of the mismatch samples, and a row without
 samples runs without mismatch. Unless noted, each figure is from the sign-off
-run of CI (`signoff run signoff/dac8.toml`).
+run of CI on commit 9ad4397 (`signoff run signoff/dac8.toml`, which ends `SIGNOFF PASS`).
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot | Run |
 |---|---|---|---|---|---|---|
 | function_tt | `full.errors` (cycles) | 0 | 0 | | | extracted, whole circuit with its encoder |
 | function | `full.errors` (cycles) | 0 | 0 | 0 | 0 | extracted, whole circuit with its encoder |
-| power | `full.power_mw` | at most 5, at tt | 2.22 | 1.98 | 2.48 | extracted, the other corners printed for reference |
+| power | `full.power_mw` | at most 5, at tt | 2.32 | 2.05 | 2.61 | extracted, the other corners printed for reference |
 | dnl | `ramp.dnl_lsb` | at most 0.5 | 0.082 to 0.149 | 0.090 to 0.164 | 0.075 to 0.136 | extracted, 5 samples |
 | inl | `ramp.inl_lsb` | at most 1 | 0.136 to 0.248 | 0.151 to 0.273 | 0.123 to 0.225 | extracted, 5 samples |
-| settling | `settle.settle_ns` | at most 15 | 4.05 | 5.14 | 3.18 | extracted |
-| glitch | `glitch.impulse_pvs` | at most 15 | 6.09 | 5.48 | 6.73 | extracted |
+| settling | `settle.settle_ns` | at most 15 | 4.07 | 5.17 | 3.19 | extracted, routed encoder |
+| glitch | `glitch.impulse_pvs` | at most 15 | 6.10 | 5.51 | 6.75 | extracted, routed encoder |
 | psrr_avdd_mid | `psrr.avdd_mid_db` | at least 40 | 67.7 to 67.8 | 65.9 to 66.1 | 69.0 to 69.1 | extracted, 3 samples |
 | psrr_avdd_full | `psrr.avdd_full_db` | at least 40 | 49.7 to 49.8 | 47.0 to 47.1 | 51.0 to 51.1 | extracted, 3 samples |
 | psrr_dvdd_mid | `psrr.dvdd_mid_db` | at least 40 | 215 to 216 | 218 | 178 to 179 | extracted, 3 samples |
 | psrr_dvdd_full | `psrr.dvdd_full_db` | at least 40 | 190 | 191 | 153 | extracted, 3 samples |
-| sfdr | `sfdr.sfdr_dbc` | at least 56 | not yet measured | | | model |
-| sfdr_stretch | `sfdr.sfdr_dbc` | at least 62, stretch | not yet measured | | | model |
-| randomization | `spurs.improvement_db` | at least 6, at tt | not yet measured | | | model |
-| model_inl | `agreement.inl_error_lsb` | at most 0.2 | not yet measured | | | model against the transistors |
-| model_slope | `agreement.slope_error_pct` | at most 1 | not yet measured | | | model against the transistors |
+| sfdr | `sfdr.sfdr_dbc` | at least 56 | 69.8 to 70.5 | 69.5 to 70.3 | 70.0 to 70.7 | model with parameters from the extracted core, 3 samples |
+| sfdr_stretch | `sfdr.sfdr_dbc` | at least 62, stretch | 69.8 to 70.5 | 69.5 to 70.3 | 70.0 to 70.7 | the same runs |
+| randomization | `spurs.improvement_db` | at least 6, at tt | 10.26 | | | model, nominal tt currents with 20 seeds of 1% unit mismatch |
+| model_inl | `agreement.inl_error_lsb` | at most 0.2 | 0.00011 to 0.00024 | 0.00016 to 0.00017 | 0.00012 to 0.00013 | model against the extracted core, 3 samples |
+| model_slope | `agreement.slope_error_pct` | at most 1 | 0.00010 to 0.00022 | 0.00026 to 0.00027 | 0.00009 to 0.00010 | the same runs |
+| polarity | `polarity.slope_mv` | 3.137 to 4.707 | 3.928 | 4.369 | 3.468 | extracted core, codes 0 and 255 |
 | logic_bench | `logic.failures` | 0 | 0 | | | RTL in Icarus, once |
 | logic_reset | `logic.unknowns` | 0 | 0 | | | RTL in Icarus, once |
-| flow_violations | `flow.violations` | 0 | not yet measured | | | encoder through OpenROAD |
-| flow_slack_slow | `flow.slack_slow_ns` | at least 0 | not yet measured | | | encoder through OpenROAD |
-| flow_slack_fast | `flow.slack_fast_ns` | at least 0 | not yet measured | | | encoder through OpenROAD |
+| flow_violations | `flow.violations` | 0 | 0 | | | encoder through OpenROAD, once |
+| flow_slack_slow | `flow.slack_slow_ns` | at least 0 | 0.115 | | | ss_100C_1v60, 5% derate |
+| flow_slack_fast | `flow.slack_fast_ns` | at least 0 | 0.099 | | | ff_n40C_1v95, 5% derate |
+| flow_netlist | `flow.netlist_differences` | 0 | 0 | | | the routed netlist against the simulated one |
 | array_inl | `array.inl_lsb` | at most 1 | 0.069 to 0.216 | 0.120 to 0.236 | 0.098 to 0.192 | extracted array with the bias, switches, drivers and loads as schematics, 5 samples, `signoff run signoff/unary_array.toml` at tt and `signoff sim` at the other corners |
 | array_gradient | `array.gradient_lsb` | at most 0.2, at tt | 0.128 | | | drawn unit positions read from the GDS |
 
 The power row holds at tt only, because the specification sets power at the
 typical corner with the encoder included. `full.slope_mv` reads 3.928, 4.369
-and 3.468 mV per code at tt, ss_cold and ff_hot against 3.922 mV plus or minus
-20%, and `full.max_error_lsb` stays at or below 0.009 LSB.
+and 3.467 mV per code at tt, ss_cold and ff_hot against 3.922 mV plus or minus
+20%, and `full.max_error_lsb` stays at or below 0.024 LSB.
 
 `array.inl_lsb` is the end-point INL of the 16 unary levels alone, worst of
 the 16 start positions. `array.gradient_lsb` is the worst of that INL under a
@@ -175,24 +177,39 @@ The margins of the headroom bench are the design's own rules for the cascodes
 and the sources, and they come from the array's schematic because the bench
 reads each device's vdsat by its schematic path.
 
+## Behavioural model
+
+`model/dac8_model.sv` is a real-number SystemVerilog model of the whole DAC
+for your system simulation in Icarus (`iverilog -g2012`, with
+`rtl/rtc_encoder.sv`). It takes the pins CLK, RST_N, RTC_EN and CODE[7:0],
+selects the cells with the encoder's own RTL, and gives VOUT.
+
+| Port | Direction | Description |
+|---|---|---|
+| clk, rst_n, rtc_en, code[7:0] | input | as the pins of the same names |
+| vout[SETS] | output real | settled VOUT of the present selection, in V |
+| vout_average[SETS] | output real | VOUT averaged over the cycle that ended at the last falling edge of CLK, pole and glitch areas included, in V |
+| cycles | output int | falling edges of CLK seen |
+
+The parameter SETS runs several parameter sets (mismatch draws) at once. The
+parameters are read at time 0 from the file given by `+parameters=FILE`,
+which the model benches write into their run folders
+(`model_parameters.txt`) from measurements on the core at one corner and
+sample. A missing, short or garbled file stops the simulation with an error.
+The equations and the measurement of each parameter are in the README
+("Behavioural model"). The model holds the cells' currents and conductances,
+the loads, the output pole and one glitch area per switching cell, and
+leaves out noise, the supplies' ripple and any change of the glitch with the
+code.
+
 ## Plots
 
-The plots are written by `scripts/plot_datasheet.py` from the run folders of
-`signoff sim`, and each title names the run, the corner, the mismatch and the
-netlist. The linearity, settling and glitch runs gave the same figures as the
-sign-off run in the table above. To write them again, run
-
-```
-signoff sim signoff/dac8.toml ramp --corner tt,ss_cold,ff_hot -j 2 --out build/work/ramp
-signoff sim signoff/dac8.toml settle glitch --corner tt,ss_cold,ff_hot -j 2 --out build/work/short
-signoff sim benches/noise.toml noise --corner tt,ss_cold,ff_hot -j 2 --out build/work/noise
-python3 scripts/plot_datasheet.py build/work/ramp/spec build/work/short/spec build/work/noise/spec \
-    --only linearity settle glitch noise --run "signoff sim"
-```
-
-Each bench folder is read from the first of the given folders that holds it.
-Without a folder the script reads the sign-off's own, `build/signoff/dac8/spec`.
-It stops with an error where a bench or a corner is missing.
+The plots are written by `scripts/plot_datasheet.py` (`make plots`) from the
+run folders of the sign-off run of CI on commit 9ad4397, except the noise
+plot, which comes from `make noise`. Each title names the run, the corner,
+the mismatch and the netlist. To write them again after a sign-off run, run
+`make noise plots`. The script stops with an error where a bench or a corner
+is missing.
 
 ### Static linearity
 
@@ -231,9 +248,8 @@ LSB.
 
 ### Whole circuit
 
-The `full` bench at tt, with the encoder's gate netlist: reset, the MSB
-sequence 7, 4, 5, 2, 6, 3, 1, 5 and one 20-point full-scale sine. This plot is
-from the sign-off run of CI.
+The `full` bench at tt, with the routed encoder: reset, the MSB sequence 7, 4,
+5, 2, 6, 3, 1, 5 and one 20-point full-scale sine.
 
 ![Whole circuit at tt](plots/full_tt.png)
 
@@ -245,9 +261,13 @@ The unary array as drawn, from `scripts/plot_layout.py`.
 
 ### Spectrum
 
-The spectrum of the behavioural model, RTC against plain thermometer coding,
-is not yet measured. The script writes it with `--only spectrum` from the
-model's `sfdr` run folders.
+The behavioural model's output at tt, mismatch sample 1, for the tone in bin
+1021, with RTC and with plain thermometer coding (RTC_EN low). With RTC the
+largest spur lies in the dither's noise, 70.4 dBc below the carrier. With
+plain thermometer coding the sample's mismatch puts a second harmonic at
+bin 2042, 61.9 dBc below.
+
+![Model spectrum at tt](plots/spectrum_tt.png)
 
 ## Output noise
 
