@@ -204,6 +204,10 @@ stage:
 | `signoff run signoff/dac8.toml -j 7`, the three planted faults | 153 s |
 | whole run | 1372 s |
 
+A second run on commit 648326d, which changed only the documents, the plot
+script and a comment, took 20 minutes (flow 121 s, dac8 sign-off 1081 s, of
+which the faults 141 s) and gave the same figures.
+
 The three faults of dac8 rerun short benches: the swapped outputs on
 `polarity` (3 runs of 3 s), the slipped LFSR on `logic`, and the binary source
 with seven units on `spurs` (one run). A fault reruns its row on one core, so
