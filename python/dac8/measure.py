@@ -81,7 +81,7 @@ def _inside(t, instant, name):
     return instant
 
 
-def _window(t, y, start, stop):
+def window_samples(t, y, start, stop):
     """Samples of [start, stop], with the interpolated ends added."""
     inner = (t > start) & (t < stop)
     times = np.concatenate(([start], t[inner], [stop]))
@@ -89,7 +89,8 @@ def _window(t, y, start, stop):
     return times, values
 
 
-def _trapezoid(t, y):
+def trapezoid(t, y):
+    """Trapezoidal integral of y over t."""
     return float(np.sum(0.5 * (y[1:] + y[:-1]) * np.diff(t)))
 
 
@@ -203,7 +204,7 @@ def settling_time(t, y, t_edge, final, band):
     if band <= 0:
         raise MeasureError(f"band is {band:.6g}, it must be positive")
 
-    times, values = _window(t, y, t_edge, t[-1])
+    times, values = window_samples(t, y, t_edge, t[-1])
     error = values - final
     outside = np.flatnonzero(np.abs(error) > band)
     if not outside.size:
@@ -229,8 +230,8 @@ def settled_value(t, y, t_from, t_to):
     t_to = _inside(t, t_to, "t_to")
     if t_to <= t_from:
         raise MeasureError(f"window [{t_from:.9g}, {t_to:.9g}] is empty")
-    times, values = _window(t, y, t_from, t_to)
-    return _trapezoid(times, values) / (t_to - t_from)
+    times, values = window_samples(t, y, t_from, t_to)
+    return trapezoid(times, values) / (t_to - t_from)
 
 
 def glitch_impulse(t, y, t_edge, old, new, window):
@@ -252,7 +253,7 @@ def glitch_impulse(t, y, t_edge, old, new, window):
     stop = _inside(t, t_edge + window, "t_edge + window")
 
     # Find the midpoint crossing
-    times, values = _window(t, y, t_edge, stop)
+    times, values = window_samples(t, y, t_edge, stop)
     middle = 0.5 * (old + new)
     direction = "rise" if new > old else "fall"
     hits = crossings(times, values, middle, direction)
@@ -280,7 +281,7 @@ def mean_power(t, v, i):
     """
     t, v = _record(t, v, "v")
     t, i = _record(t, i, "i")
-    return -_trapezoid(t, v * i) / (t[-1] - t[0])
+    return -trapezoid(t, v * i) / (t[-1] - t[0])
 
 
 def moves_in(t, y, level, windows):

@@ -10,7 +10,7 @@ from typing import NamedTuple
 import numpy as np
 
 from . import MeasureError
-from .measure import crossings
+from .measure import crossings, trapezoid, window_samples
 from .waves import read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent.parent
@@ -289,23 +289,16 @@ def capacitance_from_ac(folder, side_name, frequency):
 
 def step_response_area(time, vout, edge, old, new, latency, tau, stop):
     """Integral from edge to stop of vout less the step from old to new through the pole."""
-    inside = (time > edge) & (time < stop)
-    times = np.concatenate(([edge], time[inside], [stop]))
-    values = np.concatenate(([np.interp(edge, time, vout)], vout[inside], [np.interp(stop, time, vout)]))
+    times, values = window_samples(time, vout, edge, stop)
     later = np.clip(times - edge - latency, 0.0, None)
-    linear = new + (old - new) * np.exp(-later / tau)
-    error = values - linear
-    return float(np.sum(0.5 * (error[1:] + error[:-1]) * np.diff(times)))
+    return trapezoid(times, values - (new + (old - new) * np.exp(-later / tau)))
 
 
 def quiet_area(time, vout, start, stop):
     """Integral over a cycle without switching of vout less its settled value at the end."""
     settled = _settled(time, vout, stop)
-    inside = (time > start) & (time < stop)
-    times = np.concatenate(([start], time[inside], [stop]))
-    values = np.concatenate(([np.interp(start, time, vout)], vout[inside], [np.interp(stop, time, vout)]))
-    error = values - settled
-    return float(np.sum(0.5 * (error[1:] + error[:-1]) * np.diff(times)))
+    times, values = window_samples(time, vout, start, stop)
+    return trapezoid(times, values - settled)
 
 
 def _settled(time, vout, edge):
@@ -355,6 +348,11 @@ def dynamics(time, clock, vout, half, tau):
     return latency, latencies, areas[0], areas[1]
 
 
+def steered_side(high_side, cell, level):
+    """Side (0 for P, 1 for N) that a cell's current goes to at a data level."""
+    return high_side[cell] if level else 1 - high_side[cell]
+
+
 def read_parameters(folder, vdd, clocked=True):
     """Every model parameter from a run of the parameter deck in folder.
 
@@ -373,7 +371,7 @@ def read_parameters(folder, vdd, clocked=True):
         for side in range(2):
             predicted = -load_conductance[side] * (load_voltage[side] - hold)
             for cell in range(CELLS):
-                if (high_side[cell] if levels[cell] else 1 - high_side[cell]) == side:
+                if steered_side(high_side, cell, levels[cell]) == side:
                     predicted += current[cell, side]
             report.append((name, SIDES[side], held[name][side][0] - predicted))
 
@@ -395,8 +393,7 @@ def read_parameters(folder, vdd, clocked=True):
     for side in range(2):
         total = load_conductance[side]
         for cell in range(CELLS):
-            level = _transient_level(cell)
-            if (high_side[cell] if level else 1 - high_side[cell]) == side:
+            if steered_side(high_side, cell, _transient_level(cell)) == side:
                 total += conductance[cell, side]
         taus.append(capacitance[side] / total)
     tau = float(np.mean(taus))
