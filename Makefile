@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/dac8.toml
 export TMPDIR ?= /tmp
 
-.PHONY: all setup full test signoff tables stimulus ramp-full psrr-transient crossings noise plots flow latch-closing clean
+.PHONY: all setup full test signoff tables stimulus ramp-full psrr-transient iref-resistance randomization-sigma rails-ramp crossings noise plots flow latch-closing clean
 
 all: encoder
 
@@ -31,8 +31,9 @@ test: setup encoder
 
 # Every check of the sign-off, as CI runs it
 signoff: setup encoder gds
-	@echo "signoff: both configurations at once, about 21 minutes on 8 cores"
-	signoff run signoff/unary_array.toml -j 1 & array=$$!; signoff run $(CONFIG) -j 7; status=$$?; wait $$array && exit $$status
+	@echo "signoff: dac8 on 7 cores beside the drawn blocks one after another on 1, about 25 minutes on 8 cores"
+	(signoff run signoff/unary_array.toml -j 1; array=$$?; signoff run signoff/binary_sources.toml -j 1 && exit $$array) & blocks=$$!; \
+	  signoff run $(CONFIG) -j 7; status=$$?; wait $$blocks && exit $$status
 
 # Every code at every start position at tt, with mismatch samples 1 and 2, to check the
 # ramp bench's composition
@@ -40,9 +41,33 @@ ramp-full: setup gds
 	@echo "ramp-full: 4096 DC points at tt for each of three runs, 11 to 14 minutes of CPU each"
 	signoff sim benches/long.toml ramp_full --corner tt --samples 2
 
-# Clocked 1 MHz ripple on AVDD and on DVDD at codes 128 and 255, tt, the four runs side by side
+# Clocked 1 MHz ripple on AVDD and on DVDD at codes 128 and 255 at every corner, four runs at a time
 psrr-transient: setup encoder
-	signoff sim benches/long.toml psrr_tran --corner tt --at psrr_code=128,255 --at rippled=1,2 -j 4
+	@echo "psrr-transient: twelve runs of 19 to 23 minutes of CPU, about 75 minutes on 4 cores"
+	signoff sim benches/long.toml psrr_tran --corner tt,ss_cold,ff_hot --at psrr_code=128,255 --at rippled=1,2 -j 4 \
+	  --out build/signoff/psrr-transient
+
+# AVDD rejection against IREF's source resistance at every corner, codes 0, 128 and 255, no mismatch
+IREF_OUT := build/signoff/iref-resistance
+IREF_RESISTANCES := 1meg,3meg,10meg,30meg
+iref-resistance: setup gds
+	@echo "iref-resistance: twelve psrr runs of about 20 s, two at a time, then the table and the plot"
+	signoff sim benches/sweeps.toml psrr_iref --at riref=$(IREF_RESISTANCES) --corner tt,ss_cold,ff_hot -j 2 \
+	  --out $(IREF_OUT)
+	$(PYTHON) scripts/plot_iref_resistance.py $(IREF_OUT)/spec --resistances $(IREF_RESISTANCES)
+
+# Randomization gain against the sigma of a unary cell, the row's 20 seeds at each sigma
+SIGMA_OUT := build/signoff/randomization-sigma
+UNARY_SIGMAS := 0.2,0.25,0.5,1,2
+randomization-sigma: setup gds
+	@echo "randomization-sigma: five spurs runs of about 3 minutes, two at a time, then the table and the plot"
+	signoff sim benches/sweeps.toml spurs_sigma --corner tt --at unary_sigma_pct=$(UNARY_SIGMAS) -j 2 --out $(SIGMA_OUT)
+	$(PYTHON) scripts/plot_randomization_sigma.py $(SIGMA_OUT)/spec --sigmas $(UNARY_SIGMAS)
+
+# The ramp at tt without mismatch, with the rails of both source blocks extracted with resistance
+rails-ramp: setup gds
+	@echo "rails-ramp: the 272 ramp points on a network of about 15,000 resistors, RAILS_RAMP_TIME"
+	signoff sim benches/rails.toml ramp_rails --corner tt --out build/signoff/rails-ramp
 
 # Every bench at the supply, temperature and passives crossings, recorded in the README
 CROSSINGS := slow_cold_low_passives,slow_hot_low_supply,fast_hot_low_avdd,fast_cold_low_avdd,slow_cold_low_dvdd

@@ -10,9 +10,10 @@ VDVDD dvdd_src 0 {dvdd}
 VRIPD dvdd_src dvdd_rip dc 0 ac 0
 RDVDD dvdd_rip dvdd 1
 
-* reference current
+* reference current, with the least source resistance that the IREF pin allows
+.param riref=10meg
 IREF avdd iref 62.75u
-RIREF avdd iref 10meg
+RIREF avdd iref {riref}
 
 * clock held low, so every driver latch is open
 VCLK clk_src 0 0
@@ -72,7 +73,25 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-* code 128
+
+* code 0, every cell on OUTP
+alter VCODE dc = 0
+op
+wrdata psrr_op_0.txt v(avdd) v(outp) v(outn) v(xdut.gnu_0) v(xdut.gpu_0) v(xdut.gnu_1) v(xdut.gpu_1) v(xdut.gnu_2) v(xdut.gpu_2) v(xdut.gnu_3) v(xdut.gpu_3) v(xdut.gnu_4) v(xdut.gpu_4) v(xdut.gnu_5) v(xdut.gpu_5) v(xdut.gnu_6) v(xdut.gpu_6) v(xdut.gnu_7) v(xdut.gpu_7) v(xdut.gnu_8) v(xdut.gpu_8) v(xdut.gnu_9) v(xdut.gpu_9) v(xdut.gnu_10) v(xdut.gpu_10) v(xdut.gnu_11) v(xdut.gpu_11) v(xdut.gnu_12) v(xdut.gpu_12) v(xdut.gnu_13) v(xdut.gpu_13) v(xdut.gnu_14) v(xdut.gpu_14) v(xdut.gnu_15) v(xdut.gpu_15) v(xdut.gnb_0) v(xdut.gpb_0) v(xdut.gnb_1) v(xdut.gpb_1) v(xdut.gnb_2) v(xdut.gpb_2) v(xdut.gnb_3) v(xdut.gpb_3)
+alter VRIPA acmag = 0.05
+alter VRIPD acmag = 0
+ac lin 1 1meg 1meg
+let avdd_code0_db = -20 * log10(mag(v(outp) - v(outn)) / 0.05)
+print avdd_code0_db
+set avdd_code0_plot = $curplot
+alter VRIPA acmag = 0
+alter VRIPD acmag = 0.05
+ac lin 1 1meg 1meg
+let dvdd_code0_db = -20 * log10(mag(v(outp) - v(outn)) / 0.05)
+print dvdd_code0_db
+set dvdd_code0_plot = $curplot
+
+* code 128, mid-scale
 alter VCODE dc = 128
 op
 wrdata psrr_op_128.txt v(avdd) v(outp) v(outn) v(xdut.gnu_0) v(xdut.gpu_0) v(xdut.gnu_1) v(xdut.gpu_1) v(xdut.gnu_2) v(xdut.gpu_2) v(xdut.gnu_3) v(xdut.gpu_3) v(xdut.gnu_4) v(xdut.gpu_4) v(xdut.gnu_5) v(xdut.gpu_5) v(xdut.gnu_6) v(xdut.gpu_6) v(xdut.gnu_7) v(xdut.gpu_7) v(xdut.gnu_8) v(xdut.gpu_8) v(xdut.gnu_9) v(xdut.gpu_9) v(xdut.gnu_10) v(xdut.gpu_10) v(xdut.gnu_11) v(xdut.gpu_11) v(xdut.gnu_12) v(xdut.gpu_12) v(xdut.gnu_13) v(xdut.gpu_13) v(xdut.gnu_14) v(xdut.gpu_14) v(xdut.gnu_15) v(xdut.gpu_15) v(xdut.gnb_0) v(xdut.gpb_0) v(xdut.gnb_1) v(xdut.gpb_1) v(xdut.gnb_2) v(xdut.gpb_2) v(xdut.gnb_3) v(xdut.gpb_3)
@@ -81,24 +100,51 @@ alter VRIPD acmag = 0
 ac lin 1 1meg 1meg
 let avdd_mid_db = -20 * log10(mag(v(outp) - v(outn)) / 0.05)
 print avdd_mid_db
+set avdd_mid_plot = $curplot
 alter VRIPA acmag = 0
 alter VRIPD acmag = 0.05
 ac lin 1 1meg 1meg
 let dvdd_mid_db = -20 * log10(mag(v(outp) - v(outn)) / 0.05)
 print dvdd_mid_db
-* code 255
+set dvdd_mid_plot = $curplot
+
+* code 255, 255 LSB on OUTN
 alter VCODE dc = 255
 op
 wrdata psrr_op_255.txt v(avdd) v(outp) v(outn) v(xdut.gnu_0) v(xdut.gpu_0) v(xdut.gnu_1) v(xdut.gpu_1) v(xdut.gnu_2) v(xdut.gpu_2) v(xdut.gnu_3) v(xdut.gpu_3) v(xdut.gnu_4) v(xdut.gpu_4) v(xdut.gnu_5) v(xdut.gpu_5) v(xdut.gnu_6) v(xdut.gpu_6) v(xdut.gnu_7) v(xdut.gpu_7) v(xdut.gnu_8) v(xdut.gpu_8) v(xdut.gnu_9) v(xdut.gpu_9) v(xdut.gnu_10) v(xdut.gpu_10) v(xdut.gnu_11) v(xdut.gpu_11) v(xdut.gnu_12) v(xdut.gpu_12) v(xdut.gnu_13) v(xdut.gpu_13) v(xdut.gnu_14) v(xdut.gpu_14) v(xdut.gnu_15) v(xdut.gpu_15) v(xdut.gnb_0) v(xdut.gpb_0) v(xdut.gnb_1) v(xdut.gpb_1) v(xdut.gnb_2) v(xdut.gpb_2) v(xdut.gnb_3) v(xdut.gpb_3)
 alter VRIPA acmag = 0.05
 alter VRIPD acmag = 0
 ac lin 1 1meg 1meg
-let avdd_full_db = -20 * log10(mag(v(outp) - v(outn)) / 0.05)
-print avdd_full_db
+let avdd_code255_db = -20 * log10(mag(v(outp) - v(outn)) / 0.05)
+print avdd_code255_db
+set avdd_code255_plot = $curplot
 alter VRIPA acmag = 0
 alter VRIPD acmag = 0.05
 ac lin 1 1meg 1meg
-let dvdd_full_db = -20 * log10(mag(v(outp) - v(outn)) / 0.05)
+let dvdd_code255_db = -20 * log10(mag(v(outp) - v(outn)) / 0.05)
+print dvdd_code255_db
+set dvdd_code255_plot = $curplot
+
+* Full scale is the worse of codes 0 and 255. Each figure lives in the plot of its own
+* analysis, so fetch it by the plot's name.
+let avdd_mid_db = {$avdd_mid_plot}.avdd_mid_db
+let avdd_code0_db = {$avdd_code0_plot}.avdd_code0_db
+let avdd_code255_db = {$avdd_code255_plot}.avdd_code255_db
+let dvdd_mid_db = {$dvdd_mid_plot}.dvdd_mid_db
+let dvdd_code0_db = {$dvdd_code0_plot}.dvdd_code0_db
+let dvdd_code255_db = {$dvdd_code255_plot}.dvdd_code255_db
+let avdd_full_db = avdd_code0_db
+if avdd_code255_db < avdd_full_db
+  let avdd_full_db = avdd_code255_db
+end
+print avdd_full_db
+let dvdd_full_db = dvdd_code0_db
+if dvdd_code255_db < dvdd_full_db
+  let dvdd_full_db = dvdd_code255_db
+end
 print dvdd_full_db
+
+* keep the printed figures for the post script's check
+print avdd_mid_db avdd_code0_db avdd_code255_db avdd_full_db dvdd_mid_db dvdd_code0_db dvdd_code255_db dvdd_full_db > psrr_figures.txt
 .endc
 .end

@@ -206,3 +206,72 @@ which part will cover it, and that part stands in ``signoff/pending``.
        crossings has none. The delay chains were later replaced by the
        flow's own hold repair against a minimum input delay of 0 at the CLK
        pin, and ``full`` simulates the routed netlist.
+   * - 18
+     - With every cell on, the drawn array's unit sources sit 1.21 to
+       2.00 mV above the AVSS label (0.4 um metal 1 rails, one via to each
+       strap, one label), while the binary sources sit on an ideal ground.
+       Every unary cell carries about 1.3% less current than sixteen binary
+       units, which adds about 0.2 LSB of DNL at each 16-code carry. The
+       capacitance-only extraction never shows it.
+     - a hidden error in dnl
+     - AVSS is a metal 3 mesh with a via stack at every unit column and the
+       label on all four sides. The binary sources are drawn from the
+       array's unit cell on the same kind of mesh.
+     - ``make rails`` (Magic's resistance extraction of AVSS in both source
+       blocks, solved with every unit at its current), recorded in the
+       README: 0.781 mV of spread before, 0.044 mV over all 271 units after.
+       ``make rails-ramp`` runs the ramp on the resistance extraction.
+       ``binary_dnl`` holds the drawn binary sources and their carry into
+       every unary cell.
+   * - 19
+     - The randomization row's 1% can be read as the sigma of a 1-LSB unit
+       (0.25% a unary cell), where plain thermometer coding already sits
+       2 dB above the dither floor and no coding can gain 6 dB.
+     - a row whose reading was not written down
+     - The row reads the unit cell as one 16-LSB unary cell, the ring's
+       element, with binary cells at 1% x sqrt(16/n), as the locked row
+       says.
+     - ``spurs``, and ``make randomization-sigma``, which sweeps the gain
+       against the sigma of a unary cell (0.2 to 2%), recorded in the README
+       and the datasheet.
+   * - 20
+     - ``psrr`` took full scale at code 255 only. Code 0 (271 LSB on OUTP,
+       none on OUTN) reads about 1 dB lower at every corner.
+     - a row's worst case left out
+     - ``avdd_full_db`` and ``dvdd_full_db`` are the worse of codes 0 and
+       255, and the post script checks that they are.
+     - ``psrr`` at every corner, and ``tests/test_psrr.py``.
+   * - 21
+     - The AVDD rejection rests on IREF's source resistance, which no pin
+       table stated. At 1 Mohm in place of the bench's 10 Mohm, code 0 at
+       ss_cold reads 39.7 dB on the extracted array.
+     - an input requirement left out
+     - The pin tables require at least 10 Mohm at 1 MHz on IREF.
+     - ``make iref-resistance`` (1, 3, 10 and 30 Mohm at every corner and at
+       codes 0, 128 and 255), recorded with a plot in the datasheet.
+   * - 22
+     - ``settle`` used half the nominal LSB (1.961 mV) as its band. At
+       ff_hot the converter's own LSB is 3.467 mV, so the band was 0.566 LSB.
+     - loosens a row by 13% at one corner
+     - The band is half the corner's own LSB, the full-scale step of the
+       record over 255.
+     - ``settle`` at every corner, and ``tests/test_settle.py``.
+   * - 23
+     - ``array_inl`` named no corners, so its five samples ran at tt only.
+     - a drawn block checked at one corner
+     - The locked row names all three corners.
+     - ``array_inl`` in ``signoff run signoff/unary_array.toml``.
+   * - 24
+     - The DVDD rejection rows come from an AC analysis that can only show
+       that no small-signal path exists, and the clocked evidence was one run
+       at tt.
+     - thin evidence for two rows
+     - The clocked ripple transient runs at tt, ss_cold and ff_hot.
+     - ``make psrr-transient``, recorded in the README.
+   * - 25
+     - The plan costed ``settle`` and ``glitch`` at 1 minute a run where CI
+       measured 5.4 to 6.1 and 2.2 to 2.6 minutes, so the budget for new
+       blocks rested on wrong times.
+     - the 30-minute CI aim at risk
+     - The README lists each bench's measured time in CI.
+     - The CI time table in the README.

@@ -34,6 +34,12 @@
 # the top cell without rotation, with its origin at the centre of the gate.
 # Its GDS property 1 holds the ring index as a decimal string. Dummies are
 # references of unit_dummy and carry no property.
+#
+# AVSS. Each unit row's metal 1 rail climbs to a metal 3 stripe through a
+# via stack beside every unit, and the stripes end on a metal 3 frame over the
+# tap ring that carries the AVSS pin on all four sides. Metal 3 stays clear
+# over every cascode row and metal 4 is unused, so each A_k can be taken up
+# later through a via stack on its cascode's drain.
 
 import argparse
 import re
@@ -63,8 +69,11 @@ MCON = (67, 44)
 MET1 = (68, 20)
 VIA = (68, 44)
 MET2 = (69, 20)
+VIA2 = (69, 44)
+MET3 = (70, 20)
 MET1_LABEL = (68, 5)
 MET2_LABEL = (69, 5)
+MET3_LABEL = (70, 5)
 
 # Grid in um. Unit tiles abut, so their implant merges into one block.
 UNIT_PITCH_X = 4.9
@@ -78,6 +87,17 @@ TAP_GAP = 0.81
 DIFF_HALF_X = 2.29
 DIFF_HALF_Y = 1.0
 GRID = 0.005
+
+# AVSS rail and met3 stripe, in um from a unit row's gate centre. The stripe
+# stops over 0.5 um short of the cascode drain below a cell's first row, which
+# leaves room for an A_k via stack there.
+RAIL = (-0.95, -0.55)
+STRIPE = (-1.05, 0.45)
+
+# AVSS via stacks and met3 frame
+PAD_HALF = 1.8
+FRAME = 0.8
+ARRAY_FRAME_SIDE = 4.4
 
 ROW_TABLE = re.compile(r"^# \| Order \|.*?\n(?=#\n)", re.S | re.M)
 GRID_TABLE = re.compile(r"^# Drawn order \(.*?\n#\n(?:#  .*\n)*", re.M)
@@ -141,25 +161,29 @@ def unit_cell(name, dummy):
     return cell
 
 
-def cascode_cell():
-    """Cascode nfet W 16 L 1, origin at the gate centre, source below and drain above."""
-    cell = gdstk.Cell("cascode")
-    box(cell, DIFF, -8.0, -0.79, 8.0, 0.79)
-    box(cell, NSDM, -9.8, 3.5 * UNIT_PITCH_Y - CASCODE_Y, 9.8, CELL_PITCH_Y - UNIT_PITCH_Y / 2 - CASCODE_Y)
-    box(cell, POLY, -8.44, -0.5, 8.44, 0.5)
+def cascode_cell(name="cascode", width=16.0, implant=(3.5 * UNIT_PITCH_Y - CASCODE_Y,
+                                                    CELL_PITCH_Y - UNIT_PITCH_Y / 2 - CASCODE_Y)):
+    """Cascode nfet W width L 1, origin at the gate centre, source below and drain above."""
+    cell = gdstk.Cell(name)
+    half = width / 2
+    box(cell, DIFF, -half, -0.79, half, 0.79)
+    box(cell, NSDM, -half - 1.8, implant[0], half + 1.8, implant[1])
+    box(cell, POLY, -half - 0.44, -0.5, half + 0.44, 0.5)
 
-    # contact the source and drain strips
+    # contact the source and drain strips, mcons clear of the centre where there is room
+    steps = int((half - 0.4) / 1.5 + 1e-9)
+    mcons = [step * 1.5 for step in range(-steps, steps + 1) if step] or [0.0]
     for side in (-1, 1):
         y0, y1 = sorted((side * 0.555, side * 0.725))
-        cuts(cell, LICON, -7.905, y0, 7.905, y1, 0.17, 0.34)
-        box(cell, LI, -7.905, y0 - 0.08, 7.905, y1 + 0.08)
-        for x in (-7.5, -6.0, -4.5, -3.0, -1.5, 1.5, 3.0, 4.5, 6.0, 7.5):
+        cuts(cell, LICON, -half + 0.095, y0, half - 0.095, y1, 0.17, 0.34)
+        box(cell, LI, -half + 0.095, y0 - 0.08, half - 0.095, y1 + 0.08)
+        for x in mcons:
             box(cell, MCON, x - 0.085, y0, x + 0.085, y1)
-        box(cell, MET1, -7.9, y0 - 0.06, 7.9, y1 + 0.06)
+        box(cell, MET1, -half + 0.1, y0 - 0.06, half - 0.1, y1 + 0.06)
 
     # contact the gate at both ends
     for side in (-1, 1):
-        x0, x1 = sorted((side * 8.19, side * 8.36))
+        x0, x1 = sorted((side * (half + 0.19), side * (half + 0.36)))
         for y in (-0.2, 0.2):
             box(cell, LICON, x0, y - 0.085, x1, y + 0.085)
         box(cell, NPC, x0 - 0.1, -0.385, x1 + 0.1, 0.385)
@@ -264,6 +288,62 @@ def array_bounds():
     return left, bottom, right, top
 
 
+def ring_edges(bounds):
+    """Inner and outer edges of the tap ring around the given diffusion edges."""
+    left, bottom, right, top = bounds
+    inner = (left - TAP_GAP, bottom - TAP_GAP, right + TAP_GAP, top + TAP_GAP)
+    outer = (inner[0] - TAP_WIDTH, inner[1] - TAP_WIDTH, inner[2] + TAP_WIDTH, inner[3] + TAP_WIDTH)
+    return inner, outer
+
+
+def ring_sides(inner, outer):
+    """Bottom, top, left and right pieces of the ring."""
+    return ((outer[0], outer[1], outer[2], inner[1]), (outer[0], inner[3], outer[2], outer[3]),
+            (outer[0], inner[1], inner[0], inner[3]), (inner[2], inner[1], outer[2], inner[3]))
+
+
+def tap_ring(cell, inner, outer):
+    """Substrate tap ring on tap, li, met1 and met2, with cuts up to met2 and via2 cuts for the frame."""
+    sides = ring_sides(inner, outer)
+    for x0, y0, x1, y1 in sides:
+        for layer in (TAP, LI, MET1, MET2):
+            box(cell, layer, x0, y0, x1, y1)
+        box(cell, PSDM, x0 - 0.2, y0 - 0.2, x1 + 0.2, y1 + 0.2)
+    for x0, y0, x1, y1 in sides[:2]:
+        cuts(cell, LICON, x0 + 0.2, y0 + 0.2, x1 - 0.2, y1 - 0.2, 0.17, 0.5)
+        for layer, size in ((MCON, 0.17), (VIA, 0.15), (VIA2, 0.2)):
+            cuts(cell, layer, x0 + 0.2, y0 + 0.2, x1 - 0.2, y1 - 0.2, size, 1.0)
+    for x0, y0, x1, y1 in sides[2:]:
+        cuts(cell, LICON, x0 + 0.2, y0 + 0.3, x1 - 0.2, y1 - 0.3, 0.17, 0.5)
+        for layer, size in ((MCON, 0.17), (VIA, 0.15), (VIA2, 0.2)):
+            cuts(cell, layer, x0 + 0.2, y0 + 0.5, x1 - 0.2, y1 - 0.5, size, 1.0)
+
+
+def avss_mesh(cell, rows, pads, inner, outer, frame_side):
+    """AVSS rails under every unit row, each stacked up to a met3 stripe at every pad, and the met3 frame."""
+    for y in rows:
+        box(cell, MET1, inner[0], y + RAIL[0], inner[2], y + RAIL[1])
+        box(cell, MET3, outer[0], y + STRIPE[0], outer[2], y + STRIPE[1])
+
+        # stack the rail up to its stripe
+        for x in pads:
+            x0, y0, x1, y1 = x - PAD_HALF, y + RAIL[0], x + PAD_HALF, y + RAIL[1]
+            box(cell, MET2, x0, y0, x1, y1)
+            cuts(cell, VIA, x0 + 0.1, y0 + 0.1, x1 - 0.1, y1 - 0.1, 0.15, 0.4)
+            cuts(cell, VIA2, x0 + 0.1, y0 + 0.1, x1 - 0.1, y1 - 0.1, 0.2, 0.4)
+
+    # frame over the tap ring, pinned on every side
+    box(cell, MET3, outer[0], outer[1], outer[2], outer[1] + FRAME)
+    box(cell, MET3, outer[0], outer[3] - FRAME, outer[2], outer[3])
+    box(cell, MET3, outer[0], outer[1], outer[0] + frame_side, outer[3])
+    box(cell, MET3, outer[2] - frame_side, outer[1], outer[2], outer[3])
+    middle_x = (outer[0] + outer[2]) / 2
+    middle_y = (outer[1] + outer[3]) / 2
+    for x, y in ((outer[0] + frame_side / 2, middle_y), (outer[2] - frame_side / 2, middle_y),
+                 (middle_x, outer[1] + FRAME / 2), (middle_x, outer[3] - FRAME / 2)):
+        cell.add(gdstk.Label("AVSS", (x, y), layer=MET3_LABEL[0], texttype=MET3_LABEL[1]))
+
+
 def build(order, path):
     if sorted(order) != list(range(16)):
         raise SystemExit(f"ORDER {order} is not a permutation of the 16 slots")
@@ -311,21 +391,8 @@ def build(order, path):
         top.add(gdstk.Reference(dummy, centre))
 
     # tap the substrate with a ring and a strip between cell columns
-    left, bottom, right, top_edge = array_bounds()
-    inner = (left - TAP_GAP, bottom - TAP_GAP, right + TAP_GAP, top_edge + TAP_GAP)
-    outer = (inner[0] - TAP_WIDTH, inner[1] - TAP_WIDTH, inner[2] + TAP_WIDTH, inner[3] + TAP_WIDTH)
-    sides = ((outer[0], outer[1], outer[2], inner[1]), (outer[0], inner[3], outer[2], outer[3]),
-             (outer[0], inner[1], inner[0], inner[3]), (inner[2], inner[1], outer[2], inner[3]))
-    for x0, y0, x1, y1 in sides:
-        for layer in (TAP, LI, MET1):
-            box(top, layer, x0, y0, x1, y1)
-        box(top, PSDM, x0 - 0.2, y0 - 0.2, x1 + 0.2, y1 + 0.2)
-    for x0, y0, x1, y1 in sides[:2]:
-        cuts(top, LICON, x0 + 0.2, y0 + 0.2, x1 - 0.2, y1 - 0.2, 0.17, 0.5)
-        cuts(top, MCON, x0 + 0.2, y0 + 0.2, x1 - 0.2, y1 - 0.2, 0.17, 1.0)
-    for x0, y0, x1, y1 in sides[2:]:
-        cuts(top, LICON, x0 + 0.2, y0 + 0.3, x1 - 0.2, y1 - 0.3, 0.17, 0.5)
-        cuts(top, MCON, x0 + 0.2, y0 + 0.5, x1 - 0.2, y1 - 0.5, 0.17, 1.0)
+    inner, outer = ring_edges(array_bounds())
+    tap_ring(top, inner, outer)
     strips = [(column + 0.5) * CELL_PITCH_X for column in range(SIDE - 1)]
     for x in strips:
         box(top, TAP, x - TAP_WIDTH / 2, inner[1], x + TAP_WIDTH / 2, inner[3])
@@ -333,17 +400,18 @@ def build(order, path):
         cuts(top, LICON, x - 0.085, inner[1] + 0.3, x + 0.085, inner[3] - 0.3, 0.17, 0.5)
         box(top, LI, x - 0.165, inner[1], x + 0.165, inner[3])
 
-    # run AVSS on every unit row, strapped on met2 over each tap strip
-    for y in unit_rows + list(dummy_rows):
-        box(top, MET1, inner[0], y - 0.95, inner[2], y - 0.55)
+    # mesh AVSS over every row, with a via stack at every unit column
+    rows = sorted(unit_rows + list(dummy_rows))
+    avss_mesh(top, rows, [left_dummy] + columns + [right_dummy], inner, outer, ARRAY_FRAME_SIDE)
+
+    # tie the tap strips to every rail and strap them on met2
+    for y in rows:
         for x in strips:
             box(top, MCON, x - 0.165, y - 0.835, x + 0.005, y - 0.665)
             box(top, VIA, x + 0.05, y - 0.825, x + 0.2, y - 0.675)
+            cuts(top, VIA2, x - 0.1, y - 0.4, x + 0.1, y + 0.2, 0.2, 0.4)
     for x in strips:
         box(top, MET2, x - 0.3, outer[1], x + 0.3, outer[3])
-        for y in (outer[1] + 0.3, outer[3] - 0.3):
-            box(top, VIA, x + 0.05, y - 0.075, x + 0.2, y + 0.075)
-    top.add(gdstk.Label("AVSS", (strips[0], (inner[1] + inner[3]) / 2), layer=MET2_LABEL[0], texttype=MET2_LABEL[1]))
 
     # run VBN on every unit row, strapped on met2 in each cell column
     track_left = left_dummy - UNIT_PITCH_X / 2

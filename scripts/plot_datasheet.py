@@ -4,6 +4,7 @@
 import argparse
 import re
 import sys
+import tomllib
 from pathlib import Path
 
 import matplotlib
@@ -14,7 +15,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 from post_ramp import MIN_SPAN, composed_ramps  # noqa: E402  (also puts python/ on the path)
 from post_noise import BAND_HZ, SPOT_HZ  # noqa: E402
-from post_settle import BAND, FINAL_WINDOW, LSB_VOLTS, STEP_UPDATES  # noqa: E402
+from post_settle import FINAL_WINDOW, STEP_UPDATES, step_settling  # noqa: E402
 
 from clocked import clock_edges  # noqa: E402
 from dac8 import MeasureError  # noqa: E402
@@ -75,6 +76,15 @@ def title_line(run, corner, folders):
     else:
         mismatch = f"{len(samples)} mismatch samples"
     return f"{run}, {corner}, {mismatch}, {' and '.join(kinds)}"
+
+
+def row_limit(name, bound="min"):
+    """A row's limit from the specification's limits file."""
+    path = ROOT / "signoff" / "dac8.limits.toml"
+    rows = [row for row in tomllib.loads(path.read_text(encoding="utf-8")).get("spec", []) if row.get("name") == name]
+    if len(rows) != 1 or bound not in rows[0]:
+        raise MeasureError(f"{path} holds no row {name} with a {bound} value")
+    return float(rows[0][bound])
 
 
 def save(figure, output):
@@ -142,17 +152,19 @@ def clocked_steps(folder, file_name):
 
 def plot_settle(runs, run, corner, output):
     folder = runs.folders("settle", corner)[0]
+    settling = step_settling(read_wrdata(folder / "settle.txt", names=["v(outp)", "v(outn)", "v(clk)", "v(dvdd_src)"]))
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(7, 4.2), sharex=True)
     for (time, vout, _, new), label in zip(clocked_steps(folder, "settle.txt"), ("0 to 255", "255 to 0")):
         top.plot(time * 1e9, vout, linewidth=0.9, label=label)
-        bottom.plot(time * 1e9, (vout - new) / LSB_VOLTS, linewidth=0.9, label=label)
-    for level in (-BAND, BAND):
-        bottom.axhline(level / LSB_VOLTS, color="black", linewidth=0.6, linestyle="--")
+        bottom.plot(time * 1e9, (vout - new) / settling.lsb, linewidth=0.9, label=label)
+    for level in (-settling.band, settling.band):
+        bottom.axhline(level / settling.lsb, color="black", linewidth=0.6, linestyle="--")
     top.set_ylabel("VOUT (V)")
     bottom.set_ylabel("error (LSB)")
     bottom.set_ylim(-2, 2)
     bottom.set_xlabel("time from the falling CLK edge (ns)")
-    top.set_title(f"Full-scale steps, band of 0.5 LSB dashed\n{title_line(run, corner, [folder])}", fontsize=9)
+    top.set_title(f"Full-scale steps, band of 0.5 LSB of {settling.lsb * 1e3:.3f} mV (the step over 255) dashed\n"
+                  f"{title_line(run, corner, [folder])}", fontsize=9)
     top.legend(fontsize=8)
     for axis in (top, bottom):
         axis.grid(alpha=0.3)

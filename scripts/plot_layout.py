@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-# Unary array layout plot
+# Source block layout plots
 
 import argparse
 import sys
@@ -17,7 +17,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "python"))
 
 from dac8 import MeasureError  # noqa: E402
-from dac8.gradient import read_unit_positions  # noqa: E402
+from dac8.gradient import RING_PROPERTY, UNIT_CELL, read_unit_positions  # noqa: E402
 
 LAYERS = (
     ("tap", (65, 44), "#2e7d32", 0.9),
@@ -25,27 +25,54 @@ LAYERS = (
     ("poly", (66, 20), "#e53935", 0.6),
     ("met1", (68, 20), "#1e88e5", 0.35),
     ("met2", (69, 20), "#8e24aa", 0.45),
+    ("met3", (70, 20), "#00897b", 0.2),
 )
+TITLES = {"unary_array": "the ring index of each cell", "binary_sources": "the bit of each unit"}
+SIZES = {"unary_array": (8.0, 5.8), "binary_sources": (4.0, 7.6)}
+
+
+def bit_labels(top):
+    """Centre and bit of every unit source of the binary block."""
+    labels = []
+    for reference in top.references:
+        if reference.cell.name != UNIT_CELL:
+            continue
+        bit = (reference.get_gds_property(RING_PROPERTY) or "").rstrip("\0")
+        if bit not in ("0", "1", "2", "3"):
+            raise MeasureError(f"a {UNIT_CELL} reference at {tuple(reference.origin)} has bit {bit!r}")
+        labels.append((tuple(reference.origin), bit))
+    if not labels:
+        raise MeasureError(f"{top.name} holds no {UNIT_CELL} reference")
+    return labels
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Plot the drawn unary array")
-    parser.add_argument("--gds", type=Path, default=ROOT / "build" / "gds" / "unary_array.gds")
-    parser.add_argument("--out", type=Path, default=ROOT / "doc" / "plots" / "unary_array.png")
+    parser = argparse.ArgumentParser(description="Plot a drawn source block")
+    parser.add_argument("--cell", choices=sorted(TITLES), default="unary_array")
+    parser.add_argument("--gds", type=Path, help="default build/gds/CELL.gds")
+    parser.add_argument("--out", type=Path, help="default doc/plots/CELL.png")
     arguments = parser.parse_args()
+    gds = arguments.gds or ROOT / "build" / "gds" / f"{arguments.cell}.gds"
+    out = arguments.out or ROOT / "doc" / "plots" / f"{arguments.cell}.png"
 
-    # read the array and its ring order
-    print(f"reading {arguments.gds}", flush=True)
+    # read the block and what each unit belongs to
+    print(f"reading {gds}", flush=True)
     try:
-        positions = read_unit_positions(arguments.gds)
-    except MeasureError as error:
+        library = gdstk.read_gds(str(gds))
+        top = next((cell for cell in library.top_level() if cell.name == arguments.cell), None)
+        if top is None:
+            raise MeasureError(f"{gds} has no top cell {arguments.cell}")
+        if arguments.cell == "unary_array":
+            positions = read_unit_positions(gds)
+            labels = [(tuple(units.mean(axis=0)), str(index)) for index, units in positions.items()]
+        else:
+            labels = bit_labels(top)
+    except (MeasureError, OSError) as error:
         sys.exit(f"plot_layout: {error}")
-    library = gdstk.read_gds(str(arguments.gds))
-    top = next(cell for cell in library.top_level() if cell.name == "unary_array")
     polygons = top.get_polygons()
 
     # draw the layers
-    figure, axes = plt.subplots(figsize=(8.0, 5.8))
+    figure, axes = plt.subplots(figsize=SIZES[arguments.cell])
     handles = []
     for name, (layer, datatype), colour, alpha in LAYERS:
         shapes = [polygon.points for polygon in polygons if (polygon.layer, polygon.datatype) == (layer, datatype)]
@@ -53,10 +80,10 @@ def main():
         axes.add_collection(PolyCollection(shapes, facecolors=colour, edgecolors="none", alpha=alpha))
         handles.append(Patch(facecolor=colour, alpha=alpha, label=name))
 
-    # label each cell with its ring index
-    for index, units in positions.items():
-        x, y = units.mean(axis=0)
-        axes.text(x, y, str(index), ha="center", va="center", fontsize=15, weight="bold", color="black",
+    # label each cell or unit
+    size = 15 if arguments.cell == "unary_array" else 9
+    for (x, y), text in labels:
+        axes.text(x, y, text, ha="center", va="center", fontsize=size, weight="bold", color="black",
                   bbox={"boxstyle": "round,pad=0.15", "facecolor": "white", "alpha": 0.8, "edgecolor": "none"})
 
     (x0, y0), (x1, y1) = top.bounding_box()
@@ -65,13 +92,14 @@ def main():
     axes.set_aspect("equal")
     axes.set_xlabel("x (um)")
     axes.set_ylabel("y (um)")
-    axes.set_title("unary_array as drawn, with the ring index of each cell")
-    axes.legend(handles=handles, loc="upper center", bbox_to_anchor=(0.5, -0.1), ncol=len(handles), frameon=False)
+    axes.set_title(f"{arguments.cell} as drawn, with {TITLES[arguments.cell]}", fontsize=10)
+    columns = len(handles) if arguments.cell == "unary_array" else 2
+    axes.legend(handles=handles, loc="upper center", bbox_to_anchor=(0.5, -0.1), ncol=columns, frameon=False)
     figure.tight_layout()
 
-    arguments.out.parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(arguments.out, dpi=100)
-    print(f"wrote {arguments.out} ({arguments.out.stat().st_size // 1024} kB)")
+    out.parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(out, dpi=100)
+    print(f"wrote {out} ({out.stat().st_size // 1024} kB)")
 
 
 if __name__ == "__main__":

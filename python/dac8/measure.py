@@ -35,6 +35,13 @@ class Glitch(NamedTuple):
     latency: float
 
 
+class StepSettling(NamedTuple):
+    times: tuple
+    finals: tuple
+    lsb: float
+    band: float
+
+
 def _number(value, name):
     try:
         number = float(value)
@@ -232,6 +239,58 @@ def settled_value(t, y, t_from, t_to):
         raise MeasureError(f"window [{t_from:.9g}, {t_to:.9g}] is empty")
     times, values = window_samples(t, y, t_from, t_to)
     return trapezoid(times, values) / (t_to - t_from)
+
+
+def full_scale_settling(t, y, there, back, final_window, codes, min_step, band_lsb=0.5):
+    """Settling of a full-scale step and of the step back, to band_lsb of the record's own LSB.
+
+    there and back are the (edge, stop) instants of the two steps. Each step
+    settles to the mean of y over the final_window before its stop, and the
+    LSB is the difference of the two settled values over codes.
+    """
+    t, y = _record(t, y)
+    final_window = _number(final_window, "final_window")
+    if final_window <= 0:
+        raise MeasureError(f"final_window is {final_window:.6g}, it must be positive")
+    codes = _number(codes, "codes")
+    if codes < 1 or codes != round(codes):
+        raise MeasureError(f"codes is {codes:.6g}, it must be a whole number from 1")
+    min_step = _number(min_step, "min_step")
+    if min_step <= 0:
+        raise MeasureError(f"min_step is {min_step:.6g}, it must be positive")
+    band_lsb = _number(band_lsb, "band_lsb")
+    if band_lsb <= 0:
+        raise MeasureError(f"band_lsb is {band_lsb:.6g}, it must be positive")
+
+    # Read each step's settled value
+    steps = []
+    for name, pair in (("there", there), ("back", back)):
+        try:
+            edge, stop = pair
+        except (TypeError, ValueError):
+            raise MeasureError(f"step {name} is {pair!r}, not an (edge, stop) pair") from None
+        edge = _inside(t, edge, f"edge of step {name}")
+        stop = _inside(t, stop, f"stop of step {name}")
+        if stop - final_window <= edge:
+            raise MeasureError(
+                f"step {name}: the final window [{stop - final_window:.9g}, {stop:.9g}] "
+                f"does not start after the edge at {edge:.9g}")
+        steps.append((edge, stop, settled_value(t, y, stop - final_window, stop)))
+
+    # Take the LSB from the full-scale step itself
+    step = abs(steps[1][2] - steps[0][2])
+    if step < min_step:
+        raise MeasureError(
+            f"the settled values {steps[0][2]:.6g} and {steps[1][2]:.6g} are {step:.6g} apart, "
+            f"below the least full-scale step {min_step:.6g}")
+    lsb = step / codes
+    band = band_lsb * lsb
+
+    times = []
+    for edge, stop, final in steps:
+        before = t <= stop
+        times.append(settling_time(t[before], y[before], edge, final, band))
+    return StepSettling(tuple(times), tuple(final for _, _, final in steps), lsb, band)
 
 
 def glitch_impulse(t, y, t_edge, old, new, window):

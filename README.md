@@ -260,26 +260,31 @@ commands do all the set-up on a fresh machine:
 | `make full` | installs the Python packages, places and routes the encoder, draws the array, and runs the whole circuit with its encoder at the typical corner, printing its figures | about 2 minutes for the flow, then about 9 minutes of CPU, silent while ngspice runs |
 | `make test` | installs the Python packages, places and routes the encoder, runs the unit tests of the measurements, the model, the flow's report reader, the layout and the netlist writer, and the encoder's logic testbench | about 2 minutes for the flow, then about 15 s |
 
-`signoff run signoff/dac8.toml` and `signoff run signoff/unary_array.toml`
-run every bench at every corner and sample and hold each figure to its limit.
-Only a last line of `SIGNOFF PASS` is signed off. A run ends `SIGNOFF OPEN`
-while rows or parts stand in `signoff/pending`, which lists each with its
-reason. `make signoff` runs both at once. `.ci/run` installs what Debian
-serves and is missing, builds everything, runs the tests and both sign-offs
-as CI does, and prints the wall time of each stage. The sign-off compares the
-project's limits files with the locked copies in `../shared/lock`, so a clone
-must have the project's `shared` folder beside it, or the lock check fails.
+`signoff run signoff/dac8.toml`, `signoff run signoff/unary_array.toml` and
+`signoff run signoff/binary_sources.toml` run every bench at every corner and
+sample and hold each figure to its limit. Only a last line of `SIGNOFF PASS`
+is signed off. A run ends `SIGNOFF OPEN` while rows or parts stand in
+`signoff/pending`, which lists each with its reason. `make signoff` runs dac8
+beside the two drawn blocks. `.ci/run` installs what Debian serves and is
+missing, builds everything, runs the tests and every sign-off as CI does, and
+prints the wall time of each stage. The sign-off compares the project's limits
+files with the locked copies in `../shared/lock`, so a clone must have the
+project's `shared` folder beside it, or the lock check fails.
 
 | Target | What it runs | Time |
 |---|---|---|
-| `make gds` | writes `build/gds/unary_array.gds` from `layout/unary_array.py` | about 2 s |
-| `make signoff` | both sign-offs side by side | about 21 minutes on 8 cores |
+| `make gds` | writes `build/gds/unary_array.gds` and `build/gds/binary_sources.gds` | about 2 s |
+| `make signoff` | the three sign-offs, dac8 on 7 cores beside the drawn blocks on one | about 25 minutes on 8 cores |
+| `make rails` | Magic's resistance extraction of AVSS in both source blocks, solved with every unit at its current | about 3 s |
+| `make rails-ramp` | the ramp at tt without mismatch on both source blocks extracted with their resistance | RAILS_RAMP_TIME |
+| `make iref-resistance` | the `psrr` deck at IREF source resistances of 1 to 30 Mohm at every corner, its table and plot | about 1 minute on 2 cores |
+| `make randomization-sigma` | the model's `spurs` at unary-cell sigmas of 0.2 to 2%, its table and plot | about 6 minutes on 2 cores |
 | `make flow` | the encoder's flow alone in `build/flow`, printing its violations and slacks | about 2 minutes |
 | `make latch-closing` | the drivers' latch closing at ss, AVDD 1.62 V, that sets the flow's output hold | about 1.6 minutes |
 | `make noise` | the output noise estimate at the three corners | about 5 s of CPU a corner |
 | `make plots` | the datasheet plots from the sign-off's and the noise runs' folders | about 5 s |
 | `make crossings` | every bench at the five crossings below | about 75 minutes of CPU |
-| `make psrr-transient` | the clocked ripple transient, four runs side by side | 19 to 23 minutes of CPU a run, about 23 minutes on 4 cores |
+| `make psrr-transient` | the clocked ripple transient at every corner, four runs side by side | PSRR_TRAN_TIME |
 | `make ramp-full` | all 4096 codes at tt, schematic array, two mismatch samples | 11 to 14 minutes of CPU a run |
 
 ## Pins
@@ -292,7 +297,7 @@ must have the project's `shared` folder beside it, or the lock check fails.
 | RST_N | input | DVDD | encoder reset, asserted low, released synchronously to CLK |
 | CODE[7:0] | input | DVDD | offset-binary code, sampled at the rising edge of CLK |
 | RTC_EN | input | DVDD | 1 randomizes the start position, 0 holds it (plain thermometer coding) |
-| IREF | input | 0.77 to 0.84 V | reference current of 62.75 uA sunk by the DAC from AVDD |
+| IREF | input | 0.77 to 0.84 V | reference current of 62.75 uA sunk by the DAC from AVDD, from a source of at least 10 Mohm at 1 MHz |
 | OUTP, OUTN | output | AVDD - 0.63 V to AVDD | VOUT = V(OUTP) - V(OUTN) = 500 ohm x 3.922 uA x (2 CODE - 271) |
 
 CODE, RTC_EN and RST_N have a hold time of zero and a setup time of 6 ns at
@@ -302,6 +307,13 @@ of 14 ns, and its hold repair delays each input beyond the encoder's clock
 insertion. A code sampled at a rising edge of CLK reaches the switches at the
 next falling edge, 1.5 cycles after it was launched by the chip's logic.
 Reset clears every selection, so all current goes to OUTP.
+
+Full scale is 17 times IREF, so ripple current in IREF reaches the output 17
+times larger. The AVDD rejection therefore rests on IREF's source resistance,
+and a cascoded mirror must feed the pin. At 1 Mohm the rejection at full scale
+falls to 39.7 dB at ss_cold, under the specification's 40 dB, and from 3 Mohm
+up it holds at every corner (`make iref-resistance`, the datasheet's table and
+plot).
 
 ## Design
 
@@ -313,13 +325,13 @@ reason for each size is given beside the device.
 | Block | File | Contents |
 |---|---|---|
 | unary_array | `circuits/unary_array.spice`, drawn by `layout/unary_array.py` | 16 cells, each sixteen unit sources (nfet W 2 L 4) and a cascode (W 16 L 1), with a ring of 68 dummy units |
-| binary_sources | `circuits/binary_sources.spice` | 1, 2, 4 and 8 unit sources with their cascodes |
+| binary_sources | `circuits/binary_sources.spice`, drawn by `layout/binary_sources.py` | 1, 2, 4 and 8 unit sources with their cascodes (W 1, 2, 4 and 8, L 1), with 36 dummy units |
 | switch_pair | `circuits/switch_pair.spice` | NMOS switch pair, W 6 L 0.15 in every cell |
 | latch_driver | `circuits/latch_driver.spice` | transmission-gate latch, open while CLK is low, with clocked keepers and an output stage that crosses high |
 | clock_buffer | `circuits/clock_buffer.spice` | CLK to the drivers' two clock phases on AVDD |
 | bias | `circuits/bias.spice` | replica of one unary source and its cascode at IREF, a thick-oxide VCN diode near its zero-temperature-coefficient density, MIM decoupling |
 | output_load | `circuits/output_load.spice` | two res_high_po 5.73 x 16.37 um in parallel on each side |
-| dac8_core | `circuits/dac8_core.spice` | the blocks above with estimated capacitance of the wires that are not drawn |
+| dac8_core | `circuits/dac8_core.spice` | the blocks above with estimated capacitance of the wires that are not drawn: node A from each source to its switches, the encoder's outputs, the outputs and the clock phases |
 | rtc_encoder | `rtl/rtc_encoder.sv` | SystemVerilog, placed and routed on sky130_fd_sc_hd by the OpenROAD flow (`make encoder`) |
 | dac8 | `circuits/dac8.spice` | dac8_core with the routed encoder's netlist |
 
@@ -355,23 +367,73 @@ that.
 
 ## Layout
 
-`layout/unary_array.py` draws the unary array with gdstk (`make gds`), and
-the GDS is built, never committed. The 16 cells stand in a 4 x 4 grid, each
-with its sixteen unit sources in four rows and its cascode above them,
-inside a ring of dummy units and substrate taps. VBN, VCN and AVSS run on
-metal 1 with metal 2 straps, and each port A_k is labelled on its cascode's
-drain. The wire from A_k to the switches is not drawn, so `dac8_core` keeps
-an estimate for it. The ring order is the result of a short search, written
-into the script's header with its table, that beats plain row order under a
-1% linear gradient along x, y and the diagonal and under a 1% bowl.
+The two source blocks are drawn with gdstk (`make gds`), and their GDS is
+built, never committed. Both use one unit cell (`unit_source`, nfet W 2 L 4)
+and the same AVSS mesh, so a unary unit and a binary unit see the same
+contacts and the same rail.
 
-Every unit source is a reference of one cell (`unit_source`) whose GDS
-property 1 holds its ring index, so the array bench reads each unit's drawn
-position back from the GDS. The array measures 96.4 x 65.0 um.
+`layout/unary_array.py` draws the unary array. The 16 cells stand in a 4 x 4
+grid, each with its sixteen unit sources in four rows and its cascode above
+them, inside a ring of dummy units and substrate taps. VBN and VCN run on
+metal 1 with metal 2 straps, and each port A_k is labelled on its cascode's
+drain. The ring order is the result of a short search, written into the
+script's header with its table, that beats plain row order under a 1% linear
+gradient along x, y and the diagonal and under a 1% bowl. The array measures
+96.4 x 65.0 um.
+
+`layout/binary_sources.py` draws the binary sources as one column of 15 units
+between two columns of dummies, with a dummy row at each end and the four
+cascodes above. The units of each source stand in rows placed symmetrically
+about the centre row, so every source's centroid is the block's centre. The
+block is 17.2 x 64.5 um and is meant to stand against the array's right edge
+with its centre level with the array's. There a 1% linear gradient along x
+still moves the carry from word 15 into a unary cell by about 0.13 LSB,
+because the block's centre lies 57 um from the array's, while along y it moves
+it by 0.016 LSB.
+
+AVSS is a mesh on metal 3 in both blocks. Each unit row's metal 1 rail has a
+via stack at every unit column up to a 1.5 um metal 3 stripe, the stripes end
+on a metal 3 frame over the tap ring, and AVSS is labelled on all four sides.
+Metal 3 stays clear over the cascodes, and metal 4 is not used, so each A_k
+can leave upward from its drain. The wires from A_k and B_k to the switches
+are not drawn yet, so `dac8_core` keeps an estimate for each. The extractions
+hold the blocks' own VBN, VCN and AVSS straps and the cells' inner nodes.
+
+Every unit source is a reference of `unit_source` whose GDS property 1 holds
+its ring index in the array and its bit in the binary sources, so the benches
+read each unit's drawn position back from the GDS.
 
 ![The drawn unary array](doc/plots/unary_array.png)
 
-The plot is written by `scripts/plot_layout.py` from the GDS.
+![The drawn binary sources](doc/plots/binary_sources.png)
+
+The plots are written by `scripts/plot_layout.py` from the GDS.
+
+### Source rails
+
+The sign-off extracts capacitance only, so the resistance of AVSS under the
+sources is extracted apart. `make rails` runs Magic's resistance extraction
+(`extresist`) on AVSS in each source block, solves the network with every unit
+source sinking 3.922 uA and every AVSS label held at 0 V, and turns each
+unit's source voltage into its current error with the unit's gm/ID of 7.55 per
+volt (tt table, `tables/gmid_nfet_01v8_tt.csv`). It prints the spread of the
+source voltages, the error of every unary cell and binary source, and the DNL
+and INL that the rail alone gives the ramp. It takes about 3 s.
+`make rails-ramp` runs the `ramp` deck at tt without mismatch on both source
+blocks extracted with their resistance (`benches/rails.toml`).
+
+| Drawing | Source voltages | Spread | Worst cell against the mean | Ramp from the rail alone (`make rails`) | Ramp with the rails extracted (`make rails-ramp`) |
+|---|---|---|---|---|---|
+| Before the mesh (commit 4b5a427), binary sources a schematic on an ideal ground | 1.215 to 1.996 mV, 256 unary units | 0.781 mV | +0.037 LSB (A_1) | DNL 0.231, INL 0.216 LSB | DNL 0.236, INL 0.223 LSB |
+| Mesh, binary sources drawn | 0.496 to 0.540 mV, all 271 units | 0.044 mV | 0.0018 LSB (the 8 LSB source) | DNL 0.005, INL 0.005 LSB | RAILS_RAMP_AFTER |
+
+The spread of 0.044 mV meets the aim of 0.2 mV. Every unit also sits about
+0.49 mV above the rail beside it, the drop across the contacts of its own
+source. That drop is the same in every unit, so it moves the gain of the
+converter by about 0.37% and not its linearity. Before the mesh, the
+unary cells sat 1.3% below binary sources on an ideal ground, which put
+about 0.23 LSB of DNL at every 16-code carry. The sign-off's `ramp` with
+mismatch never saw that, because its extraction holds no resistance.
 
 ## Behavioural model
 
@@ -416,13 +478,36 @@ loads', so it moves the INL by under 0.01 LSB.
 | Bench | What it runs |
 |---|---|
 | `sfdr` | the six tones (bins 31, 251, 1021, 2039, 3067 and 4093 of 8192) of a 12-bit sine at -0.5 dBFS, truncated to 8 bits after triangular dither of plus or minus one LSB from a fixed seed, each record twice in a row with RTC on; the SFDR to Nyquist of the second record's 8192 cycle averages, worst tone |
-| `spurs` | the nominal tt currents with 20 seeds of 1% unit-cell mismatch (binary cells 1% x sqrt(16/n)), the worst spur over the six tones for each seed with RTC off and on; the median with RTC off less the median with RTC on |
+| `spurs` | the nominal tt currents with 20 seeds of mismatch, sigma 1% for each 16-LSB unary cell and 1% x sqrt(16/n) for the n-LSB binary cell, the worst spur over the six tones for each seed with RTC off and on; the median with RTC off less the median with RTC on |
 | `agreement` | every code at start positions 0 and 8 on the transistors with the outputs open, and the model's static ramp at the same start positions from the held-output measurements of the same run; the largest difference of end-point INL, and the slope error |
 
 The transistor side of `agreement` is never composed from cell currents,
 because that sum is the one that the model makes, so a model without its
 conductance term would still agree. End-point INL cancels gain and polarity, so the project's own row
 model_slope holds the model's slope within 1% of the transistors'.
+
+The randomization row reads its 1% unit-cell mismatch as the sigma of one
+16-LSB unary cell, the element of the ring that RTC shuffles. A 1-LSB unit at
+1% would give each unary cell only 0.25%. At such small sigmas plain
+thermometer coding's worst spur already sits near the dither floor
+(-70.7 dBc, the worst bin of the dither noise in 8192 points), so no coding
+can gain much there. The design's own mismatch is about 0.2% a unary cell
+(0.8% for one unit, `tables/mismatch_nfet_01v8.csv`). `make
+randomization-sigma` runs `spurs` at other sigmas of a unary cell, with the
+row's 20 seeds, on the model with parameters from the extracted core at tt:
+
+| Sigma of a unary cell | Median worst spur, plain thermometer | Median worst spur, RTC | Improvement |
+|---|---|---|---|
+| 0.2% | -69.70 dBc | -70.01 dBc | 0.32 dB |
+| 0.25% | -68.47 dBc | -70.01 dBc | 1.55 dB |
+| 0.5% | -63.44 dBc | -69.65 dBc | 6.21 dB |
+| 1% (the row) | -57.97 dBc | -68.22 dBc | 10.26 dB |
+| 2% | -52.22 dBc | -65.14 dBc | 12.92 dB |
+
+RTC gains 6 dB or more from about 0.5% a unary cell up. At the design's own
+0.2% both codings sit within 0.4 dB of the dither floor.
+
+![Randomization gain against mismatch](doc/plots/randomization_sigma.png)
 
 ## Encoder flow
 
@@ -470,13 +555,14 @@ tests in `tests/`.
 | `full` | dac8 with the routed encoder's netlist: reset, the MSB sequence 7, 4, 5, 2, 6, 3, 1, 5, then one 20-point full-scale sine, with inputs from flip-flops clocked at the CLK pin. Each cycle fails where VOUT lies over 0.5 LSB from the fitted line, where the switched cells differ from the Python reference, or where a switch gate moves while CLK is high. Every cycle fails where the slope is negative or off 3.922 mV per code by more than 20%. |
 | `ramp` | DC sweeps with the drivers in circuit, CLK low and the data through kit buffers: the 16 unary levels at each of the 16 start positions and the 16 binary words once, composed into the 256 codes of each start position; end-point INL and DNL, worst start position |
 | `ramp_full` | the same circuit swept over all 256 codes at each start position, with the ramp's composition taken from the same points; not part of the sign-off (`make ramp-full`, configuration `benches/long.toml`) |
-| `settle` | 0 to 255 and back through the routed encoder from its pins, RTC_EN low; settling to 0.5 LSB from the falling CLK edge, and the drivers' hold margin, which fails the bench below 0.2 ns |
+| `settle` | 0 to 255 and back through the routed encoder from its pins, RTC_EN low; settling from the falling CLK edge to half of the corner's own LSB (the settled full-scale step over 255), and the drivers' hold margin, which fails the bench below 0.2 ns |
 | `glitch` | 127 to 128 and back through the routed encoder with RTC_EN low; integral of VOUT less a step at its midpoint crossing over 10 ns |
 | `polarity` | the core at codes 0 and 255, CLK low and the data through kit buffers; VOUT's slope in mV per code, which the project's own row polarity holds at 3.922 mV within 20% |
-| `psrr` | AC analysis at 1 MHz with 50 mV in series with AVDD, then DVDD, at codes 128 and 255 |
+| `psrr` | AC analysis at 1 MHz with 50 mV in series with AVDD, then DVDD, at codes 0, 128 and 255; full scale is the worse of codes 0 and 255 |
 | `array` | the drawn array with the real bias, switch pairs, drivers and loads, CLK low and the data through kit buffers: each cell steered into OUTN alone, 17 DC points; end-point INL of the 16 unary levels, worst start position, and the systematic figures from the GDS |
+| `binary` | the drawn binary sources with the same circuit around them: the 16 binary words and each unary cell alone, 32 DC points; the worst DNL of the steps between words and of the carry from word 15 into each unary cell, in LSB of the mean unary cell over 16 |
 | `headroom` | operating points at codes 0, 128 and 255: each cascode's and source's vds less its vdsat, node A, VCN and the lowest output (`benches/crossings.toml`, schematic array) |
-| `psrr_tran` | the whole circuit with its encoder running at tt, 50 mV of 1 MHz ripple on AVDD or DVDD, codes 128 and 255 held, the 1 MHz component of VOUT by a DFT over whole periods (`make psrr-transient`) |
+| `psrr_tran` | the whole circuit with its encoder running, 50 mV of 1 MHz ripple on AVDD or DVDD, codes 128 and 255 held, the 1 MHz component of VOUT by a DFT over whole periods (`make psrr-transient`, every corner) |
 | `logic` | the encoder's self-checking testbench in Icarus, with an X check of every output from reset on |
 | `flow` | the encoder through the OpenROAD flow, its violations and slacks (see "Encoder flow") |
 | `sfdr`, `spurs`, `agreement` | the behavioural model with parameters measured on the core (see "Behavioural model") |
@@ -484,9 +570,12 @@ tests in `tests/`.
 ## Status
 
 Every row of the specification is built and measured: the transistor rows on
-the drawn and extracted array, the model's rows from parameters measured on
-the same netlists, and the encoder's flow. `signoff/pending` is empty, and
-both configurations end `SIGNOFF PASS`. Four planted faults are caught: the
+the drawn and extracted source blocks, the model's rows from parameters
+measured on the same netlists, and the encoder's flow. The three
+configurations end `SIGNOFF PASS`. `signoff/pending` holds one part, the
+switching row (`switch_row`), which is not drawn yet, so its configuration
+and its locked row row_glitch do not exist, and its three blocks are still
+simulated as schematics with estimated wires. Four planted faults are caught: the
 swapped outputs (`polarity`), the array in row order (`array_gradient`), the
-8 LSB binary source with seven units (`randomization`) and the LFSR's
-feedback from bit 13 (`logic_bench`).
+8 LSB binary source with seven units in its drawing and its schematic
+(`randomization`) and the LFSR's feedback from bit 13 (`logic_bench`).

@@ -24,7 +24,7 @@ is open while CLK is low. The encoder is synthesised logic on DVDD.
 | RST_N | input | DVDD | encoder reset, asserted low, released synchronously to CLK |
 | CODE[7:0] | input | DVDD | offset-binary code, sampled at the rising edge of CLK |
 | RTC_EN | input | DVDD | 1 randomizes the start position, 0 holds it (plain thermometer coding) |
-| IREF | input | 0.77 to 0.84 V | reference current of 62.75 uA sunk by the DAC from AVDD |
+| IREF | input | 0.77 to 0.84 V | reference current of 62.75 uA sunk by the DAC from AVDD, from a source of at least 10 Mohm at 1 MHz |
 | OUTP, OUTN | output | AVDD - 0.63 V to AVDD | differential output, see the transfer function below |
 
 ## Operating conditions
