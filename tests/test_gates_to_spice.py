@@ -112,18 +112,18 @@ def test_numbered_nets_are_prefixed(tmp_path, kit):
 
 
 def test_wire_loads_from_spef(tmp_path, kit, cases):
-    status, text = convert(tmp_path, kit, small_design(), "--spef", str(cases / "flow_small.spef"))
+    status, text = convert(tmp_path, kit, small_design(), "--spef", str(cases / "flow_small_spef.txt"))
     assert status == 0
     body = subckt(text, "rtc_encoder")
     loads = sorted(line for line in body if line.startswith("C"))
     assert loads == ["Cwire_CLK CLK DVSS 3.5000f", "Cwire_CODE_1 CODE_1 DVSS 2.1000f",
                      "Cwire_hop hop DVSS 1.2500f"]
-    assert "6_final" not in text.splitlines()[0] and "flow_small.spef" in text.splitlines()[0]
+    assert "6_final" not in text.splitlines()[0] and "flow_small_spef.txt" in text.splitlines()[0]
 
 
 def test_spef_in_femtofarads(tmp_path, kit, cases):
     spef = tmp_path / "ff.spef"
-    spef.write_text((cases / "flow_small.spef").read_text().replace("*C_UNIT 1 PF", "*C_UNIT 1 FF")
+    spef.write_text((cases / "flow_small_spef.txt").read_text().replace("*C_UNIT 1 PF", "*C_UNIT 1 FF")
                     .replace("*D_NET *1 0.00125", "*D_NET *1 1.25"))
     status, text = convert(tmp_path, kit, small_design(), "--spef", str(spef))
     assert status == 0
@@ -138,7 +138,7 @@ def test_spef_in_femtofarads(tmp_path, kit, cases):
 ])
 def test_garbled_spef_is_refused(tmp_path, kit, cases, capsys, garble):
     spef = tmp_path / "garbled.spef"
-    spef.write_text(garble((cases / "flow_small.spef").read_text()))
+    spef.write_text(garble((cases / "flow_small_spef.txt").read_text()))
     status, text = convert(tmp_path, kit, small_design(), "--spef", str(spef))
     assert status == 1
     assert text == ""

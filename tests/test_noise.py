@@ -138,7 +138,7 @@ def write_raw(path, entries):
 
 
 def test_case_parts_read(cases):
-    values = read_raw_point(cases / "noise_parts.raw")
+    values = read_raw_point(cases / "noise_parts_raw.txt")
     assert values["frequency"] == 1e6
     devices = device_densities(values)
     assert devices == {"m.xdut.xua.x0.msky130_fd_pr__nfet_01v8": 3e-9,
@@ -148,7 +148,7 @@ def test_case_parts_read(cases):
 
 
 def test_groups_take_the_first_match(cases):
-    devices = device_densities(read_raw_point(cases / "noise_parts.raw"))
+    devices = device_densities(read_raw_point(cases / "noise_parts_raw.txt"))
     power = group_power(devices, {"unary": r"xdut\.xua\.", "loads": r"xload", "core": r"xdut"}, "bench")
     assert power == pytest.approx({"unary": 9e-18, "loads": 16e-18, "core": 0.0, "bench": 0.0})
     power = group_power(devices, {"core": r"xdut", "unary": r"xdut\.xua\."}, "bench")
@@ -165,7 +165,7 @@ def test_groups_take_the_first_match(cases):
     ("\t5.000000000000000e-09\n", "\n", r"13 values for 14 variables"),
 ])
 def test_garbled_parts_fail(tmp_path, cases, old, new, message):
-    text = (cases / "noise_parts.raw").read_text()
+    text = (cases / "noise_parts_raw.txt").read_text()
     assert old in text
     path = tmp_path / "noise_parts.raw"
     path.write_text(text.replace(old, new, 1))
