@@ -43,7 +43,7 @@ ramp-full: setup gds
 
 # Clocked 1 MHz ripple on AVDD and on DVDD at codes 128 and 255 at every corner, four runs at a time
 psrr-transient: setup encoder
-	@echo "psrr-transient: twelve runs of 19 to 23 minutes of CPU, about 75 minutes on 4 cores"
+	@echo "psrr-transient: twelve runs of 23 to 27 minutes of CPU, about 85 minutes on 4 cores"
 	signoff sim benches/long.toml psrr_tran --corner tt,ss_cold,ff_hot --at psrr_code=128,255 --at rippled=1,2 -j 4 \
 	  --out build/signoff/psrr-transient
 

@@ -59,8 +59,9 @@ XSB3 OUTP OUTN B_3 GPB_3 GNB_3 AVSS switch_pair w=6
 * loads
 XLOAD OUTP OUTN AVDD AVSS output_load
 
-* Estimated capacitance of the wires that are not drawn. The extraction of the
-* array holds its own VBN, VCN and AVSS straps and the cells' inner nodes.
+* Estimated capacitance of the wires that are not drawn. The extractions of the
+* array and the binary sources hold their own VBN, VCN and AVSS straps and the
+* cells' inner nodes, so no estimate stands for those.
 * node A from the array to the switches, about 150 um on metal 2
 CWAU0 A_0 AVSS 20f
 CWAU1 A_1 AVSS 20f

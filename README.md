@@ -284,7 +284,7 @@ project's `shared` folder beside it, or the lock check fails.
 | `make noise` | the output noise estimate at the three corners | about 5 s of CPU a corner |
 | `make plots` | the datasheet plots from the sign-off's and the noise runs' folders | about 5 s |
 | `make crossings` | every bench at the five crossings below | about 75 minutes of CPU |
-| `make psrr-transient` | the clocked ripple transient at every corner, four runs side by side | PSRR_TRAN_TIME |
+| `make psrr-transient` | the clocked ripple transient at every corner, four runs side by side | 23 to 27 minutes of CPU a run, about 85 minutes on 4 cores |
 | `make ramp-full` | all 4096 codes at tt, schematic array, two mismatch samples | 11 to 14 minutes of CPU a run |
 
 ## Pins

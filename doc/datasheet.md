@@ -33,7 +33,7 @@ is open while CLK is low. The encoder is synthesised logic on DVDD.
 |---|---|
 | AVDD and DVDD | 1.62 to 1.98 V each, in any combination |
 | Temperature | -20 to 85 C |
-| IREF | 62.75 uA (16 LSB) from the chip's bias generator |
+| IREF | 62.75 uA (16 LSB) from the chip's bias generator, with a source resistance of at least 10 Mohm at 1 MHz |
 | CLK | 50 MHz, 50% duty cycle |
 | Load on each output | 1 pF |
 
@@ -122,7 +122,7 @@ run of CI on commit 9ad4397 (`signoff run signoff/dac8.toml`, which ends `SIGNOF
 | psrr_dvdd_full | `psrr.dvdd_full_db` | at least 40 | 190 | 191 | 153 | extracted, 3 samples |
 | sfdr | `sfdr.sfdr_dbc` | at least 56 | 69.8 to 70.5 | 69.5 to 70.3 | 70.0 to 70.7 | model with parameters from the extracted core, 3 samples |
 | sfdr_stretch | `sfdr.sfdr_dbc` | at least 62, stretch | 69.8 to 70.5 | 69.5 to 70.3 | 70.0 to 70.7 | the same runs |
-| randomization | `spurs.improvement_db` | at least 6, at tt | 10.26 | | | model, nominal tt currents with 20 seeds of 1% unit mismatch |
+| randomization | `spurs.improvement_db` | at least 6, at tt | 10.26 | | | model, nominal tt currents with 20 seeds of 1% mismatch on each 16-LSB unary cell |
 | model_inl | `agreement.inl_error_lsb` | at most 0.2 | 0.00011 to 0.00024 | 0.00016 to 0.00017 | 0.00012 to 0.00013 | model against the extracted core, 3 samples |
 | model_slope | `agreement.slope_error_pct` | at most 1 | 0.00010 to 0.00022 | 0.00026 to 0.00027 | 0.00009 to 0.00010 | the same runs |
 | polarity | `polarity.slope_mv` | 3.137 to 4.707 | 3.928 | 4.369 | 3.468 | extracted core, codes 0 and 255 |
@@ -152,6 +152,30 @@ package coupling are not modelled. A clocked transient at tt with 50 mV of
 1 MHz ripple, the encoder running and the array's schematic without mismatch
 reads 68.8 and 51.8 dB for AVDD at codes 128 and 255, and above 129 and 119 dB
 for DVDD. The DVDD figures are bounds set by the record's own floor.
+
+### IREF's source resistance
+
+Full scale is 17 times IREF, so ripple current in IREF reaches the output 17
+times larger, and the AVDD rejection at full scale rests on the resistance of
+the source that feeds IREF. You must feed IREF from a source of at least
+10 Mohm at 1 MHz, such as a cascoded mirror. The table gives the AVDD
+rejection at full scale (the worse of codes 0 and 255) from `make
+iref-resistance`, the `psrr` deck on the extracted source blocks without
+mismatch. Mid-scale (code 128) reads 63.4 dB or more at every resistance and
+corner.
+
+| IREF source resistance | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| 1 Mohm | 41.23 dB | 39.71 dB | 42.50 dB |
+| 3 Mohm | 47.21 dB | 44.75 dB | 48.62 dB |
+| 10 Mohm | 48.59 dB | 45.87 dB | 49.93 dB |
+| 30 Mohm | 48.62 dB | 45.94 dB | 49.91 dB |
+
+At 1 Mohm the rejection at ss_cold falls under the specification's 40 dB.
+Code 0, with all 271 LSB in OUTP's load, reads about 1 dB lower than code 255
+at every corner.
+
+![AVDD rejection against IREF's source resistance](plots/psrr_iref_resistance.png)
 
 ### At the crossings
 
@@ -201,6 +225,26 @@ The equations and the measurement of each parameter are in the README
 the loads, the output pole and one glitch area per switching cell, and
 leaves out noise, the supplies' ripple and any change of the glitch with the
 code.
+
+### Randomization against mismatch
+
+The randomization row reads its 1% as the sigma of one 16-LSB unary cell, the
+element of the ring, with the n-LSB binary cell at 1% x sqrt(16/n). The
+design's own unary cells are much closer, about 0.2% each, and there plain
+thermometer coding's worst spur already sits near the floor of the dither
+(-70.7 dBc, the worst bin of the dither noise in 8192 points), so RTC has
+little to remove. `make randomization-sigma` runs the model's `spurs` bench at
+tt with other sigmas and the row's 20 seeds:
+
+| Sigma of a unary cell | Median worst spur, plain thermometer | Median worst spur, RTC | Improvement |
+|---|---|---|---|
+| 0.2% | -69.70 dBc | -70.01 dBc | 0.32 dB |
+| 0.25% | -68.47 dBc | -70.01 dBc | 1.55 dB |
+| 0.5% | -63.44 dBc | -69.65 dBc | 6.21 dB |
+| 1% (the row) | -57.97 dBc | -68.22 dBc | 10.26 dB |
+| 2% | -52.22 dBc | -65.14 dBc | 12.92 dB |
+
+![Randomization gain against the sigma of a unary cell](plots/randomization_sigma.png)
 
 ## Plots
 
@@ -253,11 +297,15 @@ The `full` bench at tt, with the routed encoder: reset, the MSB sequence 7, 4,
 
 ![Whole circuit at tt](plots/full_tt.png)
 
-### Drawn array
+### Drawn source blocks
 
-The unary array as drawn, from `scripts/plot_layout.py`.
+The unary array and the binary sources as drawn, from `scripts/plot_layout.py`.
+AVSS is a metal 3 mesh over the sources of both blocks, labelled on all four
+sides.
 
 ![The drawn unary array](plots/unary_array.png)
+
+![The drawn binary sources](plots/binary_sources.png)
 
 ### Spectrum
 
