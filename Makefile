@@ -66,7 +66,7 @@ randomization-sigma: setup gds
 
 # The ramp at tt without mismatch, with the rails of both source blocks extracted with resistance
 rails-ramp: setup gds
-	@echo "rails-ramp: the 272 ramp points on a network of about 15,000 resistors, RAILS_RAMP_TIME"
+	@echo "rails-ramp: the 272 ramp points on the rails' 15,000 nodes, about 47 minutes of CPU, silent while ngspice runs"
 	signoff sim benches/rails.toml ramp_rails --corner tt --out build/signoff/rails-ramp
 
 # Every bench at the supply, temperature and passives crossings, recorded in the README
@@ -76,7 +76,7 @@ crossings: setup encoder gds
 	@echo "crossings: about 75 minutes of CPU, 25 minutes on 4 cores"
 	signoff sim benches/crossings.toml headroom --schematic --corner tt,ss_cold,ff_hot,$(CROSSINGS) --samples 0 -j 4 --out $(CROSSINGS_OUT)/headroom
 	signoff sim benches/crossings.toml settle glitch psrr --corner $(CROSSINGS) --samples 0 -j 4 --out $(CROSSINGS_OUT)/short
-	signoff sim benches/crossings.toml ramp --corner $(CROSSINGS) --samples 2 -j 4 --out $(CROSSINGS_OUT)/ramp
+	signoff sim benches/crossings.toml ramp binary --corner $(CROSSINGS) --samples 2 -j 4 --out $(CROSSINGS_OUT)/ramp
 	signoff sim benches/crossings.toml full --corner fast_hot_low_avdd,fast_cold_low_avdd -j 2 --out $(CROSSINGS_OUT)/full
 
 # Place and route the encoder alone and print its violations and slacks

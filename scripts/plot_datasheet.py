@@ -54,14 +54,18 @@ class Runs:
         raise MeasureError(f"no run of bench {bench} at {corner} under {', '.join(map(str, self.roots))}")
 
 
+DRAWN_BLOCKS = (("unary_array", "array"), ("binary_sources", "binary sources"))
+
+
 def netlist_kind(folder):
-    """Whether a run simulated the drawn array's extraction or its schematic."""
+    """Which drawn source blocks a run simulated as their extraction."""
     cells = folder / "cells.spice"
     try:
         text = cells.read_text(encoding="utf-8")
     except FileNotFoundError:
         raise MeasureError(f"{cells} does not exist, so the run's netlist is unknown") from None
-    return "extracted array" if "unary_array, extracted" in text else "schematic array"
+    drawn = [name for cell, name in DRAWN_BLOCKS if f"{cell}, extracted" in text]
+    return "extracted " + " and ".join(drawn) if drawn else "schematic array"
 
 
 def title_line(run, corner, folders):

@@ -134,6 +134,17 @@ def test_titles_name_the_netlist_and_the_samples(tmp_path):
         plot_datasheet.netlist_kind(schematic)
 
 
+@pytest.mark.parametrize("lines, kind", [
+    (["* unary_array, extracted by Magic", "* binary_sources, extracted by Magic"], "extracted array and binary sources"),
+    (["* binary_sources, extracted by Magic", "* unary_array, extracted by Magic"], "extracted array and binary sources"),
+    (["* unary_array", "* binary_sources, extracted by Magic"], "extracted binary sources"),
+    (["* unary_array", "* binary_sources"], "schematic array"),
+])
+def test_netlist_names_each_extracted_block(tmp_path, lines, kind):
+    (tmp_path / "cells.spice").write_text("\n".join(lines) + "\n")
+    assert plot_datasheet.netlist_kind(tmp_path) == kind
+
+
 def test_missing_run_folder_fails(tmp_path):
     result = run_script(tmp_path / "nothing", "--only", "settle", "--out", tmp_path / "plots")
     assert result.returncode != 0

@@ -30,59 +30,68 @@ binary cells of 1, 2, 4 and 8 LSB.
 
 ## Results
 
-The unary array is drawn and extracted (capacitance only), and every dac8
-bench simulates that extraction with the other blocks as schematics, and the
-encoder as the OpenROAD flow routed it. Each cell below gives the figure from
-the sign-off run of `.ci/run` on commit 9ad4397 (`signoff run
-signoff/dac8.toml`, which ends `SIGNOFF PASS`). A range gives the least and
-the worst of the mismatch samples. The model rows come from the behavioural
-model with parameters measured on the same netlists at the same corner and
-sample. The time of a run is its wall time in that CI run, with seven runs
-sharing the machine's eight cores. The datasheet (`doc/datasheet.md`) lists
+The unary array and the binary sources are drawn and extracted (capacitance
+only), and every dac8 bench simulates both extractions with the other blocks
+as schematics, and the encoder as the OpenROAD flow routed it. Each cell below
+gives the figure from the sign-off run of `.ci/run` on a clean clone of commit
+bf5c139 (`signoff run signoff/dac8.toml`, which ends `SIGNOFF PASS`). A range
+gives the least and the worst of the mismatch samples. The model rows come
+from the behavioural model with parameters measured on the same netlists at
+the same corner and sample. The time of a run is its wall time in that CI
+run, with seven runs sharing the machine's eight cores beside the drawn
+blocks' sign-offs on the eighth. The datasheet (`doc/datasheet.md`) lists
 every row with its run, corner and netlist, the timing at the pins, the plots
 at every corner and the output noise estimate.
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot | Time per run |
 |---|---|---|---|---|---|---|
-| function_tt, function | `full.errors` (cycles) | 0 | 0 | 0 | 0 | 10.5 to 12.6 min |
+| function_tt, function | `full.errors` (cycles) | 0 | 0 | 0 | 0 | 8.3 to 9.9 min |
 | power | `full.power_mw` | at most 5, at tt | 2.32 | 2.05, printed only | 2.61, printed only | same run |
 | | `full.slope_mv` | 3.922 +/- 20% | 3.928 | 4.369 | 3.467 | same run |
-| | `full.max_error_lsb` | | 0.007 | 0.007 | 0.024 | same run |
-| dnl | `ramp.dnl_lsb`, 5 samples | at most 0.5 | 0.082 to 0.149 | 0.090 to 0.164 | 0.075 to 0.136 | 0.9 to 1.7 min |
-| inl | `ramp.inl_lsb`, 5 samples | at most 1 | 0.136 to 0.248 | 0.151 to 0.273 | 0.123 to 0.225 | same run |
-| settling | `settle.settle_ns` | at most 15 | 4.07 | 5.17 | 3.19 | 5.4 to 6.1 min |
+| | `full.max_error_lsb` | | 0.007 | 0.008 | 0.025 | same run |
+| dnl | `ramp.dnl_lsb`, 5 samples | at most 0.5 | 0.081 to 0.157 | 0.090 to 0.172 | 0.071 to 0.143 | 0.9 to 1.1 min |
+| inl | `ramp.inl_lsb`, 5 samples | at most 1 | 0.150 to 0.261 | 0.166 to 0.287 | 0.136 to 0.236 | same run |
+| settling | `settle.settle_ns` | at most 15 | 4.07 | 5.09 | 3.26 | 4.1 to 4.6 min |
+| | `settle.lsb_mv`, the corner's own LSB | | 3.928 | 4.369 | 3.467 | same run |
 | | `settle.hold_margin_ns` | at least 0.2 | 0.485 | 0.798 | 0.358 | same run |
-| glitch | `glitch.impulse_pvs` | at most 15 | 6.10 | 5.51 | 6.75 | 2.2 to 2.6 min |
-| | `glitch.latency_ns` | | 0.233 | 0.384 | 0.162 | same run |
-| psrr_avdd_mid | `psrr.avdd_mid_db`, 3 samples | at least 40 | 67.7 to 67.8 | 65.9 to 66.1 | 69.0 to 69.1 | 5 to 11 s |
-| psrr_avdd_full | `psrr.avdd_full_db`, 3 samples | at least 40 | 49.7 to 49.8 | 47.0 to 47.1 | 51.0 to 51.1 | same run |
-| psrr_dvdd_mid | `psrr.dvdd_mid_db`, 3 samples | at least 40 | 215 to 216 | 218 | 178 to 179 | same run |
-| psrr_dvdd_full | `psrr.dvdd_full_db`, 3 samples | at least 40 | 190 | 191 | 153 | same run |
-| sfdr | `sfdr.sfdr_dbc`, model, 3 samples | at least 56 | 69.8 to 70.5 | 69.5 to 70.3 | 70.0 to 70.7 | 1.2 to 1.5 min |
+| glitch | `glitch.impulse_pvs` | at most 15 | 6.16 | 5.61 | 6.79 | 1.7 to 2.0 min |
+| | `glitch.latency_ns` | | 0.232 | 0.384 | 0.162 | same run |
+| psrr_avdd_mid | `psrr.avdd_mid_db`, 3 samples | at least 40 | 67.3 to 67.8 | 65.5 to 66.0 | 68.6 to 69.1 | 7 to 11 s |
+| psrr_avdd_full | `psrr.avdd_full_db`, worse of codes 0 and 255, 3 samples | at least 40 | 48.5 to 48.6 | 45.8 to 45.9 | 49.8 to 50.0 | same run |
+| psrr_dvdd_mid | `psrr.dvdd_mid_db`, 3 samples | at least 40 | 214 to 215 | 217 to 218 | 177 to 178 | same run |
+| psrr_dvdd_full | `psrr.dvdd_full_db`, worse of codes 0 and 255, 3 samples | at least 40 | 189 | 191 | 152 | same run |
+| sfdr | `sfdr.sfdr_dbc`, model, 3 samples | at least 56 | 68.0 to 70.1 | 66.7 to 69.8 | 69.5 to 70.2 | 0.8 to 1.0 min |
 | sfdr_stretch | `sfdr.sfdr_dbc`, model, 3 samples | at least 62, stretch | met | met | met | same run |
-| randomization | `spurs.improvement_db`, model | at least 6, at tt | 10.26 | | | 2.9 min |
-| model_inl | `agreement.inl_error_lsb`, 3 samples | at most 0.2 | 0.00011 to 0.00024 | 0.00016 to 0.00017 | 0.00012 to 0.00013 | 2.3 to 3.4 min |
-| model_slope (own) | `agreement.slope_error_pct`, 3 samples | at most 1 | 0.00010 to 0.00022 | 0.00026 to 0.00027 | 0.00009 to 0.00010 | same run |
+| randomization | `spurs.improvement_db`, model | at least 6, at tt | 10.26 | | | 2.0 min |
+| model_inl | `agreement.inl_error_lsb`, 3 samples | at most 0.2 | 0.00011 to 0.00024 | 0.00016 | 0.00012 to 0.00013 | 1.5 to 2.1 min |
+| model_slope (own) | `agreement.slope_error_pct`, 3 samples | at most 1 | 0.00010 to 0.00023 | 0.00026 to 0.00027 | 0.00009 to 0.00010 | same run |
 | polarity (own) | `polarity.slope_mv` | 3.137 to 4.707 | 3.928 | 4.369 | 3.468 | 3 s |
 | logic_bench, logic_reset | `logic.failures`, `logic.unknowns` | 0 | 0, 0 | | | under 1 s |
-| flow_violations | `flow.violations` | 0 | 0 | | | 1.7 min |
+| flow_violations | `flow.violations` | 0 | 0 | | | 1.4 min |
 | flow_slack_slow, flow_slack_fast | `flow.slack_slow_ns`, `flow.slack_fast_ns` | at least 0 | 0.115, 0.099 | | | same run |
 | flow_netlist (own) | `flow.netlist_differences` (lines) | 0 | 0 | | | same run |
 
 Rows marked "own" are the project's own. The flow rows name tt only, because
 the flow times its slow and fast Liberty corners (ss_100C_1v60 and
-ff_n40C_1v95) in one run. The routed encoder raised the power at tt from
-2.22 to 2.32 mW against the synthesised netlist that the benches simulated
-before, and the hold margin at ff_hot from 0.298 to 0.358 ns.
+ff_n40C_1v95) in one run.
+
+Against the run before the binary sources were drawn (commit 9ad4397), the
+worst INL at ss_cold rose from 0.273 to 0.287 LSB and the worst SFDR at
+ss_cold fell from 69.5 to 66.7 dBc. The binary sources are now their
+extraction, with 36 dummy devices more than the old schematic and another
+device order, so a sample need not draw the same mismatch as the sample of
+the same number before, and the figures of one sample do not compare across
+the two runs. Both stay well inside their limits. `psrr.avdd_full_db` fell by about 1.2 dB at every corner because code 0
+now counts, and `settle.settle_ns` at ff_hot rose from 3.19 to 3.26 ns
+because its band is now half of that corner's own LSB of 3.467 mV.
 
 The sign-off labels every dac8 row "met on the schematic", because the
-blocks around the array are schematics in every deck. The array itself is
-the netlist that Magic extracted (`build/signoff/dac8/netlists/unary_array.spice`).
+blocks around the source blocks are schematics in every deck. The source
+blocks themselves are the netlists that Magic extracted
+(`build/signoff/dac8/netlists/unary_array.spice` and `binary_sources.spice`).
 On the first circuit, before the flow, the array's schematic read 1.5 to
 2 dB more AVDD rejection at full scale than its extraction, a difference
-whose cause was not analysed. The two netlists list the array's devices in
-another order, so a mismatch sample of one need not match the same sample of
-the other.
+whose cause was not analysed.
 
 Power is judged at tt only, and the other corners are printed for reference.
 The DVDD rejection rows of the AC bench read well above 150 dB because the AC
@@ -91,38 +100,48 @@ package coupling are not modelled, so these figures only show that no
 small-signal path exists.
 
 The clocked ripple transient (`make psrr-transient`, bench `psrr_tran` in
-`benches/long.toml`) runs the whole circuit with its encoder at tt, RTC on,
-with 50 mV of 1 MHz ripple in series with AVDD or with DVDD and the code held
-at 128 or 255. It takes the 1 MHz component of VOUT by a DFT over two whole
-ripple periods after settling, from VOUT sampled 1 ns before each update. It
-simulates the array's schematic without mismatch, and each of its four runs
-takes 19 to 23 minutes of CPU.
-
-| Figure | Limit | Clocked transient, tt | AC analysis, tt, extracted, 3 samples |
-|---|---|---|---|
-| AVDD ripple, code 128 | at least 40 dB | 68.8 dB | 67.7 to 67.8 dB |
-| AVDD ripple, code 255 | at least 40 dB | 51.8 dB | 49.7 to 49.8 dB |
-| DVDD ripple, code 128 | at least 40 dB | above 129 dB | 215 to 216 dB |
-| DVDD ripple, code 255 | at least 40 dB | above 119 dB | 190 dB |
-
-With the encoder running, the DVDD records read the same 1 MHz component as
-records without ripple, within 2 nV, so the DVDD figures are bounds set by
-the record's own floor (0.02 to 0.06 uV). Sampling between updates keeps the
-start-position hops out of the record, which would otherwise put a floor of
-about 88 dB into every bin near 1 MHz.
-
-### The drawn array
-
-`signoff run signoff/unary_array.toml` ends `SIGNOFF PASS`: Magic's full
-rules and the kit's KLayout deck find no error, netgen matches 340 devices
-and 19 ports, and the array's rows are met. The row array_inl names no
-corners, so the sign-off runs its five mismatch samples at tt. The same bench
-was also run once at every corner (`signoff sim signoff/unary_array.toml
-array --corner tt,ss_cold,ff_hot`).
+`benches/long.toml`) runs the whole circuit with its encoder, RTC on, with
+50 mV of 1 MHz ripple in series with AVDD or with DVDD and the code held at
+128 or 255, at every corner. It takes the 1 MHz component of VOUT by a DFT
+over two whole ripple periods after settling, from VOUT sampled 1 ns before
+each update. It simulates the array's and the binary sources' schematics
+without mismatch, and each of its twelve runs took 23 to 27 minutes of CPU
+(four runs at a time beside other work). The runs simulated the schematics of
+commit 4b5a427, which differ from the present ones only by the binary
+sources' dummy devices, tied off. The sign-off's AC figures are in the results
+table above.
 
 | Figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| `array.inl_lsb`, 5 samples, extracted | at most 1 | 0.069 to 0.216 | 0.120 to 0.236 | 0.098 to 0.192 |
+| AVDD ripple, code 128 | at least 40 dB | 68.8 dB | 67.0 dB | 70.0 dB |
+| AVDD ripple, code 255 | at least 40 dB | 51.7 dB | 48.8 dB | 53.1 dB |
+| DVDD ripple, code 128 | at least 40 dB | above 129 dB | above 130 dB | above 124 dB |
+| DVDD ripple, code 255 | at least 40 dB | above 119 dB | above 119 dB | above 113 dB |
+
+With the encoder running, every DVDD record reads a 1 MHz component within
+twice its neighbouring bins (0.02 to 0.10 uV), so the DVDD figures are bounds
+set by the record's own floor and the ripple's share is not resolved.
+Sampling between updates keeps the start-position hops out of the record,
+which would otherwise put a floor of about 88 dB into every bin near 1 MHz.
+
+### The drawn source blocks
+
+`signoff run signoff/unary_array.toml` and `signoff run
+signoff/binary_sources.toml` end `SIGNOFF PASS` in the same CI run. Magic's
+full rules and the kit's KLayout deck find no error in either block. netgen
+matches 340 devices and 19 ports in the array, and 55 devices and 7 ports in
+the binary sources. Each block's row runs its five mismatch samples at every
+corner on its extraction, with the other blocks as schematics.
+
+| Row | Figure | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| array_inl | `array.inl_lsb`, 5 samples, extracted array | at most 1 | 0.108 to 0.213 | 0.120 to 0.236 | 0.098 to 0.192 |
+| binary_dnl | `binary.dnl_lsb`, 5 samples, extracted binary sources | at most 0.5 | 0.051 to 0.154 | 0.056 to 0.169 | 0.048 to 0.140 |
+
+`binary.dnl_lsb` is the worst |DNL| over the 15 steps between the binary
+words and the 16 carries from word 15 into each unary cell alone, in LSB of
+the mean unary cell over 16. The carries set it, because each unary cell
+brings its own mismatch of about 0.03 LSB and the worst of 16 is taken.
 
 The bench also computes the INL of the 16 unary levels under systematic
 errors of 1% of the cell current, from each unit's position read back from
@@ -146,10 +165,13 @@ order reverted to row order) fails.
 Each bench was run once outside CI at the crossings that the specification's
 ranges allow (`make crossings`, configuration `benches/crossings.toml`). The
 headroom figures are from the schematic array, because that bench reads each
-device's vdsat by its schematic path, and every other figure is from the
-extracted array. `ramp` ran two mismatch samples and the others none. The
-rows of `settle`, `glitch` and `full` were run again on the routed encoder;
-`headroom`, `psrr` and `ramp` have no encoder in them and were not.
+device's vdsat by its schematic path. `settle`, `glitch`, `psrr`, `ramp` and
+`binary` were run again on the circuits and benches of commit bf5c139 with both source blocks extracted,
+the band of `settle` at half the crossing's own LSB, and `psrr`'s full scale
+the worse of codes 0 and 255. `ramp` and `binary` ran two mismatch samples
+and the others none. `full` was run at the two fast crossings on the routed
+encoder before the binary sources were drawn (commit 9ad4397), and
+`headroom` on the schematics, which the drawing did not change.
 
 | Crossing | Process | AVDD | DVDD | Temp | Passives |
 |---|---|---|---|---|---|
@@ -165,15 +187,16 @@ rows of `settle`, `glitch` and `full` were run again on the routed encoder;
 | `headroom.source_margin_mv` | at least 100 | 172.5 | 129.4 | 139.9 | 182.5 | 181.6 |
 | `headroom.node_a_min_v` | | 0.691 | 0.723 | 0.787 | 0.786 | 1.019 |
 | `headroom.out_drop_v` | | 0.444 | 0.623 | 0.626 | 0.446 | 0.445 |
-| `settle.settle_ns` | at most 15 | 3.20 | 5.46 | 5.43 | 3.09 | 3.04 |
+| `settle.settle_ns` | at most 15 | 3.29 | 5.33 | 5.30 | 3.17 | 3.12 |
 | `settle.hold_margin_ns` | at least 0.2 | 0.798 | 0.806 | 0.347 | 0.314 | 0.829 |
-| `glitch.impulse_pvs` | at most 15 | 4.98 | 5.26 | 5.68 | 5.17 | 6.00 |
-| `psrr.avdd_mid_db` | at least 40 | 68.7 | 65.0 | 65.8 | 69.4 | 69.8 |
-| `psrr.avdd_full_db` | at least 40 | 49.6 | 45.0 | 46.5 | 50.7 | 51.9 |
-| `psrr.dvdd_mid_db` | at least 40 | 221 | 205 | 216 | 220 | 206 |
+| `glitch.impulse_pvs` | at most 15 | 5.05 | 5.34 | 5.76 | 5.24 | 6.05 |
+| `psrr.avdd_mid_db` | at least 40 | 68.5 | 64.8 | 65.6 | 69.1 | 69.5 |
+| `psrr.avdd_full_db` | at least 40 | 48.5 | 43.9 | 45.3 | 49.6 | 50.8 |
+| `psrr.dvdd_mid_db` | at least 40 | 220 | 205 | 216 | 220 | 205 |
 | `psrr.dvdd_full_db` | at least 40 | 194 | 178 | 189 | 194 | 180 |
-| `ramp.inl_lsb`, 2 samples | at most 1 | 0.153 to 0.273 | 0.120 to 0.216 | 0.125 to 0.224 | 0.158 to 0.283 | 0.153 to 0.273 |
-| `ramp.dnl_lsb`, 2 samples | at most 0.5 | 0.098 to 0.164 | 0.080 to 0.127 | 0.078 to 0.136 | 0.097 to 0.172 | 0.098 to 0.164 |
+| `ramp.inl_lsb`, 2 samples | at most 1 | 0.166 to 0.288 | 0.134 to 0.227 | 0.137 to 0.235 | 0.170 to 0.297 | 0.165 to 0.288 |
+| `ramp.dnl_lsb`, 2 samples | at most 0.5 | 0.121 to 0.172 | 0.098 to 0.134 | 0.096 to 0.143 | 0.121 to 0.181 | 0.121 to 0.172 |
+| `binary.dnl_lsb`, 2 samples | at most 0.5 | 0.120 to 0.172 | 0.097 to 0.134 | 0.096 to 0.142 | 0.120 to 0.180 | 0.120 to 0.172 |
 | `full.errors` | 0 | not run | not run | 0 | 0 | not run |
 | `full.max_error_lsb` | | | | 0.019 | 0.007 | |
 | `full.slope_mv` | 3.922 +/- 20% | | | 4.618 | 3.292 | |
@@ -189,24 +212,40 @@ about 1 minute elsewhere.
 
 ### CI time
 
-`.ci/run` on a clean clone of commit 9ad4397, on this 8-core machine with
-nothing else running, took 23 minutes of wall time. It signs off both
-configurations at once, dac8 on 7 cores and unary_array on 1, and logs each
-stage:
+`.ci/run` on a clean clone of commit bf5c139, on this 8-core machine, took
+17 minutes of wall time (1033 s), while one recorded ngspice run of `make
+rails-ramp` shared the machine. It signs off dac8 on 7 cores, and the two
+drawn blocks one after another on the eighth, and logs each stage:
 
 | Stage | Wall time |
 |---|---|
 | set-up, with the Python packages already installed | 2 s |
-| the encoder through the OpenROAD flow (`make encoder`) | 105 s |
-| GDS and unit tests | 11 s |
-| `signoff run signoff/unary_array.toml -j 1` (DRC, LVS, extraction, the array runs, the layout fault) | 70 s |
-| `signoff run signoff/dac8.toml -j 7`, specification runs | 1100 s |
-| `signoff run signoff/dac8.toml -j 7`, the three planted faults | 153 s |
-| whole run | 1372 s |
+| the encoder through the OpenROAD flow (`make encoder`) | 87 s |
+| GDS and unit tests | 19 s |
+| `signoff run signoff/binary_sources.toml -j 1` (DRC, LVS, extraction, 15 `binary` runs) | 145 s, beside dac8 |
+| `signoff run signoff/unary_array.toml -j 1` (DRC, LVS, extraction, 15 `array` runs, the layout fault) | 137 s, beside dac8 |
+| `signoff run signoff/dac8.toml -j 7`, specification runs | 816 s |
+| `signoff run signoff/dac8.toml -j 7`, the three planted faults | 111 s |
+| whole run | 1033 s |
 
-A second run on commit 648326d, which changed only the documents, the plot
-script and a comment, took 20 minutes (flow 121 s, dac8 sign-off 1081 s, of
-which the faults 141 s) and gave the same figures.
+The wall time of each bench's runs in that CI run, taken from its run
+folders by `scripts/run_times.py` (first file written to last):
+
+| Bench | Runs | Each run |
+|---|---|---|
+| `full` | 3 | 8.3 to 9.9 min |
+| `settle` | 3 | 4.1 to 4.6 min |
+| `agreement` | 9 | 1.5 to 2.1 min |
+| `spurs` | 1 | 2.0 min |
+| `glitch` | 3 | 1.7 to 2.0 min |
+| `flow` | 1 | 1.4 min |
+| `ramp` | 15 | 0.9 to 1.1 min |
+| `sfdr` | 9 | 0.8 to 1.0 min |
+| `binary` | 15 | 0.14 to 0.44 min |
+| `array` | 16 | 0.19 to 0.36 min |
+| `psrr` | 9 | 0.11 to 0.19 min |
+| `polarity` | 3 | 3 s |
+| `logic` | 1 | under 1 s |
 
 The three faults of dac8 rerun short benches: the swapped outputs on
 `polarity` (3 runs of 3 s), the slipped LFSR on `logic`, and the binary source
@@ -244,7 +283,7 @@ At tt the composition leaves out less than 0.001 LSB, so there the ramp's
 ![Mid-scale glitch at ss_cold](doc/plots/glitch_ss_cold.png)
 
 These plots are written by `scripts/plot_datasheet.py` from the run folders
-of the sign-off run in the results table, and show the extracted array.
+of the sign-off run in the results table, and show the extracted array and binary sources.
 
 
 ## Quick start
@@ -276,7 +315,7 @@ project's `shared` folder beside it, or the lock check fails.
 | `make gds` | writes `build/gds/unary_array.gds` and `build/gds/binary_sources.gds` | about 2 s |
 | `make signoff` | the three sign-offs, dac8 on 7 cores beside the drawn blocks on one | about 25 minutes on 8 cores |
 | `make rails` | Magic's resistance extraction of AVSS in both source blocks, solved with every unit at its current | about 3 s |
-| `make rails-ramp` | the ramp at tt without mismatch on both source blocks extracted with their resistance | RAILS_RAMP_TIME |
+| `make rails-ramp` | the ramp at tt without mismatch on both source blocks extracted with their resistance | about 47 minutes of CPU |
 | `make iref-resistance` | the `psrr` deck at IREF source resistances of 1 to 30 Mohm at every corner, its table and plot | about 1 minute on 2 cores |
 | `make randomization-sigma` | the model's `spurs` at unary-cell sigmas of 0.2 to 2%, its table and plot | about 6 minutes on 2 cores |
 | `make flow` | the encoder's flow alone in `build/flow`, printing its violations and slacks | about 2 minutes |
@@ -420,12 +459,15 @@ volt (tt table, `tables/gmid_nfet_01v8_tt.csv`). It prints the spread of the
 source voltages, the error of every unary cell and binary source, and the DNL
 and INL that the rail alone gives the ramp. It takes about 3 s.
 `make rails-ramp` runs the `ramp` deck at tt without mismatch on both source
-blocks extracted with their resistance (`benches/rails.toml`).
+blocks extracted with their resistance (`benches/rails.toml`, about 47
+minutes of CPU on the mesh's 15,000 rail nodes). With `-D parasitics=c` the same
+configuration runs it on the sign-off's capacitance-only extraction, which
+reads DNL 0.004 and INL 0.003 LSB.
 
 | Drawing | Source voltages | Spread | Worst cell against the mean | Ramp from the rail alone (`make rails`) | Ramp with the rails extracted (`make rails-ramp`) |
 |---|---|---|---|---|---|
 | Before the mesh (commit 4b5a427), binary sources a schematic on an ideal ground | 1.215 to 1.996 mV, 256 unary units | 0.781 mV | +0.037 LSB (A_1) | DNL 0.231, INL 0.216 LSB | DNL 0.236, INL 0.223 LSB |
-| Mesh, binary sources drawn | 0.496 to 0.540 mV, all 271 units | 0.044 mV | 0.0018 LSB (the 8 LSB source) | DNL 0.005, INL 0.005 LSB | RAILS_RAMP_AFTER |
+| Mesh, binary sources drawn | 0.496 to 0.540 mV, all 271 units | 0.044 mV | 0.0018 LSB (the 8 LSB source) | DNL 0.005, INL 0.005 LSB | DNL 0.010, INL 0.013 LSB |
 
 The spread of 0.044 mV meets the aim of 0.2 mV. Every unit also sits about
 0.49 mV above the rail beside it, the drop across the contacts of its own

@@ -89,7 +89,7 @@ encoder as soon as it is asserted and must be released synchronously to CLK.
 | Setup time of CODE, RTC_EN and RST_N at CLK | 6 ns | the flow's maximum input delay of 14 ns, timed at ss_100C_1v60 and ff_n40C_1v95 with a 5% derate |
 | Sampling edge to output step | 0.5 cycle (10 ns) | the falling edge of CLK |
 | Falling CLK edge to the midpoint of a one-LSB step (`glitch.latency_ns`) | 0.16 to 0.38 ns | ff_hot to ss_cold |
-| Settling of a full-scale step to 0.5 LSB, from the falling CLK edge (`settle.settle_ns`) | 3.19 to 5.17 ns | ff_hot to ss_cold, at most 5.46 ns at the crossings |
+| Settling of a full-scale step to 0.5 LSB, from the falling CLK edge (`settle.settle_ns`) | 3.26 to 5.09 ns | ff_hot to ss_cold, at most 5.33 ns at the crossings |
 | Drivers' hold margin at the rising edge (`settle.hold_margin_ns`) | 0.358 to 0.798 ns | at least 0.314 ns at the crossings, 0.2 ns required, with the routed encoder |
 
 With RTC_EN high, the start cell of the run is 0 for the first four codes after
@@ -101,30 +101,30 @@ cell holds, and the DAC is a plain thermometer DAC.
 
 The table holds every row that the sign-off holds dac8 and the drawn unary
 array to, with the project's own rows model_slope, polarity, flow_netlist and
-array_gradient among them. "Extracted" means the unary array's capacitance extraction with
-every other block as a schematic and the encoder as routed, which is how every dac8 bench runs. A range
+array_gradient among them. "Extracted" means the capacitance extraction of the unary array and
+the binary sources with every other block as a schematic and the encoder as routed, which is how every dac8 bench runs. A range
 gives the least and the worst of the mismatch samples, and a row without
 samples runs without mismatch. Unless noted, each figure is from the sign-off
-run of CI on commit 9ad4397 (`signoff run signoff/dac8.toml`, which ends `SIGNOFF PASS`).
+run of CI on commit bf5c139 (`signoff run signoff/dac8.toml`, which ends `SIGNOFF PASS`).
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot | Run |
 |---|---|---|---|---|---|---|
 | function_tt | `full.errors` (cycles) | 0 | 0 | | | extracted, whole circuit with its encoder |
 | function | `full.errors` (cycles) | 0 | 0 | 0 | 0 | extracted, whole circuit with its encoder |
 | power | `full.power_mw` | at most 5, at tt | 2.32 | 2.05 | 2.61 | extracted, the other corners printed for reference |
-| dnl | `ramp.dnl_lsb` | at most 0.5 | 0.082 to 0.149 | 0.090 to 0.164 | 0.075 to 0.136 | extracted, 5 samples |
-| inl | `ramp.inl_lsb` | at most 1 | 0.136 to 0.248 | 0.151 to 0.273 | 0.123 to 0.225 | extracted, 5 samples |
-| settling | `settle.settle_ns` | at most 15 | 4.07 | 5.17 | 3.19 | extracted, routed encoder |
-| glitch | `glitch.impulse_pvs` | at most 15 | 6.10 | 5.51 | 6.75 | extracted, routed encoder |
-| psrr_avdd_mid | `psrr.avdd_mid_db` | at least 40 | 67.7 to 67.8 | 65.9 to 66.1 | 69.0 to 69.1 | extracted, 3 samples |
-| psrr_avdd_full | `psrr.avdd_full_db` | at least 40 | 49.7 to 49.8 | 47.0 to 47.1 | 51.0 to 51.1 | extracted, 3 samples |
-| psrr_dvdd_mid | `psrr.dvdd_mid_db` | at least 40 | 215 to 216 | 218 | 178 to 179 | extracted, 3 samples |
-| psrr_dvdd_full | `psrr.dvdd_full_db` | at least 40 | 190 | 191 | 153 | extracted, 3 samples |
-| sfdr | `sfdr.sfdr_dbc` | at least 56 | 69.8 to 70.5 | 69.5 to 70.3 | 70.0 to 70.7 | model with parameters from the extracted core, 3 samples |
-| sfdr_stretch | `sfdr.sfdr_dbc` | at least 62, stretch | 69.8 to 70.5 | 69.5 to 70.3 | 70.0 to 70.7 | the same runs |
+| dnl | `ramp.dnl_lsb` | at most 0.5 | 0.081 to 0.157 | 0.090 to 0.172 | 0.071 to 0.143 | extracted, 5 samples |
+| inl | `ramp.inl_lsb` | at most 1 | 0.150 to 0.261 | 0.166 to 0.287 | 0.136 to 0.236 | extracted, 5 samples |
+| settling | `settle.settle_ns` | at most 15 | 4.07 | 5.09 | 3.26 | extracted, routed encoder, band of half the corner's own LSB |
+| glitch | `glitch.impulse_pvs` | at most 15 | 6.16 | 5.61 | 6.79 | extracted, routed encoder |
+| psrr_avdd_mid | `psrr.avdd_mid_db` | at least 40 | 67.3 to 67.8 | 65.5 to 66.0 | 68.6 to 69.1 | extracted, 3 samples |
+| psrr_avdd_full | `psrr.avdd_full_db` | at least 40 | 48.5 to 48.6 | 45.8 to 45.9 | 49.8 to 50.0 | extracted, 3 samples, worse of codes 0 and 255 |
+| psrr_dvdd_mid | `psrr.dvdd_mid_db` | at least 40 | 214 to 215 | 217 to 218 | 177 to 178 | extracted, 3 samples |
+| psrr_dvdd_full | `psrr.dvdd_full_db` | at least 40 | 189 | 191 | 152 | extracted, 3 samples, worse of codes 0 and 255 |
+| sfdr | `sfdr.sfdr_dbc` | at least 56 | 68.0 to 70.1 | 66.7 to 69.8 | 69.5 to 70.2 | model with parameters from the extracted core, 3 samples |
+| sfdr_stretch | `sfdr.sfdr_dbc` | at least 62, stretch | 68.0 to 70.1 | 66.7 to 69.8 | 69.5 to 70.2 | the same runs |
 | randomization | `spurs.improvement_db` | at least 6, at tt | 10.26 | | | model, nominal tt currents with 20 seeds of 1% mismatch on each 16-LSB unary cell |
-| model_inl | `agreement.inl_error_lsb` | at most 0.2 | 0.00011 to 0.00024 | 0.00016 to 0.00017 | 0.00012 to 0.00013 | model against the extracted core, 3 samples |
-| model_slope | `agreement.slope_error_pct` | at most 1 | 0.00010 to 0.00022 | 0.00026 to 0.00027 | 0.00009 to 0.00010 | the same runs |
+| model_inl | `agreement.inl_error_lsb` | at most 0.2 | 0.00011 to 0.00024 | 0.00016 | 0.00012 to 0.00013 | model against the extracted core, 3 samples |
+| model_slope | `agreement.slope_error_pct` | at most 1 | 0.00010 to 0.00023 | 0.00026 to 0.00027 | 0.00009 to 0.00010 | the same runs |
 | polarity | `polarity.slope_mv` | 3.137 to 4.707 | 3.928 | 4.369 | 3.468 | extracted core, codes 0 and 255 |
 | logic_bench | `logic.failures` | 0 | 0 | | | RTL in Icarus, once |
 | logic_reset | `logic.unknowns` | 0 | 0 | | | RTL in Icarus, once |
@@ -132,13 +132,14 @@ run of CI on commit 9ad4397 (`signoff run signoff/dac8.toml`, which ends `SIGNOF
 | flow_slack_slow | `flow.slack_slow_ns` | at least 0 | 0.115 | | | ss_100C_1v60, 5% derate |
 | flow_slack_fast | `flow.slack_fast_ns` | at least 0 | 0.099 | | | ff_n40C_1v95, 5% derate |
 | flow_netlist | `flow.netlist_differences` | 0 | 0 | | | the routed netlist against the simulated one |
-| array_inl | `array.inl_lsb` | at most 1 | 0.069 to 0.216 | 0.120 to 0.236 | 0.098 to 0.192 | extracted array with the bias, switches, drivers and loads as schematics, 5 samples, `signoff run signoff/unary_array.toml` at tt and `signoff sim` at the other corners |
+| array_inl | `array.inl_lsb` | at most 1 | 0.108 to 0.213 | 0.120 to 0.236 | 0.098 to 0.192 | extracted array with the bias, binary sources, switches, drivers and loads as schematics, 5 samples, `signoff run signoff/unary_array.toml` |
+| binary_dnl | `binary.dnl_lsb` | at most 0.5 | 0.051 to 0.154 | 0.056 to 0.169 | 0.048 to 0.140 | extracted binary sources with the bias, array, switches, drivers and loads as schematics, 5 samples, `signoff run signoff/binary_sources.toml` |
 | array_gradient | `array.gradient_lsb` | at most 0.2, at tt | 0.128 | | | drawn unit positions read from the GDS |
 
 The power row holds at tt only, because the specification sets power at the
 typical corner with the encoder included. `full.slope_mv` reads 3.928, 4.369
 and 3.467 mV per code at tt, ss_cold and ff_hot against 3.922 mV plus or minus
-20%, and `full.max_error_lsb` stays at or below 0.024 LSB.
+20%, and `full.max_error_lsb` stays at or below 0.025 LSB.
 
 `array.inl_lsb` is the end-point INL of the 16 unary levels alone, worst of
 the 16 start positions. `array.gradient_lsb` is the worst of that INL under a
@@ -148,10 +149,19 @@ read 0.412 LSB along y.
 
 The DVDD rows read far above their limit because the only small-signal path
 from DVDD ends at kit buffers whose outputs sit at a rail. Substrate and
-package coupling are not modelled. A clocked transient at tt with 50 mV of
-1 MHz ripple, the encoder running and the array's schematic without mismatch
-reads 68.8 and 51.8 dB for AVDD at codes 128 and 255, and above 129 and 119 dB
-for DVDD. The DVDD figures are bounds set by the record's own floor.
+package coupling are not modelled. A clocked transient with 50 mV of 1 MHz
+ripple, the encoder running and the source blocks' schematics without
+mismatch (`make psrr-transient`) reads:
+
+| Ripple, code | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| AVDD, 128 | 68.8 dB | 67.0 dB | 70.0 dB |
+| AVDD, 255 | 51.7 dB | 48.8 dB | 53.1 dB |
+| DVDD, 128 | above 129 dB | above 130 dB | above 124 dB |
+| DVDD, 255 | above 119 dB | above 119 dB | above 113 dB |
+
+The DVDD figures are bounds set by the record's own floor, because the 1 MHz
+component lies within twice its neighbouring bins in every DVDD record.
 
 ### IREF's source resistance
 
@@ -180,18 +190,21 @@ at every corner.
 ### At the crossings
 
 The worst figure over the five crossings, each from one run without mismatch
-except `ramp`, which ran two mismatch samples:
+except `ramp` and `binary`, which ran two mismatch samples. `full` ran at the
+two fast crossings before the binary sources were drawn, and `headroom` on
+the schematics. Every other figure is from the extracted source blocks.
 
 | Figure | Limit | Worst | At |
 |---|---|---|---|
-| `settle.settle_ns` | at most 15 | 5.46 | slow_hot_low_supply |
+| `settle.settle_ns` | at most 15 | 5.33 | slow_hot_low_supply |
 | `settle.hold_margin_ns` | at least 0.2 | 0.314 | fast_cold_low_avdd |
-| `glitch.impulse_pvs` | at most 15 | 6.00 | slow_cold_low_dvdd |
-| `psrr.avdd_mid_db` | at least 40 | 65.0 | slow_hot_low_supply |
-| `psrr.avdd_full_db` | at least 40 | 45.0 | slow_hot_low_supply |
+| `glitch.impulse_pvs` | at most 15 | 6.05 | slow_cold_low_dvdd |
+| `psrr.avdd_mid_db` | at least 40 | 64.8 | slow_hot_low_supply |
+| `psrr.avdd_full_db` | at least 40 | 43.9 | slow_hot_low_supply, code 0 |
 | `psrr.dvdd_mid_db`, `psrr.dvdd_full_db` | at least 40 | 205, 178 | slow_hot_low_supply |
-| `ramp.inl_lsb` | at most 1 | 0.283 | fast_cold_low_avdd |
-| `ramp.dnl_lsb` | at most 0.5 | 0.172 | fast_cold_low_avdd |
+| `ramp.inl_lsb` | at most 1 | 0.297 | fast_cold_low_avdd |
+| `ramp.dnl_lsb` | at most 0.5 | 0.181 | fast_cold_low_avdd |
+| `binary.dnl_lsb` | at most 0.5 | 0.180 | fast_cold_low_avdd |
 | `headroom.cascode_margin_mv` | at least 50 | 98.9 | slow_hot_low_supply, schematic array |
 | `headroom.source_margin_mv` | at least 100 | 129.4 | slow_hot_low_supply, schematic array |
 | `full.errors` | 0 | 0 | fast_hot_low_avdd and fast_cold_low_avdd, the only crossings run |
@@ -249,7 +262,7 @@ tt with other sigmas and the row's 20 seeds:
 ## Plots
 
 The plots are written by `scripts/plot_datasheet.py` (`make plots`) from the
-run folders of the sign-off run of CI on commit 9ad4397, except the noise
+run folders of the sign-off run of CI on commit bf5c139, except the noise
 plot, which comes from `make noise`. Each title names the run, the corner,
 the mismatch and the netlist. To write them again after a sign-off run, run
 `make noise plots`. The script stops with an error where a bench or a corner
@@ -311,7 +324,7 @@ sides.
 
 The behavioural model's output at tt, mismatch sample 1, for the tone in bin
 1021, with RTC and with plain thermometer coding (RTC_EN low). With RTC the
-largest spur lies in the dither's noise, 70.4 dBc below the carrier. With
+largest spur lies in the dither's noise, 70.5 dBc below the carrier. With
 plain thermometer coding the sample's mismatch puts a second harmonic at
 bin 2042, 61.9 dBc below.
 
