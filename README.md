@@ -351,8 +351,9 @@ Full scale is 17 times IREF, so ripple current in IREF reaches the output 17
 times larger. The AVDD rejection therefore rests on IREF's source resistance,
 and a cascoded mirror must feed the pin. At 1 Mohm the rejection at full scale
 falls to 39.7 dB at ss_cold, under the specification's 40 dB, and from 3 Mohm
-up it holds at every corner (`make iref-resistance`, the datasheet's table and
-plot).
+up it holds at every corner (`make iref-resistance`, the `psrr` deck on the
+extracted source blocks without mismatch, with its table and plot in the
+datasheet).
 
 ## Design
 

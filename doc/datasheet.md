@@ -100,8 +100,8 @@ cell holds, and the DAC is a plain thermometer DAC.
 ## Performance
 
 The table holds every row that the sign-off holds dac8 and the drawn unary
-array to, with the project's own rows model_slope, polarity, flow_netlist and
-array_gradient among them. "Extracted" means the capacitance extraction of the unary array and
+array and binary sources to, with the project's own rows model_slope,
+polarity, flow_netlist and array_gradient among them. "Extracted" means the capacitance extraction of the unary array and
 the binary sources with every other block as a schematic and the encoder as routed, which is how every dac8 bench runs. A range
 gives the least and the worst of the mismatch samples, and a row without
 samples runs without mismatch. Unless noted, each figure is from the sign-off
