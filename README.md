@@ -228,7 +228,12 @@ drawn blocks one after another on the eighth, and logs each stage:
 | `signoff run signoff/dac8.toml -j 7`, the three planted faults | 111 s |
 | whole run | 1033 s |
 
-The wall time of each bench's runs in that CI run, taken from its run
+A second run on a clean clone of commit 6937d55, which changed only the
+documents, the plot script's titles, two configurations outside the sign-off
+and tests, took 17.5 minutes (flow 85 s, dac8 sign-off 943 s, of which the
+faults 112 s) with nothing else on the machine, and gave the same figures.
+
+The wall time of each bench's runs in the first CI run, taken from its run
 folders by `scripts/run_times.py` (first file written to last):
 
 | Bench | Runs | Each run |
