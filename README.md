@@ -301,7 +301,7 @@ commands do all the set-up on a fresh machine:
 
 | Command | What it does | Time |
 |---|---|---|
-| `make full` | installs the Python packages, places and routes the encoder, draws the array, and runs the whole circuit with its encoder at the typical corner, printing its figures | about 2 minutes for the flow, then about 9 minutes of CPU, silent while ngspice runs |
+| `make full` | installs the Python packages, places and routes the encoder, draws the source blocks, and runs the whole circuit with its encoder at the typical corner, printing its figures | about 2 minutes for the flow, then about 9 minutes of CPU, silent while ngspice runs |
 | `make test` | installs the Python packages, places and routes the encoder, runs the unit tests of the measurements, the model, the flow's report reader, the layout and the netlist writer, and the encoder's logic testbench | about 2 minutes for the flow, then about 15 s |
 
 `signoff run signoff/dac8.toml`, `signoff run signoff/unary_array.toml` and
