@@ -5,26 +5,17 @@ import sys
 
 import numpy as np
 from benchpath import figure, run_folder
+from post_ramp import levels
 
 from dac8 import MeasureError
 from dac8.binary import WORDS, binary_dnl
 from dac8.cells import CELLS
-from dac8.waves import read_wrdata
-
-
-def sweep(path, name, count):
-    """Output of one sweep, checked against the points 0 to count - 1 that it must cover."""
-    waves = read_wrdata(path)
-    if waves.scale.size != count or not np.allclose(waves.scale, np.arange(count)):
-        raise MeasureError(f"{path}: the sweep covers {name} {waves.scale[0]:g} to {waves.scale[-1]:g}, "
-                           f"not 0 to {count - 1}")
-    return waves[waves.names[0]]
 
 
 def main():
     folder = run_folder()
-    words = sweep(folder / "binary_words.txt", "code", WORDS)
-    cells = sweep(folder / "binary_cells.txt", "start position", CELLS)
+    words = levels(folder / "binary_words.txt", np.arange(WORDS))
+    cells = levels(folder / "binary_cells.txt", np.arange(CELLS), "start positions")
     result = binary_dnl(words, cells)
 
     # report each step

@@ -15,11 +15,11 @@ MIN_SPAN = 0.8
 STARTS = range(16)
 
 
-def levels(path, codes):
-    """Output of one sweep, checked against the codes it must cover."""
+def levels(path, codes, swept="codes"):
+    """Output of one sweep, checked against the points it must cover."""
     waves = read_wrdata(path)
-    if not np.allclose(waves.scale, codes):
-        raise MeasureError(f"{path}: the sweep covers codes {waves.scale[0]:g} to {waves.scale[-1]:g}, "
+    if waves.scale.size != len(codes) or not np.allclose(waves.scale, codes):
+        raise MeasureError(f"{path}: the sweep covers {swept} {waves.scale[0]:g} to {waves.scale[-1]:g}, "
                            f"not {codes[0]} to {codes[-1]}")
     return waves[waves.names[0]]
 
