@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/dac8.toml
 export TMPDIR ?= /tmp
 
-.PHONY: all setup full test signoff tables stimulus ramp-full psrr-transient iref-resistance randomization-sigma rails-ramp crossings noise plots flow latch-closing clean
+.PHONY: all setup full test signoff tables stimulus ramp-full psrr-transient iref-resistance randomization-sigma rails-ramp dynamic-agreement crossings noise plots flow latch-closing clean
 
 all: encoder
 
@@ -32,7 +32,8 @@ test: setup encoder
 # Every check of the sign-off, as CI runs it
 signoff: setup encoder gds
 	@echo "signoff: dac8 on 7 cores beside the drawn blocks one after another on 1, about 25 minutes on 8 cores"
-	(signoff run signoff/unary_array.toml -j 1; array=$$?; signoff run signoff/binary_sources.toml -j 1 && exit $$array) & blocks=$$!; \
+	(status=0; for block in unary_array binary_sources switch_row; do \
+	   signoff run signoff/$$block.toml -j 1 || status=1; done; exit $$status) & blocks=$$!; \
 	  signoff run $(CONFIG) -j 7; status=$$?; wait $$blocks && exit $$status
 
 # Every code at every start position at tt, with mismatch samples 1 and 2, to check the
@@ -69,13 +70,18 @@ rails-ramp: setup gds
 	@echo "rails-ramp: the 272 ramp points on the rails' 15,000 nodes, about 47 minutes of CPU, silent while ngspice runs"
 	signoff sim benches/rails.toml ramp_rails --corner tt --out build/signoff/rails-ramp
 
+# The whole circuit on a 128-cycle sine at tt against the model with parameters from the same netlists
+dynamic-agreement: setup encoder gds
+	@echo "dynamic-agreement: about 3 us of the whole circuit beside the model's parameter decks, 40 to 60 minutes of CPU"
+	signoff sim benches/dynamic.toml dynamic --corner tt --samples 0 --out build/signoff/dynamic-agreement
+
 # Every bench at the supply, temperature and passives crossings, recorded in the README
 CROSSINGS := slow_cold_low_passives,slow_hot_low_supply,fast_hot_low_avdd,fast_cold_low_avdd,slow_cold_low_dvdd
 CROSSINGS_OUT := build/signoff/crossings
 crossings: setup encoder gds
 	@echo "crossings: about 75 minutes of CPU, 25 minutes on 4 cores"
 	signoff sim benches/crossings.toml headroom --schematic --corner tt,ss_cold,ff_hot,$(CROSSINGS) --samples 0 -j 4 --out $(CROSSINGS_OUT)/headroom
-	signoff sim benches/crossings.toml settle glitch psrr --corner $(CROSSINGS) --samples 0 -j 4 --out $(CROSSINGS_OUT)/short
+	signoff sim benches/crossings.toml settle glitch skew psrr --corner $(CROSSINGS) --samples 0 -j 4 --out $(CROSSINGS_OUT)/short
 	signoff sim benches/crossings.toml ramp binary --corner $(CROSSINGS) --samples 2 -j 4 --out $(CROSSINGS_OUT)/ramp
 	signoff sim benches/crossings.toml full --corner fast_hot_low_avdd,fast_cold_low_avdd -j 2 --out $(CROSSINGS_OUT)/full
 
@@ -83,10 +89,12 @@ crossings: setup encoder gds
 flow:
 	bash logic/flow/run.sh build/flow
 
-# Measure the drivers' latch closing at ss, AVDD 1.62 V, which sets the flow's output hold
-latch-closing: setup
-	$(PYTHON) logic/flow/latch_closing.py --temp -20
-	$(PYTHON) logic/flow/latch_closing.py --temp 85
+# Measure the drivers' latch closing at ss, AVDD 1.62 V, which sets the flow's output hold,
+# on the row's extraction
+latch-closing: setup gds
+	signoff extract signoff/switch_row.toml switch_row
+	$(PYTHON) logic/flow/latch_closing.py --temp -20 --row build/extracted/switch_row.spice
+	$(PYTHON) logic/flow/latch_closing.py --temp 85 --row build/extracted/switch_row.spice
 
 # Output noise estimate by .noise at code 128 at the three corners, recorded in the datasheet
 noise: setup gds

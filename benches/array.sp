@@ -7,6 +7,7 @@ dac8 unary array, one cell at a time through its switch pair and the loads
 .include $ROOT/circuits/switch_pair.spice
 .include $ROOT/circuits/latch_driver.spice
 .include $ROOT/circuits/clock_buffer.spice
+.include $ROOT/circuits/switch_row.spice
 .include $ROOT/circuits/output_load.spice
 .include $ROOT/circuits/dac8_core.spice
 .include $ROOT/benches/ramp_circuit.spice

@@ -1,5 +1,11 @@
 dac8 mid-scale carry 127 to 128 and back, start position held
 
+* Under the row's own configuration the blocks around the row are these schematics;
+* the sign-off replaces each listed block with its own netlist.
+.include $ROOT/circuits/bias.spice
+.include $ROOT/circuits/unary_array.spice
+.include $ROOT/circuits/binary_sources.spice
+.include $ROOT/circuits/output_load.spice
 .include $ROOT/circuits/dac8_core.spice
 .include $ROOT/build/encoder/rtc_encoder.spice
 
@@ -57,9 +63,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-save v(clk) v(outp) v(outn) v(avdd) v(dvdd_src) v(xdut.ck) v(xdut.ckb) v(du_0) v(du_1) v(du_2) v(du_3) v(du_4) v(du_5) v(du_6) v(du_7) v(du_8) v(du_9) v(du_10) v(du_11) v(du_12) v(du_13) v(du_14) v(du_15) v(db_0) v(db_1) v(db_2) v(db_3) v(xdut.gnu_0) v(xdut.gpu_0) v(xdut.gnu_1) v(xdut.gpu_1) v(xdut.gnu_2) v(xdut.gpu_2) v(xdut.gnu_3) v(xdut.gpu_3) v(xdut.gnu_4) v(xdut.gpu_4) v(xdut.gnu_5) v(xdut.gpu_5) v(xdut.gnu_6) v(xdut.gpu_6) v(xdut.gnu_7) v(xdut.gpu_7) v(xdut.gnu_8) v(xdut.gpu_8) v(xdut.gnu_9) v(xdut.gpu_9) v(xdut.gnu_10) v(xdut.gpu_10) v(xdut.gnu_11) v(xdut.gpu_11) v(xdut.gnu_12) v(xdut.gpu_12) v(xdut.gnu_13) v(xdut.gpu_13) v(xdut.gnu_14) v(xdut.gpu_14) v(xdut.gnu_15) v(xdut.gpu_15) v(xdut.gnb_0) v(xdut.gpb_0) v(xdut.gnb_1) v(xdut.gpb_1) v(xdut.gnb_2) v(xdut.gpb_2) v(xdut.gnb_3) v(xdut.gpb_3)
+save v(clk) v(outp) v(outn) v(avdd) v(dvdd_src) v(xdut.xrow.ck) v(xdut.xrow.ckb) v(du_0) v(du_1) v(du_2) v(du_3) v(du_4) v(du_5) v(du_6) v(du_7) v(du_8) v(du_9) v(du_10) v(du_11) v(du_12) v(du_13) v(du_14) v(du_15) v(db_0) v(db_1) v(db_2) v(db_3) v(xdut.xrow.gnu_0) v(xdut.xrow.gpu_0) v(xdut.xrow.gnu_1) v(xdut.xrow.gpu_1) v(xdut.xrow.gnu_2) v(xdut.xrow.gpu_2) v(xdut.xrow.gnu_3) v(xdut.xrow.gpu_3) v(xdut.xrow.gnu_4) v(xdut.xrow.gpu_4) v(xdut.xrow.gnu_5) v(xdut.xrow.gpu_5) v(xdut.xrow.gnu_6) v(xdut.xrow.gpu_6) v(xdut.xrow.gnu_7) v(xdut.xrow.gpu_7) v(xdut.xrow.gnu_8) v(xdut.xrow.gpu_8) v(xdut.xrow.gnu_9) v(xdut.xrow.gpu_9) v(xdut.xrow.gnu_10) v(xdut.xrow.gpu_10) v(xdut.xrow.gnu_11) v(xdut.xrow.gpu_11) v(xdut.xrow.gnu_12) v(xdut.xrow.gpu_12) v(xdut.xrow.gnu_13) v(xdut.xrow.gpu_13) v(xdut.xrow.gnu_14) v(xdut.xrow.gpu_14) v(xdut.xrow.gnu_15) v(xdut.xrow.gpu_15) v(xdut.xrow.gnb_0) v(xdut.xrow.gpb_0) v(xdut.xrow.gnb_1) v(xdut.xrow.gpb_1) v(xdut.xrow.gnb_2) v(xdut.xrow.gpb_2) v(xdut.xrow.gnb_3) v(xdut.xrow.gpb_3)
 tran 0.1n 145n 0 1n
-wrdata glitch.txt v(clk) v(outp) v(outn) v(avdd) v(dvdd_src) v(xdut.ck) v(xdut.ckb) v(du_0) v(du_1) v(du_2) v(du_3) v(du_4) v(du_5) v(du_6) v(du_7) v(du_8) v(du_9) v(du_10) v(du_11) v(du_12) v(du_13) v(du_14) v(du_15) v(db_0) v(db_1) v(db_2) v(db_3) v(xdut.gnu_0) v(xdut.gpu_0) v(xdut.gnu_1) v(xdut.gpu_1) v(xdut.gnu_2) v(xdut.gpu_2) v(xdut.gnu_3) v(xdut.gpu_3) v(xdut.gnu_4) v(xdut.gpu_4) v(xdut.gnu_5) v(xdut.gpu_5) v(xdut.gnu_6) v(xdut.gpu_6) v(xdut.gnu_7) v(xdut.gpu_7) v(xdut.gnu_8) v(xdut.gpu_8) v(xdut.gnu_9) v(xdut.gpu_9) v(xdut.gnu_10) v(xdut.gpu_10) v(xdut.gnu_11) v(xdut.gpu_11) v(xdut.gnu_12) v(xdut.gpu_12) v(xdut.gnu_13) v(xdut.gpu_13) v(xdut.gnu_14) v(xdut.gpu_14) v(xdut.gnu_15) v(xdut.gpu_15) v(xdut.gnb_0) v(xdut.gpb_0) v(xdut.gnb_1) v(xdut.gpb_1) v(xdut.gnb_2) v(xdut.gpb_2) v(xdut.gnb_3) v(xdut.gpb_3)
+wrdata glitch.txt v(clk) v(outp) v(outn) v(avdd) v(dvdd_src) v(xdut.xrow.ck) v(xdut.xrow.ckb) v(du_0) v(du_1) v(du_2) v(du_3) v(du_4) v(du_5) v(du_6) v(du_7) v(du_8) v(du_9) v(du_10) v(du_11) v(du_12) v(du_13) v(du_14) v(du_15) v(db_0) v(db_1) v(db_2) v(db_3) v(xdut.xrow.gnu_0) v(xdut.xrow.gpu_0) v(xdut.xrow.gnu_1) v(xdut.xrow.gpu_1) v(xdut.xrow.gnu_2) v(xdut.xrow.gpu_2) v(xdut.xrow.gnu_3) v(xdut.xrow.gpu_3) v(xdut.xrow.gnu_4) v(xdut.xrow.gpu_4) v(xdut.xrow.gnu_5) v(xdut.xrow.gpu_5) v(xdut.xrow.gnu_6) v(xdut.xrow.gpu_6) v(xdut.xrow.gnu_7) v(xdut.xrow.gpu_7) v(xdut.xrow.gnu_8) v(xdut.xrow.gpu_8) v(xdut.xrow.gnu_9) v(xdut.xrow.gpu_9) v(xdut.xrow.gnu_10) v(xdut.xrow.gpu_10) v(xdut.xrow.gnu_11) v(xdut.xrow.gpu_11) v(xdut.xrow.gnu_12) v(xdut.xrow.gpu_12) v(xdut.xrow.gnu_13) v(xdut.xrow.gpu_13) v(xdut.xrow.gnu_14) v(xdut.xrow.gpu_14) v(xdut.xrow.gnu_15) v(xdut.xrow.gpu_15) v(xdut.xrow.gnb_0) v(xdut.xrow.gpb_0) v(xdut.xrow.gnb_1) v(xdut.xrow.gpb_1) v(xdut.xrow.gnb_2) v(xdut.xrow.gpb_2) v(xdut.xrow.gnb_3) v(xdut.xrow.gpb_3)
 rusage time
 .endc
 .end

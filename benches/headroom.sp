@@ -21,8 +21,8 @@ foreach code 0 128 255
   * write node A, the switch gates, the cascode and each unit of every unary source
   foreach cell 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     let node_a = v(xdut.a_{$cell})
-    let gate_n = v(xdut.gnu_{$cell})
-    let gate_p = v(xdut.gpu_{$cell})
+    let gate_n = v(xdut.xrow.gnu_{$cell})
+    let gate_p = v(xdut.xrow.gpu_{$cell})
     let cascode_vds = v(xdut.a_{$cell}) - v(xdut.xua.x{$cell}.s)
     let cascode_vdsat = @m.xdut.xua.x{$cell}.xc.msky130_fd_pr__nfet_01v8[vdsat]
     let source_vds = v(xdut.xua.x{$cell}.s)
@@ -37,8 +37,8 @@ foreach code 0 128 255
   * write the same for the binary cells of 1, 2, 4 and 8 units
   foreach cell 0 1 2 3
     let node_a = v(xdut.b_{$cell})
-    let gate_n = v(xdut.gnb_{$cell})
-    let gate_p = v(xdut.gpb_{$cell})
+    let gate_n = v(xdut.xrow.gnb_{$cell})
+    let gate_p = v(xdut.xrow.gpb_{$cell})
     let cascode_vds = v(xdut.b_{$cell}) - v(xdut.xbs.s{$cell})
     let cascode_vdsat = @m.xdut.xbs.xc{$cell}.msky130_fd_pr__nfet_01v8[vdsat]
     let source_vds = v(xdut.xbs.s{$cell})

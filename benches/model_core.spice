@@ -18,9 +18,12 @@ RDVDD dvdd_src dvdd 1
 IREF avdd iref 62.75u
 RIREF avdd iref 10meg
 
-* clock, low at the operating point, first falling edge at 20 ns
-VCLK clk_src 0 dc 0 pulse(0 {dvdd} 10n 100p 100p 9.9n 20n)
-XCLK clk_src 0 0 dvdd dvdd clk sky130_fd_sc_hd__clkbuf_4
+* Clock as in the whole circuit's bench, low at the operating point, first falling edge
+* at 20 ns: 100 ps edges through the bench clock buffer on a supply of its own. The
+* clocked deck adds the whole circuit's other loads on CLK (model_clock_load.spice).
+VBENCH vbench 0 {dvdd}
+VCLK clk_src 0 dc 0 pulse(0 {dvdd} 9.95n 100p 100p 9.9n 20n)
+XCLK clk_src 0 0 vbench vbench clk sky130_fd_sc_hd__clkbuf_4
 
 * starting guesses of each point's operating point
 .nodeset v(iref)=0.8 v(outp)={vdd-0.25} v(outn)={vdd-0.25}
@@ -32,7 +35,7 @@ VHOLD hold 0 {vdd-0.25}
 BHOLDN hold_opposite 0 V = {2*(vdd-0.25)} - v(hold)
 
 * Force sources, 0 or 1. In the transient unary cell 8 turns on at the falling edge at
-* 20 ns and off at the one at 60 ns.
+* 20 ns and off at the one at 60 ns, and binary cell k likewise 80 (k + 1) ns later.
 VFU0 fu_0 0 0
 VFU1 fu_1 0 0
 VFU2 fu_2 0 0
@@ -49,10 +52,10 @@ VFU12 fu_12 0 0
 VFU13 fu_13 0 0
 VFU14 fu_14 0 0
 VFU15 fu_15 0 0
-VFB0 fb_0 0 0
-VFB1 fb_1 0 0
-VFB2 fb_2 0 0
-VFB3 fb_3 0 0
+VFB0 fb_0 0 dc 0 pulse(0 1 92n 100p 100p 40n 1)
+VFB1 fb_1 0 dc 0 pulse(0 1 172n 100p 100p 40n 1)
+VFB2 fb_2 0 dc 0 pulse(0 1 252n 100p 100p 40n 1)
+VFB3 fb_3 0 dc 0 pulse(0 1 332n 100p 100p 40n 1)
 
 * Decode unary cell i as asserted when code >= 16 (k + 1), with k = (i - start) mod 16,
 * or when its force source is 1.

@@ -77,7 +77,7 @@ option numdgt=9
 * code 0, every cell on OUTP
 alter VCODE dc = 0
 op
-wrdata psrr_op_0.txt v(avdd) v(outp) v(outn) v(xdut.gnu_0) v(xdut.gpu_0) v(xdut.gnu_1) v(xdut.gpu_1) v(xdut.gnu_2) v(xdut.gpu_2) v(xdut.gnu_3) v(xdut.gpu_3) v(xdut.gnu_4) v(xdut.gpu_4) v(xdut.gnu_5) v(xdut.gpu_5) v(xdut.gnu_6) v(xdut.gpu_6) v(xdut.gnu_7) v(xdut.gpu_7) v(xdut.gnu_8) v(xdut.gpu_8) v(xdut.gnu_9) v(xdut.gpu_9) v(xdut.gnu_10) v(xdut.gpu_10) v(xdut.gnu_11) v(xdut.gpu_11) v(xdut.gnu_12) v(xdut.gpu_12) v(xdut.gnu_13) v(xdut.gpu_13) v(xdut.gnu_14) v(xdut.gpu_14) v(xdut.gnu_15) v(xdut.gpu_15) v(xdut.gnb_0) v(xdut.gpb_0) v(xdut.gnb_1) v(xdut.gpb_1) v(xdut.gnb_2) v(xdut.gpb_2) v(xdut.gnb_3) v(xdut.gpb_3)
+wrdata psrr_op_0.txt v(avdd) v(outp) v(outn) v(xdut.xrow.gnu_0) v(xdut.xrow.gpu_0) v(xdut.xrow.gnu_1) v(xdut.xrow.gpu_1) v(xdut.xrow.gnu_2) v(xdut.xrow.gpu_2) v(xdut.xrow.gnu_3) v(xdut.xrow.gpu_3) v(xdut.xrow.gnu_4) v(xdut.xrow.gpu_4) v(xdut.xrow.gnu_5) v(xdut.xrow.gpu_5) v(xdut.xrow.gnu_6) v(xdut.xrow.gpu_6) v(xdut.xrow.gnu_7) v(xdut.xrow.gpu_7) v(xdut.xrow.gnu_8) v(xdut.xrow.gpu_8) v(xdut.xrow.gnu_9) v(xdut.xrow.gpu_9) v(xdut.xrow.gnu_10) v(xdut.xrow.gpu_10) v(xdut.xrow.gnu_11) v(xdut.xrow.gpu_11) v(xdut.xrow.gnu_12) v(xdut.xrow.gpu_12) v(xdut.xrow.gnu_13) v(xdut.xrow.gpu_13) v(xdut.xrow.gnu_14) v(xdut.xrow.gpu_14) v(xdut.xrow.gnu_15) v(xdut.xrow.gpu_15) v(xdut.xrow.gnb_0) v(xdut.xrow.gpb_0) v(xdut.xrow.gnb_1) v(xdut.xrow.gpb_1) v(xdut.xrow.gnb_2) v(xdut.xrow.gpb_2) v(xdut.xrow.gnb_3) v(xdut.xrow.gpb_3)
 alter VRIPA acmag = 0.05
 alter VRIPD acmag = 0
 ac lin 1 1meg 1meg
@@ -94,7 +94,7 @@ set dvdd_code0_plot = $curplot
 * code 128, mid-scale
 alter VCODE dc = 128
 op
-wrdata psrr_op_128.txt v(avdd) v(outp) v(outn) v(xdut.gnu_0) v(xdut.gpu_0) v(xdut.gnu_1) v(xdut.gpu_1) v(xdut.gnu_2) v(xdut.gpu_2) v(xdut.gnu_3) v(xdut.gpu_3) v(xdut.gnu_4) v(xdut.gpu_4) v(xdut.gnu_5) v(xdut.gpu_5) v(xdut.gnu_6) v(xdut.gpu_6) v(xdut.gnu_7) v(xdut.gpu_7) v(xdut.gnu_8) v(xdut.gpu_8) v(xdut.gnu_9) v(xdut.gpu_9) v(xdut.gnu_10) v(xdut.gpu_10) v(xdut.gnu_11) v(xdut.gpu_11) v(xdut.gnu_12) v(xdut.gpu_12) v(xdut.gnu_13) v(xdut.gpu_13) v(xdut.gnu_14) v(xdut.gpu_14) v(xdut.gnu_15) v(xdut.gpu_15) v(xdut.gnb_0) v(xdut.gpb_0) v(xdut.gnb_1) v(xdut.gpb_1) v(xdut.gnb_2) v(xdut.gpb_2) v(xdut.gnb_3) v(xdut.gpb_3)
+wrdata psrr_op_128.txt v(avdd) v(outp) v(outn) v(xdut.xrow.gnu_0) v(xdut.xrow.gpu_0) v(xdut.xrow.gnu_1) v(xdut.xrow.gpu_1) v(xdut.xrow.gnu_2) v(xdut.xrow.gpu_2) v(xdut.xrow.gnu_3) v(xdut.xrow.gpu_3) v(xdut.xrow.gnu_4) v(xdut.xrow.gpu_4) v(xdut.xrow.gnu_5) v(xdut.xrow.gpu_5) v(xdut.xrow.gnu_6) v(xdut.xrow.gpu_6) v(xdut.xrow.gnu_7) v(xdut.xrow.gpu_7) v(xdut.xrow.gnu_8) v(xdut.xrow.gpu_8) v(xdut.xrow.gnu_9) v(xdut.xrow.gpu_9) v(xdut.xrow.gnu_10) v(xdut.xrow.gpu_10) v(xdut.xrow.gnu_11) v(xdut.xrow.gpu_11) v(xdut.xrow.gnu_12) v(xdut.xrow.gpu_12) v(xdut.xrow.gnu_13) v(xdut.xrow.gpu_13) v(xdut.xrow.gnu_14) v(xdut.xrow.gpu_14) v(xdut.xrow.gnu_15) v(xdut.xrow.gpu_15) v(xdut.xrow.gnb_0) v(xdut.xrow.gpb_0) v(xdut.xrow.gnb_1) v(xdut.xrow.gpb_1) v(xdut.xrow.gnb_2) v(xdut.xrow.gpb_2) v(xdut.xrow.gnb_3) v(xdut.xrow.gpb_3)
 alter VRIPA acmag = 0.05
 alter VRIPD acmag = 0
 ac lin 1 1meg 1meg
@@ -111,7 +111,7 @@ set dvdd_mid_plot = $curplot
 * code 255, 255 LSB on OUTN
 alter VCODE dc = 255
 op
-wrdata psrr_op_255.txt v(avdd) v(outp) v(outn) v(xdut.gnu_0) v(xdut.gpu_0) v(xdut.gnu_1) v(xdut.gpu_1) v(xdut.gnu_2) v(xdut.gpu_2) v(xdut.gnu_3) v(xdut.gpu_3) v(xdut.gnu_4) v(xdut.gpu_4) v(xdut.gnu_5) v(xdut.gpu_5) v(xdut.gnu_6) v(xdut.gpu_6) v(xdut.gnu_7) v(xdut.gpu_7) v(xdut.gnu_8) v(xdut.gpu_8) v(xdut.gnu_9) v(xdut.gpu_9) v(xdut.gnu_10) v(xdut.gpu_10) v(xdut.gnu_11) v(xdut.gpu_11) v(xdut.gnu_12) v(xdut.gpu_12) v(xdut.gnu_13) v(xdut.gpu_13) v(xdut.gnu_14) v(xdut.gpu_14) v(xdut.gnu_15) v(xdut.gpu_15) v(xdut.gnb_0) v(xdut.gpb_0) v(xdut.gnb_1) v(xdut.gpb_1) v(xdut.gnb_2) v(xdut.gpb_2) v(xdut.gnb_3) v(xdut.gpb_3)
+wrdata psrr_op_255.txt v(avdd) v(outp) v(outn) v(xdut.xrow.gnu_0) v(xdut.xrow.gpu_0) v(xdut.xrow.gnu_1) v(xdut.xrow.gpu_1) v(xdut.xrow.gnu_2) v(xdut.xrow.gpu_2) v(xdut.xrow.gnu_3) v(xdut.xrow.gpu_3) v(xdut.xrow.gnu_4) v(xdut.xrow.gpu_4) v(xdut.xrow.gnu_5) v(xdut.xrow.gpu_5) v(xdut.xrow.gnu_6) v(xdut.xrow.gpu_6) v(xdut.xrow.gnu_7) v(xdut.xrow.gpu_7) v(xdut.xrow.gnu_8) v(xdut.xrow.gpu_8) v(xdut.xrow.gnu_9) v(xdut.xrow.gpu_9) v(xdut.xrow.gnu_10) v(xdut.xrow.gpu_10) v(xdut.xrow.gnu_11) v(xdut.xrow.gpu_11) v(xdut.xrow.gnu_12) v(xdut.xrow.gpu_12) v(xdut.xrow.gnu_13) v(xdut.xrow.gpu_13) v(xdut.xrow.gnu_14) v(xdut.xrow.gpu_14) v(xdut.xrow.gnu_15) v(xdut.xrow.gpu_15) v(xdut.xrow.gnb_0) v(xdut.xrow.gpb_0) v(xdut.xrow.gnb_1) v(xdut.xrow.gpb_1) v(xdut.xrow.gnb_2) v(xdut.xrow.gpb_2) v(xdut.xrow.gnb_3) v(xdut.xrow.gpb_3)
 alter VRIPA acmag = 0.05
 alter VRIPD acmag = 0
 ac lin 1 1meg 1meg

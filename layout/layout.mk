@@ -4,7 +4,7 @@ PYTHON ?= python3
 
 .PHONY: gds
 
-gds: setup build/gds/unary_array.gds build/gds/binary_sources.gds
+gds: setup build/gds/unary_array.gds build/gds/binary_sources.gds build/gds/switch_row.gds
 
 # Draw the unary array
 build/gds/unary_array.gds: layout/unary_array.py python/dac8/gradient.py
@@ -13,6 +13,10 @@ build/gds/unary_array.gds: layout/unary_array.py python/dac8/gradient.py
 # Draw the binary sources from the array's unit cell
 build/gds/binary_sources.gds: layout/binary_sources.py layout/unary_array.py python/dac8/gradient.py python/dac8/binary.py
 	$(PYTHON) layout/binary_sources.py --out $@
+
+# Draw the switching row over both source blocks
+build/gds/switch_row.gds: layout/switch_row.py layout/binary_sources.py layout/unary_array.py python/dac8/gradient.py python/dac8/binary.py
+	$(PYTHON) layout/switch_row.py --out $@
 
 # Resistance of AVSS in the source blocks and the unit current errors that it causes
 RAILS_CELLS ?= unary_array binary_sources

@@ -43,10 +43,13 @@ module dac8_model #(
   real conductance [SETS][CELLS][2];
   int  high_side [SETS][CELLS];
 
-  // Driver latency from the falling clock edge, glitch area of one switching cell
+  // Latency L of both sides from the falling clock edge. Cell k switches its skew s_k
+  // later and adds its glitch area, on or off, to the cycle in which it switches.
   real latency [SETS];
-  real area_on [SETS];
-  real area_off [SETS];
+  real latest [SETS];
+  real skew [SETS][CELLS];
+  real area_on [SETS][CELLS];
+  real area_off [SETS][CELLS];
 
   // Sums over the cells on each side, G_L V_L - sum (I_k - g_k V0) and G_L + sum g_k.
   // The load and the unary cells are kept from cycle to cycle, and each unary cell that
@@ -54,8 +57,8 @@ module dac8_model #(
   // entry for their word, because they switch in most cycles.
   real numerator [SETS][2];
   real total [SETS][2];
-  real rise_numerator [SETS][RING][2];
-  real rise_total [SETS][RING][2];
+  real rise_numerator [SETS][CELLS][2];
+  real rise_total [SETS][CELLS][2];
   real word_numerator [SETS][2**BIN_WIDTH][2];
   real word_total [SETS][2**BIN_WIDTH][2];
 
@@ -93,8 +96,6 @@ module dac8_model #(
       read_value("load_conductance_n", load_conductance[set][N]);
       read_value("capacitance_n", capacitance[set][N]);
       read_value("latency", latency[set]);
-      read_value("area_on", area_on[set]);
-      read_value("area_off", area_off[set]);
       for (int k = 0; k < CELLS; k++) begin
         read_value($sformatf("high_side_%0d", k), number);
         if (number != 0.0 && number != 1.0)
@@ -104,6 +105,9 @@ module dac8_model #(
         read_value($sformatf("conductance_p_%0d", k), conductance[set][k][P]);
         read_value($sformatf("current_n_%0d", k), current[set][k][N]);
         read_value($sformatf("conductance_n_%0d", k), conductance[set][k][N]);
+        read_value($sformatf("skew_%0d", k), skew[set][k]);
+        read_value($sformatf("area_on_%0d", k), area_on[set][k]);
+        read_value($sformatf("area_off_%0d", k), area_off[set][k]);
       end
       for (int s = 0; s < 2; s++)
         if (!(load_conductance[set][s] > 0.0 && capacitance[set][s] > 0.0))
@@ -111,6 +115,13 @@ module dac8_model #(
                  set, s, load_conductance[set][s], capacitance[set][s]);
       if (latency[set] < 0.0)
         $fatal(1, "dac8_model: set %0d has latency %g", set, latency[set]);
+      latest[set] = latency[set];
+      for (int k = 0; k < CELLS; k++) begin
+        if (latency[set] + skew[set][k] < 0.0)
+          $fatal(1, "dac8_model: set %0d cell %0d switches before the edge (skew %g)", set, k, skew[set][k]);
+        if (latency[set] + skew[set][k] > latest[set])
+          latest[set] = latency[set] + skew[set][k];
+      end
     end
     if ($fscanf(file, " %s", extra) == 1)
       $fatal(1, "dac8_model: %s holds %s after %0d parameter set(s)", path, extra, SETS);
@@ -118,7 +129,7 @@ module dac8_model #(
 
     for (int set = 0; set < SETS; set++)
       for (int s = 0; s < 2; s++) begin
-        for (int k = 0; k < RING; k++) begin
+        for (int k = 0; k < CELLS; k++) begin
           number = s == high_side[set][k] ? 1.0 : -1.0;
           rise_numerator[set][k][s] = -number * (current[set][k][s] - conductance[set][k][s] * hold_voltage[set]);
           rise_total[set][k][s] = number * conductance[set][k][s];
@@ -144,21 +155,19 @@ module dac8_model #(
   real tau [SETS][2];
   real head [SETS][2];
 
+  // A cell k that switches moves VOUT by its step dV_k, and because it starts s_k after
+  // the sides and has settled long before the next edge, its cycle loses dV_k s_k. The
+  // areas of the cells that switch at an edge are kept until that cycle ends.
+  real switching_area [SETS];
+
   // Update the drivers at the falling edge
   logic [CELLS-1:0] data;
   logic [CELLS-1:0] last_data;
   logic [CELLS-1:0] changed;
   real              last_edge;
-  int               turned_on;
-  int               turned_off;
-  int               last_turned_on;
-  int               last_turned_off;
 
-  initial begin
+  initial
     cycles = 0;
-    turned_on = 0;
-    turned_off = 0;
-  end
 
   always @(negedge clk) begin
     real now;
@@ -171,7 +180,8 @@ module dac8_model #(
     real from;
     real delay;
     real sign;
-    real conductance_sum;
+    real conductance_sum [2];
+    real step;
     int  word;
 
     // Read the drivers' new data
@@ -197,8 +207,6 @@ module dac8_model #(
       last_data = '0;
     end
     changed = data ^ last_data;
-    turned_on = cycles > 0 ? $countones(data & changed) : 0;
-    turned_off = cycles > 0 ? $countones(last_data & changed) : 0;
     for (int k = 0; k < RING; k++)
       if (changed[k]) begin
         sign = data[k] ? 1.0 : -1.0;
@@ -212,11 +220,11 @@ module dac8_model #(
 
     for (int set = 0; set < SETS; set++) begin
       delay = latency[set];
-      if (cycles > 0 && span <= delay)
-        $fatal(1, "dac8_model: clock period %g s is not longer than the latency %g s", span, delay);
+      if (cycles > 0 && span <= latest[set])
+        $fatal(1, "dac8_model: clock period %g s is not longer than the latest switching %g s", span, latest[set]);
 
-      // Glitch areas of the cells that switched at the start of the cycle
-      area = last_turned_on * area_on[set] + last_turned_off * area_off[set];
+      // Glitch areas and skews of the cells that switched at the start of the cycle
+      area = switching_area[set];
       for (int s = 0; s < 2; s++) begin
         level = target[set][s];
         time_constant = tau[set][s];
@@ -233,15 +241,24 @@ module dac8_model #(
         end
 
         // Head for the new settled level, or start there at the first edge
-        conductance_sum = total[set][s] + word_total[set][word][s];
-        level = (numerator[set][s] + word_numerator[set][word][s]) / conductance_sum;
+        conductance_sum[s] = total[set][s] + word_total[set][word][s];
+        level = (numerator[set][s] + word_numerator[set][word][s]) / conductance_sum[s];
         target[set][s] = level;
-        tau[set][s] = capacitance[set][s] / conductance_sum;
+        tau[set][s] = capacitance[set][s] / conductance_sum[s];
         if (cycles == 0) begin
           origin[set][s] = level;
           head[set][s] = level * delay;
         end
       end
+
+      // Glitch area less dV_k s_k of each cell that switches now, none at the first edge
+      switching_area[set] = 0.0;
+      for (int k = 0; k < CELLS; k++)
+        if (cycles > 0 && changed[k]) begin
+          sign = data[k] ? 1.0 : -1.0;
+          step = sign * (rise_numerator[set][k][P] / conductance_sum[P] - rise_numerator[set][k][N] / conductance_sum[N]);
+          switching_area[set] += (data[k] ? area_on[set][k] : area_off[set][k]) - step * skew[set][k];
+        end
 
       // Average and settled VOUT = V_P - V_N
       if (cycles > 0)
@@ -249,8 +266,6 @@ module dac8_model #(
       vout[set] = target[set][P] - target[set][N];
     end
 
-    last_turned_on = turned_on;
-    last_turned_off = turned_off;
     last_data = data;
     last_edge = now;
     cycles++;

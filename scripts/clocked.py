@@ -22,7 +22,7 @@ def clock_edges(waves):
 
 def gate_names(core):
     """Both switch gates of every cell of the dac8_core instance core."""
-    return [f"v({core}.g{side}{kind}_{index})" for kind, count in (("u", UNARY), ("b", BINARY))
+    return [f"v({core}.xrow.g{side}{kind}_{index})" for kind, count in (("u", UNARY), ("b", BINARY))
             for index in range(count) for side in "np"]
 
 
@@ -45,8 +45,8 @@ def hold_margin(waves, rises):
     time = waves.time
     avdd_half = 0.5 * float(np.median(waves["v(avdd)"]))
     dvdd_half = 0.5 * float(np.median(waves["v(dvdd_src)"]))
-    ck_rises = crossings(time, waves["v(xdut.ck)"], avdd_half, "rise")
-    ckb_falls = crossings(time, waves["v(xdut.ckb)"], avdd_half, "fall")
+    ck_rises = crossings(time, waves["v(xdut.xrow.ck)"], avdd_half, "rise")
+    ckb_falls = crossings(time, waves["v(xdut.xrow.ckb)"], avdd_half, "fall")
     margins = []
     for rise in rises:
         changes = [times[times > rise][0] for times in
@@ -65,8 +65,8 @@ def gate_word(waves, time, kind, count, half):
     """Word of the cells whose GN gate is high, checking that GP is its complement."""
     word = 0
     for index in range(count):
-        high = value_at(waves.time, waves[f"v({WHOLE_CIRCUIT_CORE}.gn{kind}_{index})"], time) > half
-        low = value_at(waves.time, waves[f"v({WHOLE_CIRCUIT_CORE}.gp{kind}_{index})"], time) > half
+        high = value_at(waves.time, waves[f"v({WHOLE_CIRCUIT_CORE}.xrow.gn{kind}_{index})"], time) > half
+        low = value_at(waves.time, waves[f"v({WHOLE_CIRCUIT_CORE}.xrow.gp{kind}_{index})"], time) > half
         if high == low:
             raise MeasureError(f"cell {kind}{index}: both switch gates {'high' if high else 'low'} at {time * 1e9:.2f} ns")
         word |= int(high) << index

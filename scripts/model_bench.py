@@ -8,7 +8,7 @@ from pathlib import Path
 from benchpath import figure
 
 from dac8 import MeasureError
-from dac8.parameters import describe, format_parameters, read_parameters, run_deck
+from dac8.parameters import TOGGLED, cell_label, describe, format_parameters, read_parameters, run_deck
 
 __all__ = ["figure", "characterise", "environment", "main_guard"]
 
@@ -41,13 +41,20 @@ def characterise(folder, header, netlist, vdd, ramp_starts=(), clocked=True):
     for line in describe(parameters):
         print(line)
     if not clocked:
-        print("latency and glitch areas not measured: the static ramp holds each code for whole cycles")
+        print("latency, skews and glitch areas not measured: the static ramp holds each code for whole cycles")
     for name, side, error in checks["superposition"]:
         print(f"superposition check, every cell {name}, side {side.upper()}: {error * 1e9:+.3f} nA")
-    if "latencies" in checks:
-        on, off = checks["latencies"]
-        print(f"latency at turn-on {on * 1e9:.4f} ns, at turn-off {off * 1e9:.4f} ns, "
-              f"differential tau {checks['tau'] * 1e9:.4f} ns")
+    if "dynamics" in checks:
+        print(f"differential tau {checks['tau'] * 1e9:.4f} ns")
+        rows = [(f"{cell_label(cell)}, CLK on the core alone", measured)
+                for cell, measured in zip(TOGGLED, checks["dynamics"])]
+        rows.append((f"{cell_label(TOGGLED[0])}, the whole circuit's load on CLK", checks["loaded"]))
+        for label, measured in rows:
+            print(f"{label}: midpoint {measured.midpoints[0] * 1e12:.1f} ps after the edge at turn-on, "
+                  f"{measured.midpoints[1] * 1e12:.1f} ps at turn-off, latency {measured.latency * 1e12:.1f} ps, "
+                  f"glitch area on {measured.area_on * 1e12:+.4f} pV s, off {measured.area_off * 1e12:+.4f} pV s")
+        shift = checks["loaded"].latency - checks["dynamics"][0].latency
+        print(f"the whole circuit's load on CLK delays the switches by {shift * 1e12:.1f} ps")
     path = folder / "model_parameters.txt"
     path.write_text(format_parameters([parameters]))
     print(f"wrote {path}", flush=True)

@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
-# Source block layout plots
+# Block layout plots
 
 import argparse
+import re
 import sys
 from pathlib import Path
 
@@ -26,9 +27,12 @@ LAYERS = (
     ("met1", (68, 20), "#1e88e5", 0.35),
     ("met2", (69, 20), "#8e24aa", 0.45),
     ("met3", (70, 20), "#00897b", 0.2),
+    ("met4", (71, 20), "#fb8c00", 0.15),
 )
-TITLES = {"unary_array": "the ring index of each cell", "binary_sources": "the bit of each unit"}
-SIZES = {"unary_array": (8.0, 5.8), "binary_sources": (4.0, 7.6)}
+TITLES = {"unary_array": "the ring index of each cell", "binary_sources": "the bit of each unit",
+          "switch_row": "the source pin of each steering cell"}
+SIZES = {"unary_array": (8.0, 5.8), "binary_sources": (4.0, 7.6), "switch_row": (12.0, 4.2)}
+SOURCE_PINS = re.compile(r"^[AB]_\d+$")
 
 
 def bit_labels(top):
@@ -46,8 +50,16 @@ def bit_labels(top):
     return labels
 
 
+def source_pins(top):
+    """Position and name of every A_k and B_k label of the switching row."""
+    labels = [(tuple(label.origin), label.text) for label in top.labels if SOURCE_PINS.match(label.text)]
+    if len(labels) != 20 or len({text for _, text in labels}) != 20:
+        raise MeasureError(f"{top.name} holds {len(labels)} A_k and B_k labels, not one for each of 20 cells")
+    return labels
+
+
 def main():
-    parser = argparse.ArgumentParser(description="Plot a drawn source block")
+    parser = argparse.ArgumentParser(description="Plot a drawn block")
     parser.add_argument("--cell", choices=sorted(TITLES), default="unary_array")
     parser.add_argument("--gds", type=Path, help="default build/gds/CELL.gds")
     parser.add_argument("--out", type=Path, help="default doc/plots/CELL.png")
@@ -65,6 +77,8 @@ def main():
         if arguments.cell == "unary_array":
             positions = read_unit_positions(gds)
             labels = [(tuple(units.mean(axis=0)), str(index)) for index, units in positions.items()]
+        elif arguments.cell == "switch_row":
+            labels = [((x, y + 2.5), text) for (x, y), text in source_pins(top)]
         else:
             labels = bit_labels(top)
     except (MeasureError, OSError) as error:
@@ -77,13 +91,16 @@ def main():
     for name, (layer, datatype), colour, alpha in LAYERS:
         shapes = [polygon.points for polygon in polygons if (polygon.layer, polygon.datatype) == (layer, datatype)]
         print(f"{name}: {len(shapes)} shapes", flush=True)
+        if not shapes:
+            continue
         axes.add_collection(PolyCollection(shapes, facecolors=colour, edgecolors="none", alpha=alpha))
         handles.append(Patch(facecolor=colour, alpha=alpha, label=name))
 
     # label each cell or unit
-    size = 15 if arguments.cell == "unary_array" else 9
+    size = {"unary_array": 15, "binary_sources": 9, "switch_row": 7}[arguments.cell]
+    rotation = 90 if arguments.cell == "switch_row" else 0
     for (x, y), text in labels:
-        axes.text(x, y, text, ha="center", va="center", fontsize=size, weight="bold", color="black",
+        axes.text(x, y, text, ha="center", va="center", fontsize=size, weight="bold", color="black", rotation=rotation,
                   bbox={"boxstyle": "round,pad=0.15", "facecolor": "white", "alpha": 0.8, "edgecolor": "none"})
 
     (x0, y0), (x1, y1) = top.bounding_box()
@@ -93,7 +110,7 @@ def main():
     axes.set_xlabel("x (um)")
     axes.set_ylabel("y (um)")
     axes.set_title(f"{arguments.cell} as drawn, with {TITLES[arguments.cell]}", fontsize=10)
-    columns = len(handles) if arguments.cell == "unary_array" else 2
+    columns = 2 if arguments.cell == "binary_sources" else len(handles)
     axes.legend(handles=handles, loc="upper center", bbox_to_anchor=(0.5, -0.1), ncol=columns, frameon=False)
     figure.tight_layout()
 

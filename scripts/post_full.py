@@ -7,6 +7,7 @@ import sys
 import numpy as np
 from benchpath import ROOT, figure, run_folder
 from clocked import WHOLE_CIRCUIT_CORE, gate_moves, gate_word
+from make_full_stimulus import MSB_SEQUENCE
 
 from dac8 import MeasureError
 from dac8.function import Cycle, check_cycles
@@ -28,6 +29,17 @@ def read_codes():
                 raise MeasureError(f"full_codes.csv: bad row {row}")
             rows.append((float(row[0]) * 1e-9, row[1], int(row[2])))
     return rows
+
+
+def sine_rows(rows):
+    """Rows of the sine, after the MSB sequence, which the leading codes must follow."""
+    codes = [row for row in rows if row[1] != "reset"]
+    if len(codes) <= len(MSB_SEQUENCE):
+        raise MeasureError(f"{len(codes)} codes, no more than the {len(MSB_SEQUENCE)} of the MSB sequence")
+    leading = [code >> 4 for _, _, code in codes[:len(MSB_SEQUENCE)]]
+    if leading != MSB_SEQUENCE:
+        raise MeasureError(f"the codes start with MSBs {leading}, not the MSB sequence {MSB_SEQUENCE}")
+    return codes[len(MSB_SEQUENCE):]
 
 
 def main():
@@ -84,9 +96,9 @@ def main():
         print(f"switch gates moved while CLK was high at {', '.join(f'{move * 1e9:.2f}' for move in moves[:10])} ns")
 
     # mean supply power over the sine, from its first update to one cycle past its last
-    sine_rows = [row for row in rows if row[1] != "reset"][8:]
-    start = falls[falls > sine_rows[0][0]][0]
-    stop = falls[falls > sine_rows[-1][0]][1]
+    sine = sine_rows(rows)
+    start = falls[falls > sine[0][0]][0]
+    stop = falls[falls > sine[-1][0]][1]
     window = (time >= start) & (time <= stop)
     power = 0.0
     for source in ("avdd", "dvdd"):

@@ -26,7 +26,7 @@ def gates_off_rail(folder):
     for code in CODES:
         waves = read_wrdata(folder / f"psrr_op_{code}.txt", min_rows=1)
         avdd = float(waves["v(avdd)"][0])
-        gates = [name for name in waves.names if "xdut.g" in name]
+        gates = [name for name in waves.names if "xdut.xrow.g" in name]
         if not gates:
             raise MeasureError(f"psrr_op_{code}.txt holds no switch gate")
         for name in gates:

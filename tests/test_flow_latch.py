@@ -42,15 +42,15 @@ def record(delays, disturbed, phase=0.25 * NS):
     time = np.linspace(0.0, 40 * NS, 40001)
     rises = [10 * NS, 30 * NS]
     waves = {"v(clk)": ramp(time, [10 * NS, 20 * NS, 30 * NS], 0.0, DVDD),
-             "v(xdut.ck)": ramp(time, [rises[0] + phase, 20.1 * NS, rises[1] + phase], 0.0, AVDD),
-             "v(xdut.ckb)": ramp(time, [rises[0] + phase * 0.8, 20.1 * NS, rises[1] + phase * 0.8],
+             "v(xdut.xrow.ck)": ramp(time, [rises[0] + phase, 20.1 * NS, rises[1] + phase], 0.0, AVDD),
+             "v(xdut.xrow.ckb)": ramp(time, [rises[0] + phase * 0.8, 20.1 * NS, rises[1] + phase * 0.8],
                                 0.0, AVDD, start_high=True)}
     for index, name in enumerate(latch_closing.INPUTS):
         waves[f"v({name})"] = ramp(time, [rise + delays[index] for rise in rises], 0.0, DVDD)
         kind, number = ("u", index) if index < latch_closing.UNARY else ("b", index - latch_closing.UNARY)
         gate_edges = [rise + delays[index] + 0.1 * NS for rise in rises] if index in disturbed else []
-        waves[f"v(xdut.gn{kind}_{number})"] = ramp(time, gate_edges, 0.0, AVDD)
-        waves[f"v(xdut.gp{kind}_{number})"] = ramp(time, gate_edges, 0.0, AVDD, start_high=True)
+        waves[f"v(xdut.xrow.gn{kind}_{number})"] = ramp(time, gate_edges, 0.0, AVDD)
+        waves[f"v(xdut.xrow.gp{kind}_{number})"] = ramp(time, gate_edges, 0.0, AVDD, start_high=True)
     return Record(time, **waves)
 
 

@@ -20,8 +20,9 @@ def equal_cells(**changes):
     """Equal cells, no conductance, 500 ohm loads to 1.8 V, every cell high to N."""
     current = np.array([[16 * LSB] * 2] * UNARY + [[LSB * (1 << bit)] * 2 for bit in range(CELLS - UNARY)])
     values = dict(hold_voltage=1.55, load_voltage=(1.8, 1.8), load_conductance=(1 / LOAD, 1 / LOAD),
-                  capacitance=(1e-12, 1e-12), latency=0.5e-9, area_on=0.0, area_off=0.0,
-                  high_side=(1,) * CELLS, current=current, conductance=np.zeros((CELLS, 2)))
+                  capacitance=(1e-12, 1e-12), latency=0.5e-9, high_side=(1,) * CELLS, current=current,
+                  conductance=np.zeros((CELLS, 2)), skew=np.zeros(CELLS), area_on=np.zeros(CELLS),
+                  area_off=np.zeros(CELLS))
     values.update(changes)
     return Parameters(**values)
 
@@ -72,7 +73,7 @@ def test_conductance_moves_the_settled_side(vvp, tmp_path):
 def test_pole_latency_and_glitch_in_the_cycle_average(vvp, tmp_path):
     latency, capacitance, area = 2e-9, 2e-12, 3e-12
     parameters = write(tmp_path, equal_cells(latency=latency, capacitance=(capacitance, capacitance),
-                                             area_on=area, area_off=-area))
+                                             area_on=np.full(CELLS, area), area_off=np.full(CELLS, -area)))
     averages = run_model(vvp, parameters, [0, 0, 16, 16, 0, 0], 0, tmp_path, "step")[:, 0]
     tau = capacitance * LOAD
     period = 20e-9
@@ -82,6 +83,50 @@ def test_pole_latency_and_glitch_in_the_cycle_average(vvp, tmp_path):
     assert averages[2] - averages[0] == pytest.approx(step * (1 - lag) + area / period, abs=1e-9)
     assert averages[3] - averages[0] == pytest.approx(step * (1 + lag * math.exp(-(period - latency) / tau)), abs=1e-6)
     assert averages[4] - averages[0] == pytest.approx(step * lag - area / period, abs=1e-6)
+
+
+def two_sets(tmp_path, **changes):
+    """A model of two parameter sets, equal cells and equal cells with changes."""
+    vvp = compile_model(tmp_path, 2)
+    return vvp, write(tmp_path, equal_cells(), equal_cells(**changes))
+
+
+@pytest.mark.parametrize("bit, skew", [(0, 0.4e-9), (2, -0.1e-9)])
+def test_a_late_cell_takes_its_step_times_its_skew(tmp_path, bit, skew):
+    skews = np.zeros(CELLS)
+    skews[UNARY + bit] = skew
+    vvp, parameters = two_sets(tmp_path, skew=skews)
+    codes = [0, 0, 1 << bit, 1 << bit, 0, 0, 16, 16 + (1 << bit)]
+    averages = run_model(vvp, parameters, codes, 0, tmp_path, "skew", sets=2)
+    difference = (averages[:, 1] - averages[:, 0]) * 20e-9
+    step = (1 << bit) * SLOPE
+    expected = np.zeros(len(codes))
+    expected[2] = -step * skew
+    expected[4] = step * skew
+    expected[7] = -step * skew
+    assert difference == pytest.approx(expected, abs=1e-18)
+
+
+def test_each_cell_adds_its_own_glitch_area(tmp_path):
+    area_on = np.zeros(CELLS)
+    area_off = np.zeros(CELLS)
+    area_on[UNARY + 1] = 2e-12
+    area_off[UNARY + 1] = -0.5e-12
+    area_on[:UNARY] = 0.3e-12
+    vvp, parameters = two_sets(tmp_path, area_on=area_on, area_off=area_off)
+    codes = [0, 2, 2, 0, 3, 16, 16]
+    averages = run_model(vvp, parameters, codes, 0, tmp_path, "areas", sets=2)
+    difference = (averages[:, 1] - averages[:, 0]) * 20e-9
+    expected = [0.0, 2e-12, 0.0, -0.5e-12, 2e-12, 0.3e-12 - 0.5e-12, 0.0]
+    assert difference == pytest.approx(expected, abs=1e-18)
+
+
+def test_a_cell_switching_before_the_edge_fails(vvp, tmp_path):
+    skews = np.zeros(CELLS)
+    skews[UNARY + 3] = -0.6e-9
+    parameters = write(tmp_path, equal_cells(skew=skews))
+    with pytest.raises(MeasureError, match="cell 19 switches before the edge"):
+        run_model(vvp, parameters, [0, 1], 0, tmp_path, "early")
 
 
 def test_randomized_start_follows_the_reference_encoder(vvp, tmp_path):
@@ -119,6 +164,14 @@ def test_missing_short_or_garbled_parameters_fail(vvp, tmp_path, cases):
     garbled.write_text(text.replace("capacitance_n", "capacitance_x"))
     with pytest.raises(MeasureError, match="capacitance_x"):
         run_model(vvp, garbled, [0, 1], 0, tmp_path, "garbled")
+    no_skew = tmp_path / "no_skew.txt"
+    no_skew.write_text(text.replace("skew_17 0\n", ""))
+    with pytest.raises(MeasureError, match="skew_17 is expected"):
+        run_model(vvp, no_skew, [0, 1], 0, tmp_path, "no_skew")
+    bad_area = tmp_path / "bad_area.txt"
+    bad_area.write_text(text.replace("area_off_19 0", "area_off_19 x"))
+    with pytest.raises(MeasureError, match="area_off_19"):
+        run_model(vvp, bad_area, [0, 1], 0, tmp_path, "bad_area")
     longer = tmp_path / "longer.txt"
     longer.write_text(text + "extra 1\n")
     with pytest.raises(MeasureError, match="after 1 parameter set"):

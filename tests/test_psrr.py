@@ -9,7 +9,7 @@ from conftest import ROOT
 
 POST = ROOT / "scripts" / "post_psrr.py"
 AVDD = 1.618842495
-GATES = [f"v(xdut.g{side}{kind}_{index})" for kind, count in (("u", 16), ("b", 4))
+GATES = [f"v(xdut.xrow.g{side}{kind}_{index})" for kind, count in (("u", 16), ("b", 4))
          for index in range(count) for side in "np"]
 
 
@@ -59,7 +59,7 @@ def test_full_scale_that_is_not_the_lower_fails(tmp_path, full, supply):
 def test_a_gate_off_its_rail_fails_at_every_code(tmp_path, code):
     run = run_post(POST, bench_folder(tmp_path, off_rail=code))
     assert run.returncode != 0
-    assert f"code {code}: v(xdut.gpu_2) sits at 0.800 V" in run.stdout
+    assert f"code {code}: v(xdut.xrow.gpu_2) sits at 0.800 V" in run.stdout
     assert printed_figures(run.stdout)["gates_off_rail"] == 1
 
 

@@ -141,8 +141,8 @@ def write_settle_record(folder, low=-0.5, high=0.5, tau_there=TAU, tau_back=TAU,
     columns["v(avdd)"] = np.full(t.size, avdd)
     columns["v(dvdd_src)"] = np.full(t.size, dvdd)
     rises = 10e-9 + 20e-9 * np.arange(7)
-    columns["v(xdut.ck)"] = np.maximum.reduce([ramp(t, 0.0, avdd, (rise + 0.1e-9, rise + 10.1e-9)) for rise in rises])
-    columns["v(xdut.ckb)"] = avdd - columns["v(xdut.ck)"]
+    columns["v(xdut.xrow.ck)"] = np.maximum.reduce([ramp(t, 0.0, avdd, (rise + 0.1e-9, rise + 10.1e-9)) for rise in rises])
+    columns["v(xdut.xrow.ckb)"] = avdd - columns["v(xdut.xrow.ck)"]
     for name in UNARY_NAMES[:15] + BINARY_NAMES:
         columns[name] = ramp(t, 0.0, dvdd, (70.6e-9, 110.6e-9))
     columns[UNARY_NAMES[15]] = np.zeros(t.size)
@@ -150,8 +150,8 @@ def write_settle_record(folder, low=-0.5, high=0.5, tau_there=TAU, tau_back=TAU,
         for index in range(count):
             moving = kind == "b" or index < 15
             gn = ramp(t, 0.0, avdd, (80.2e-9, 120.2e-9)) if moving else np.zeros(t.size)
-            columns[f"v(xdut.gn{kind}_{index})"] = gn
-            columns[f"v(xdut.gp{kind}_{index})"] = avdd - gn
+            columns[f"v(xdut.xrow.gn{kind}_{index})"] = gn
+            columns[f"v(xdut.xrow.gp{kind}_{index})"] = avdd - gn
     names = ["time", *columns]
     table = np.column_stack([t, *columns.values()])
     lines = ["".join(f" {name:<16}" for name in names)]

@@ -19,12 +19,12 @@ set_input_delay -clock clk -min 0.0 $data_inputs
 set_input_delay -clock clk -max 14.0 $data_inputs
 
 # The drivers' latches are closed once CK has risen and CKB has fallen through half
-# of AVDD. logic/flow/latch_closing.py measured that on dac8_core at ss, AVDD 1.62 V,
-# with CLK from a kit clkbuf_4 on DVDD: 0.256 ns after CLK at -20 C and 0.247 ns at
-# 85 C (DVDD 1.62 V), 0.199 ns with DVDD at 1.98 V. The latch itself holds data
-# that moves from 0.025 ns before CLK on, so the clock phases set the closing.
-# The outputs must hold 0.2 ns beyond the latest closing.
-set latch_closed 0.26
+# of AVDD. logic/flow/latch_closing.py measured that on dac8_core with the drawn
+# switching row extracted, at ss, AVDD 1.62 V, with CLK from a kit clkbuf_4 on DVDD:
+# 0.379 ns after CLK at -20 C and 0.359 ns at 85 C (DVDD 1.62 V). The latch itself
+# holds data that moves from 0.1 ns before CLK on, so the clock phases set the
+# closing. The outputs must hold 0.2 ns beyond the latest closing.
+set latch_closed 0.38
 set output_hold [expr {$latch_closed + 0.2}]
 set_output_delay -clock clk -min [expr {-$output_hold}] $data_outputs
 

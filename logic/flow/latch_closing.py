@@ -19,8 +19,8 @@ from dac8.waves import read_wrdata  # noqa: E402
 UNARY = 16
 BINARY = 4
 INPUTS = [f"unary_{index}" for index in range(UNARY)] + [f"bin_{index}" for index in range(BINARY)]
-GATES = [f"xdut.g{side}u_{index}" for index in range(UNARY) for side in "np"] + \
-        [f"xdut.g{side}b_{index}" for index in range(BINARY) for side in "np"]
+GATES = [f"xdut.xrow.g{side}u_{index}" for index in range(UNARY) for side in "np"] + \
+        [f"xdut.xrow.g{side}b_{index}" for index in range(BINARY) for side in "np"]
 CLOCK_START = 9.95e-9
 PERIOD = 20e-9
 STOP = 42e-9
@@ -44,14 +44,19 @@ def model_lines(process, passives):
     ]
 
 
-def write_deck(folder, process, passives, avdd, dvdd, temp, delays):
-    """Drivers whose data moves at the given delays after each rising edge of the CLK pin."""
+def write_deck(folder, process, passives, avdd, dvdd, temp, delays, row=None):
+    """Drivers whose data moves at the given delays after each rising edge of the CLK pin.
+
+    row is a netlist of switch_row, such as its extraction, simulated in place of its schematic.
+    """
     kit = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "spice"
     lines = [f"latch closing at {process}, AVDD {avdd} V, DVDD {dvdd} V, {temp} C", *model_lines(process, passives)]
     lines += [f".temp {temp}", f".include {kit / 'sky130_fd_sc_hd.spice'}"]
+    row_files = [Path(row).resolve()] if row else [ROOT / "circuits" / f"{cell}.spice" for cell in (
+        "switch_pair", "latch_driver", "clock_buffer", "switch_row")]
     lines += [f".include {ROOT / 'circuits' / f'{cell}.spice'}" for cell in (
-        "unary_array", "binary_sources", "switch_pair", "latch_driver", "clock_buffer", "bias",
-        "output_load", "dac8_core")]
+        "unary_array", "binary_sources", "bias", "output_load", "dac8_core")]
+    lines += [f".include {path}" for path in row_files]
     lines += [
         f"VAVDD avdd 0 {avdd}",
         f"VDVDD dvdd 0 {dvdd}",
@@ -74,7 +79,7 @@ def write_deck(folder, process, passives, avdd, dvdd, temp, delays):
     lines.append("XDUT " + " ".join(INPUTS) + " clk iref outp outn avdd 0 dac8_core")
     lines += ["RLP outp avdd 500", "RLN outn avdd 500"]
 
-    saved = " ".join(f"v({node})" for node in ["clk", "xdut.ck", "xdut.ckb", *INPUTS, *GATES])
+    saved = " ".join(f"v({node})" for node in ["clk", "xdut.xrow.ck", "xdut.xrow.ckb", *INPUTS, *GATES])
     lines += [
         ".option klu",
         ".options reltol=1e-5",
@@ -105,8 +110,8 @@ def judge(waves, avdd, dvdd):
     windows = [(rise, falls[falls > rise][0] if np.any(falls > rise) else time[-1]) for rise in rises[:2]]
 
     # Closing of the clock phases after each rising edge
-    ck = crossings(time, waves["v(xdut.ck)"], avdd / 2, "rise")
-    ckb = crossings(time, waves["v(xdut.ckb)"], avdd / 2, "fall")
+    ck = crossings(time, waves["v(xdut.xrow.ck)"], avdd / 2, "rise")
+    ckb = crossings(time, waves["v(xdut.xrow.ckb)"], avdd / 2, "fall")
     phases = max(ck[ck > rises[0]][0], ckb[ckb > rises[0]][0]) - rises[0]
 
     results = []
@@ -116,7 +121,7 @@ def judge(waves, avdd, dvdd):
             raise MeasureError(f"{name} crosses half of DVDD {len(edges)} times, not twice")
         delay = max(edges[0] - rises[0], edges[1] - rises[1])
         kind, number = ("u", index) if index < UNARY else ("b", index - UNARY)
-        moved = any(len(moves_in(time, waves[f"v(xdut.g{side}{kind}_{number})"], avdd / 2, windows))
+        moved = any(len(moves_in(time, waves[f"v(xdut.xrow.g{side}{kind}_{number})"], avdd / 2, windows))
                     for side in "np")
         results.append((delay, moved))
     return phases, results
@@ -143,15 +148,19 @@ def main(argv=None):
     parser.add_argument("--temp", type=float, default=-20)
     parser.add_argument("--first", type=float, default=-0.4, help="earliest data delay, ns")
     parser.add_argument("--step", type=float, default=0.04, help="delay step, ns")
+    parser.add_argument("--row", type=Path, help="netlist of switch_row in place of its schematic")
     args = parser.parse_args(argv)
     if "PDK_ROOT" not in os.environ:
         parser.error("PDK_ROOT is not set")
+    if args.row and not args.row.is_file():
+        parser.error(f"{args.row} does not exist")
 
     name = f"{args.process}_a{args.avdd}_d{args.dvdd}_t{args.temp:g}_from{args.first:g}"
     folder = args.out / name
     folder.mkdir(parents=True, exist_ok=True)
     delays = [(args.first + args.step * index) * 1e-9 for index in range(len(INPUTS))]
-    write_deck(folder, args.process, args.passives, args.avdd, args.dvdd, args.temp, delays)
+    write_deck(folder, args.process, args.passives, args.avdd, args.dvdd, args.temp, delays, args.row)
+    print(f"switch_row from {args.row or 'its schematic'}", flush=True)
 
     # Simulate
     print(f"simulating {folder / 'closing.sp'}", flush=True)

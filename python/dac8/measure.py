@@ -363,3 +363,42 @@ def moves_in(t, y, level, windows):
         spans.append((start, stop))
     return [float(time) for time in crossings(t, y, level, "both")
             if any(start <= time <= stop for start, stop in spans)]
+
+
+def switching_instants(t, gates, edge, window, direction):
+    """Time after edge at which each cell's switch gates cross, GN - GP through zero.
+
+    gates maps a cell's name to its (GN, GP) records. Each cell must cross
+    exactly once inside the window, in the given direction ("rise" where GN
+    takes the current, "fall" where GP does).
+    """
+    if direction not in ("rise", "fall"):
+        raise MeasureError(f"direction is {direction!r}, expected rise or fall")
+    if not isinstance(gates, Mapping) or not gates:
+        raise MeasureError("no switch gates to read")
+    t = _array(t, "t")
+    edge = _inside(t, edge, "edge")
+    stop = _inside(t, edge + _number(window, "window"), "end of window")
+    instants = {}
+    for name, pair in gates.items():
+        if len(pair) != 2:
+            raise MeasureError(f"cell {name} needs its GN and GP records")
+        gate_n, gate_p = (_record(t, values, f"{name} {side}")[1] for values, side in zip(pair, ("GN", "GP")))
+        times = crossings(t, gate_n - gate_p, 0.0, "both")
+        inside = times[(times > edge) & (times <= stop)]
+        if inside.size != 1:
+            raise MeasureError(f"cell {name}: the gates cross {inside.size} times in the window after {edge:.9g}")
+        if not np.any(np.isclose(crossings(t, gate_n - gate_p, 0.0, direction), inside[0], rtol=0, atol=1e-15)):
+            raise MeasureError(f"cell {name}: the gates cross the wrong way at {inside[0]:.9g}")
+        instants[name] = float(inside[0] - edge)
+    return instants
+
+
+def spread(values):
+    """Largest less least of named values, with the names of both."""
+    if not isinstance(values, Mapping) or not values:
+        raise MeasureError("no values to compare")
+    checked = {name: _number(value, str(name)) for name, value in values.items()}
+    earliest = min(checked, key=checked.get)
+    latest = max(checked, key=checked.get)
+    return checked[latest] - checked[earliest], earliest, latest

@@ -1,0 +1,15 @@
+Dummy switch gates heavier than the switches
+============================================
+
+The binary cells' dummy gates first made up the whole missing switch width
+(W 6 less the switch). Their drain and source sit at AVSS, so a dummy inverts
+once its gate passes about 0.5 V, while a switch, whose source is node A at
+about 0.7 V, inverts only near the crossing point. The dummies loaded the
+drivers more than the unary switches, and the binary cells crossed 10 to 20 ps
+after the unary cells, bit 0 the latest. On the extracted row the spread of
+the twenty switching instants read 21.8 ps at ss_cold, over its 20 ps limit.
+
+Each dummy is now half the missing switch width (W 2.79, 2.63, 2.25 and 1.5 for
+bits 0 to 3), and the binary cells cross within 5 ps of the unary cells. The
+spread at ss_cold reads 8.9 ps on the extracted row (``signoff sim
+signoff/switch_row.toml skew --corner ss_cold``).

@@ -406,14 +406,14 @@ as digital storage.
 The encoder registers its 20 outputs at each rising edge of CLK. It is placed
 and routed by the stock OpenROAD flow (see "Encoder flow" below), and the
 benches simulate the routed netlist with its clock tree, hold buffers and
-wire capacitance. The drivers' latches close 0.26 ns after CLK rises at the
+wire capacitance. The drivers' latches close 0.38 ns after CLK rises at the
 slow AVDD, and the flow keeps every output from changing until 0.2 ns after
 that.
 
 ## Layout
 
-The two source blocks are drawn with gdstk (`make gds`), and their GDS is
-built, never committed. Both use one unit cell (`unit_source`, nfet W 2 L 4)
+The two source blocks and the switching row are drawn with gdstk (`make
+gds`), and their GDS is built, never committed. Both use one unit cell (`unit_source`, nfet W 2 L 4)
 and the same AVSS mesh, so a unary unit and a binary unit see the same
 contacts and the same rail.
 
@@ -440,8 +440,8 @@ AVSS is a mesh on metal 3 in both blocks. Each unit row's metal 1 rail has a
 via stack at every unit column up to a 1.5 um metal 3 stripe, the stripes end
 on a metal 3 frame over the tap ring, and AVSS is labelled on all four sides.
 Metal 3 stays clear over the cascodes, and metal 4 is not used, so each A_k
-can leave upward from its drain. The wires from A_k and B_k to the switches
-are not drawn yet, so `dac8_core` keeps an estimate for each. The extractions
+can leave upward from its drain. The wires from A_k and B_k up to the
+switching row are not drawn yet, so `dac8_core` keeps an estimate for each. The extractions
 hold the blocks' own VBN, VCN and AVSS straps and the cells' inner nodes.
 
 Every unit source is a reference of `unit_source` whose GDS property 1 holds
@@ -451,6 +451,35 @@ read each unit's drawn position back from the GDS.
 ![The drawn unary array](doc/plots/unary_array.png)
 
 ![The drawn binary sources](doc/plots/binary_sources.png)
+
+### Switching row
+
+`layout/switch_row.py` draws the twenty steering cells and the clock buffer as
+one block, `switch_row`, 106.9 x 27.6 um, in the array's x coordinates so that
+it can stand over both source blocks. Every cell is one drawn steering cell
+(latch driver and switch pair) at a pitch of 4.3 um. The four cells of each
+array column stand over that column and the four binary cells over the
+binary block, so each A_k and B_k pin on the row's bottom edge lies over its
+source. The switch pair sits at the bottom of the cell, and node A leaves
+the bottom edge straight from the switches' common source (2.4 fF inside
+the row). A binary cell differs only in its switch diffusion: an active
+stripe of its own width and a dummy stripe on AVSS under the same gates, so
+the outline and the gate poly are those of a unary cell.
+
+The clock buffer takes the centre slot, and CK and CKB run on metal 3 trunks
+of equal length (50.9 um) to the two end cells. OUTP and OUTN run the whole
+row as a matched pair on metal 4 and rise at the centre, where the loads
+will stand. Every driver net has its own metal 2 track in the cell. The
+clock tracks lie next to the gate contacts, so no clock wire runs beside or
+crosses a switch gate or a latch node (design note "Clock track beside a
+switch gate").
+
+The row's extraction holds the clock phases, the output buses along the
+row and every driver node, so `dac8_core` keeps estimates only for the wires
+that are not drawn yet: node A from each source to the row, the encoder's
+outputs, and the outputs from the row's centre to the loads.
+
+![The drawn switching row](doc/plots/switch_row.png)
 
 The plots are written by `scripts/plot_layout.py` from the GDS.
 
@@ -575,13 +604,17 @@ from the one that the transistor benches simulate.
 |---|---|
 | Clock | 20 ns at CLK, with a 5% early and late derate on cells and nets |
 | Input delay of CODE, RTC_EN and RST_N | at least 0 ns and at most 14 ns after CLK rises |
-| Output delay of UNARY and BIN | no change before 0.46 ns after CLK rises, settled 1 ns before CLK falls |
+| Output delay of UNARY and BIN | no change before 0.58 ns after CLK rises, settled 1 ns before CLK falls |
 | Drive and load | dfxtp_1 on the data inputs, clkbuf_4 on CLK, 30 fF on each output |
 
 The minimum output delay is the latest closing of the drivers' latches plus
-0.2 ns. The latches close 0.26 ns after CLK, measured on `dac8_core` at ss,
-AVDD 1.62 V and -20 C by `logic/flow/latch_closing.py` as the time by which
-CK has risen and CKB has fallen through half of AVDD (`make latch-closing`).
+0.2 ns. The latches close 0.38 ns after CLK, measured on `dac8_core` with the
+drawn switching row extracted, at ss, AVDD 1.62 V and -20 C, by
+`logic/flow/latch_closing.py` as the time by which CK has risen and CKB has
+fallen through half of AVDD (`make latch-closing`, 0.379 ns at -20 C and
+0.359 ns at 85 C). With the row's schematic and an estimate of 60 fF on each
+clock phase the same run read 0.26 ns. The row's extraction holds 86 and
+95 fF on the two phases, 34 fF of it between them, and its drivers' drawn junctions.
 
 `scripts/gates_to_spice.py` converts the final netlist into the subcircuit
 `rtc_encoder`, with the extracted capacitance of each net lumped to DVSS.
