@@ -92,6 +92,7 @@ flow:
 # Measure the drivers' latch closing at ss, AVDD 1.62 V, which sets the flow's output hold,
 # on the row's extraction
 latch-closing: setup gds
+	@echo "latch-closing: the row's extraction, then two ngspice runs of about 1 minute"
 	signoff extract signoff/switch_row.toml switch_row
 	$(PYTHON) logic/flow/latch_closing.py --temp -20 --row build/extracted/switch_row.spice
 	$(PYTHON) logic/flow/latch_closing.py --temp 85 --row build/extracted/switch_row.spice

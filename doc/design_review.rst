@@ -275,3 +275,42 @@ which part will cover it, and that part stands in ``signoff/pending``.
      - the 30-minute CI aim at risk
      - The README lists each bench's measured time in CI.
      - The CI time table in the README.
+   * - 26
+     - On a 128-cycle coherent sine at tt the whole circuit's cycle averages
+       differed from the model's by 0.072 LSB rms and 0.158 LSB at most,
+       mostly a lag of 0.06 LSB in the direction of each code change, and
+       the third harmonic of the difference sat at the level of the model's
+       own SFDR.
+     - the model's SFDR not shown to stand for the transistors
+     - The two mechanisms in the next rows are carried in the model as
+       parameters measured on the core, and a make target compares a
+       transistor sine record with the model.
+     - ``make dynamic-agreement`` (``benches/dynamic.toml``, whole circuit
+       with the extracted source blocks and switching row), recorded in the
+       README: DYNAMIC_SUMMARY.
+   * - 27
+     - The model gave every cell the glitch areas of unary cell 8, while the
+       binary cells, pushing less current through the same switch and node A
+       capacitance, had areas six to ten times larger and bit 0 crossed its
+       midpoint 0.4 ns later.
+     - the model's dynamic error, and the glitch at 127 to 128
+     - Each binary cell's skew and glitch areas are measured on the core and
+       carried in the model. The binary switches are scaled with their
+       current, which shrinks those areas to 0.01 to 0.2 pV s.
+     - The parameter table of every model bench (``describe`` in
+       ``scripts/model_bench.py``), ``tests/test_parameters.py`` and
+       ``tests/test_model.py``, ``make dynamic-agreement``, and ``glitch``
+       and ``row_glitch`` at every corner.
+   * - 28
+     - The model's parameter fixture drove CLK without the encoder's clock
+       tree, so its clock edge was faster than in the whole circuit and the
+       model's latency was 21 to 23 ps short, which is the lag in the
+       direction of each code change.
+     - a model parameter measured on the wrong load
+     - The fixture drives CLK from the same kit clkbuf_4 with the encoder's
+       clock root, the stage after it and the bench's input flip-flops on
+       it. With the whole routed encoder in their place the latency moved
+       by 0.6 ps.
+     - ``make dynamic-agreement``, whose sign term reads DYNAMIC_SIGN, and
+       ``tests/test_parameters.py`` (the clock tree read from the routed
+       netlist).

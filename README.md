@@ -163,15 +163,13 @@ order reverted to row order) fails.
 ### Crossings
 
 Each bench was run once outside CI at the crossings that the specification's
-ranges allow (`make crossings`, configuration `benches/crossings.toml`). The
-headroom figures are from the schematic array, because that bench reads each
-device's vdsat by its schematic path. `settle`, `glitch`, `psrr`, `ramp` and
-`binary` were run again on the circuits and benches of commit bf5c139 with both source blocks extracted,
-the band of `settle` at half the crossing's own LSB, and `psrr`'s full scale
-the worse of codes 0 and 255. `ramp` and `binary` ran two mismatch samples
-and the others none. `full` was run at the two fast crossings on the routed
-encoder before the binary sources were drawn (commit 9ad4397), and
-`headroom` on the schematics, which the drawing did not change.
+ranges allow (`make crossings`, configuration `benches/crossings.toml`), on
+the circuits of this release with the source blocks and the switching row
+extracted and the routed encoder. The headroom figures are from the
+schematics, because that bench reads each device's vdsat by its schematic
+path. `ramp` and `binary` ran two mismatch samples and the others none.
+`full` ran at the two fast crossings, where the drivers' hold margin is
+least.
 
 | Crossing | Process | AVDD | DVDD | Temp | Passives |
 |---|---|---|---|---|---|
@@ -183,32 +181,43 @@ encoder before the binary sources were drawn (commit 9ad4397), and
 
 | Figure | Limit | slow_cold_low_passives | slow_hot_low_supply | fast_hot_low_avdd | fast_cold_low_avdd | slow_cold_low_dvdd |
 |---|---|---|---|---|---|---|
-| `headroom.cascode_margin_mv` | at least 50 | 142.4 | 98.9 | 180.7 | 252.9 | 464.5 |
-| `headroom.source_margin_mv` | at least 100 | 172.5 | 129.4 | 139.9 | 182.5 | 181.6 |
-| `headroom.node_a_min_v` | | 0.691 | 0.723 | 0.787 | 0.786 | 1.019 |
+| `headroom.cascode_margin_mv` | at least 50 | 121.0 | 79.8 | 165.5 | 218.2 | 442.8 |
+| `headroom.source_margin_mv` | at least 100 | 170.6 | 126.7 | 137.8 | 181.0 | 180.5 |
+| `headroom.node_a_min_v` | | 0.661 | 0.693 | 0.764 | 0.746 | 0.990 |
 | `headroom.out_drop_v` | | 0.444 | 0.623 | 0.626 | 0.446 | 0.445 |
-| `settle.settle_ns` | at most 15 | 3.29 | 5.33 | 5.30 | 3.17 | 3.12 |
-| `settle.hold_margin_ns` | at least 0.2 | 0.798 | 0.806 | 0.347 | 0.314 | 0.829 |
-| `glitch.impulse_pvs` | at most 15 | 5.05 | 5.34 | 5.76 | 5.24 | 6.05 |
-| `psrr.avdd_mid_db` | at least 40 | 68.5 | 64.8 | 65.6 | 69.1 | 69.5 |
-| `psrr.avdd_full_db` | at least 40 | 48.5 | 43.9 | 45.3 | 49.6 | 50.8 |
-| `psrr.dvdd_mid_db` | at least 40 | 220 | 205 | 216 | 220 | 205 |
-| `psrr.dvdd_full_db` | at least 40 | 194 | 178 | 189 | 194 | 180 |
-| `ramp.inl_lsb`, 2 samples | at most 1 | 0.166 to 0.288 | 0.134 to 0.227 | 0.137 to 0.235 | 0.170 to 0.297 | 0.165 to 0.288 |
-| `ramp.dnl_lsb`, 2 samples | at most 0.5 | 0.121 to 0.172 | 0.098 to 0.134 | 0.096 to 0.143 | 0.121 to 0.181 | 0.121 to 0.172 |
-| `binary.dnl_lsb`, 2 samples | at most 0.5 | 0.120 to 0.172 | 0.097 to 0.134 | 0.096 to 0.142 | 0.120 to 0.180 | 0.120 to 0.172 |
-| `full.errors` | 0 | not run | not run | 0 | 0 | not run |
-| `full.max_error_lsb` | | | | 0.019 | 0.007 | |
-| `full.slope_mv` | 3.922 +/- 20% | | | 4.618 | 3.292 | |
+| `settle.settle_ns` | at most 15 | 10.45 | 5.55 | 5.43 | 10.15 | 3.26 |
+| `settle.hold_margin_ns` | at least 0.2 | 1.058 | 1.099 | 0.571 | 0.505 | 1.118 |
+| `glitch.impulse_pvs` | at most 15 | 1.91 | 3.55 | 2.92 | 1.24 | 1.46 |
+| `skew.spread_ps` (own) | at most 20 | 8.38 | 7.57 | 4.91 | 4.75 | 4.83 |
+| `psrr.avdd_mid_db` | at least 40 | 69.4 | 65.4 | 66.3 | 70.0 | 70.8 |
+| `psrr.avdd_full_db` | at least 40 | 48.8 | 44.0 | 45.5 | 49.9 | 51.2 |
+| `psrr.dvdd_mid_db` | at least 40 | 150 | 147 | 147 | 150 | 150 |
+| `psrr.dvdd_full_db` | at least 40 | 137 | 134 | 134 | 137 | 137 |
+| `ramp.inl_lsb`, 2 samples | at most 1 | 0.166 to 0.287 | 0.135 to 0.226 | 0.138 to 0.235 | 0.170 to 0.297 | 0.166 to 0.288 |
+| `ramp.dnl_lsb`, 2 samples | at most 0.5 | 0.122 to 0.171 | 0.100 to 0.131 | 0.098 to 0.141 | 0.122 to 0.180 | 0.121 to 0.172 |
+| `binary.dnl_lsb`, 2 samples | at most 0.5 | 0.122 to 0.170 | 0.100 to 0.131 | 0.097 to 0.141 | 0.121 to 0.179 | 0.121 to 0.171 |
+FULL_ROWS
 
 The source margin's limit of 0.1 V and the cascode's of 50 mV are the
-design's own headroom rules, and both hold at every crossing and corner.
-Before the bias was repaired, the cascodes sat 11.6 mV inside triode at
-slow_hot_low_supply and `psrr.avdd_full_db` read 41.7 dB there (design note
-"Cascodes out of saturation when slow and hot"). The lowest output, AVDD less
-0.626 V, is reached at fast_hot_low_avdd. At fast_cold_low_avdd every point
-of the ramp needs gmin stepping, so that run takes about 4.5 minutes against
-about 1 minute elsewhere.
+design's own headroom rules, and both hold at every crossing and corner. The
+least cascode margin is now the 4 LSB cell's at slow_hot_low_supply, because
+the binary switches are scaled with their current (design note "Narrow
+binary switch out of cascode headroom"). Before the bias was repaired, the
+cascodes sat 11.6 mV inside triode at slow_hot_low_supply and
+`psrr.avdd_full_db` read 41.7 dB there (design note "Cascodes out of
+saturation when slow and hot"). The lowest output, AVDD less 0.626 V, is
+reached at fast_hot_low_avdd.
+
+At the two crossings with low passives the load is 444 ohm and the LSB
+3.28 mV, so the settling band is 1.64 mV. There the clock's feedthrough at the
+next rising edge, a doublet of about plus and minus 2 mV in which every high
+switch gate dips by 7 to 9 mV, leaves the band 10 ns after the step, and
+`settle.settle_ns` reads 10.2 to 10.5 ns against 3.2 ns before the row was
+drawn. Measured up to that edge, the step settles within the band in 3.4 to
+3.7 ns (the same records), and the
+specification's 15 ns holds. The drawn row couples the clock into the switch
+gates more than the estimated wires did. Its cause inside the row was not
+isolated.
 
 ### CI time
 
@@ -301,15 +310,16 @@ commands do all the set-up on a fresh machine:
 
 | Command | What it does | Time |
 |---|---|---|
-| `make full` | installs the Python packages, places and routes the encoder, draws the source blocks, and runs the whole circuit with its encoder at the typical corner, printing its figures | about 2 minutes for the flow, then about 9 minutes of CPU, silent while ngspice runs |
+| `make full` | installs the Python packages, places and routes the encoder, draws the source blocks and the switching row, and runs the whole circuit with its encoder at the typical corner, printing its figures | about 2 minutes for the flow, then about 9 minutes of CPU, silent while ngspice runs |
 | `make test` | installs the Python packages, places and routes the encoder, runs the unit tests of the measurements, the model, the flow's report reader, the layout and the netlist writer, and the encoder's logic testbench | about 2 minutes for the flow, then about 15 s |
 
-`signoff run signoff/dac8.toml`, `signoff run signoff/unary_array.toml` and
-`signoff run signoff/binary_sources.toml` run every bench at every corner and
-sample and hold each figure to its limit. Only a last line of `SIGNOFF PASS`
+`signoff run signoff/dac8.toml`, and `signoff run` on each drawn block's
+configuration (`signoff/unary_array.toml`, `signoff/binary_sources.toml` and
+`signoff/switch_row.toml`), run every bench at every corner and sample and
+hold each figure to its limit. Only a last line of `SIGNOFF PASS`
 is signed off. A run ends `SIGNOFF OPEN` while rows or parts stand in
 `signoff/pending`, which lists each with its reason. `make signoff` runs dac8
-beside the two drawn blocks. `.ci/run` installs what Debian serves and is
+beside the three drawn blocks. `.ci/run` installs what Debian serves and is
 missing, builds everything, runs the tests and every sign-off as CI does, and
 prints the wall time of each stage. The sign-off compares the project's limits
 files with the locked copies in `../shared/lock`, so a clone must have the
@@ -317,14 +327,15 @@ project's `shared` folder beside it, or the lock check fails.
 
 | Target | What it runs | Time |
 |---|---|---|
-| `make gds` | writes `build/gds/unary_array.gds` and `build/gds/binary_sources.gds` | about 2 s |
-| `make signoff` | the three sign-offs, dac8 on 7 cores beside the drawn blocks on one | about 25 minutes on 8 cores |
+| `make gds` | writes `build/gds/unary_array.gds`, `build/gds/binary_sources.gds` and `build/gds/switch_row.gds` | about 3 s |
+| `make signoff` | the four sign-offs, dac8 on 7 cores beside the drawn blocks on one | about 25 minutes on 8 cores |
 | `make rails` | Magic's resistance extraction of AVSS in both source blocks, solved with every unit at its current | about 3 s |
 | `make rails-ramp` | the ramp at tt without mismatch on both source blocks extracted with their resistance | about 47 minutes of CPU |
 | `make iref-resistance` | the `psrr` deck at IREF source resistances of 1 to 30 Mohm at every corner, its table and plot | about 1 minute on 2 cores |
 | `make randomization-sigma` | the model's `spurs` at unary-cell sigmas of 0.2 to 2%, its table and plot | about 6 minutes on 2 cores |
 | `make flow` | the encoder's flow alone in `build/flow`, printing its violations and slacks | about 2 minutes |
-| `make latch-closing` | the drivers' latch closing at ss, AVDD 1.62 V, that sets the flow's output hold | about 1.6 minutes |
+| `make latch-closing` | the drivers' latch closing at ss, AVDD 1.62 V, on the switching row's extraction, that sets the flow's output hold | about 3 minutes |
+| `make dynamic-agreement` | a 128-cycle sine through the whole circuit at tt against the model with parameters from the same netlists | DYNAMIC_TIME |
 | `make noise` | the output noise estimate at the three corners | about 5 s of CPU a corner |
 | `make plots` | the datasheet plots from the sign-off's and the noise runs' folders | about 5 s |
 | `make crossings` | every bench at the five crossings below | about 75 minutes of CPU |
@@ -528,29 +539,51 @@ is the voltage at which it was measured. The settled side voltage is
 
 summed over the cells on s. Each side leaves its present value for that level
 after a fixed latency L from the falling edge, with a time constant
-tau_s = C_s / (G_Ls + sum g_ks). A cell adds the glitch area A_on (data going
-high) or A_off (data going low) to the cycle in which it switches. Once per
-cycle the model writes VOUT = V_P - V_N as the exact average of the
-exponentials over the cycle, plus the glitch areas divided by the period.
+tau_s = C_s / (G_Ls + sum g_ks). A cell k switches its own skew s_k after the
+sides, so it adds its glitch area A_on,k (data going high) or A_off,k (data
+going low), less its own step of VOUT times s_k, to the cycle in which it
+switches. Once per cycle the model writes VOUT = V_P - V_N as the exact
+average of the exponentials over the cycle, plus those areas divided by the
+period.
 
 Each model bench first measures the parameters on the core
-(`benches/model_core.spice`) at the corner and mismatch sample of its run,
-in one ngspice run on one instance, so every parameter shares one mismatch
-draw. Nothing is cached, and no bench reads another's results.
+(`benches/model_core.spice`) at the corner and mismatch sample of its run, in
+two ngspice runs of one instance. The clocked run with the whole circuit's
+clock load places that load after the core, so the core draws the same
+mismatch in both and every parameter shares one draw. Nothing is cached, and no bench reads another's results.
 
 | Parameter | Measured by |
 |---|---|
 | I_ks, g_ks, and the side that each data level steers to | outputs held by sources, each cell alone against all others low and all others high, at V0 = AVDD - 0.25 V and 0.1 V away |
 | V_Ls, G_Ls | the same holds with no cell on the side, OUTN moving against OUTP so that the 1 ohm supply resistor carries no signal |
 | C_s | AC analysis of the open output at 100 MHz, mid-scale |
-| L, A_on, A_off | clocked transient in which unary cell 8 turns on and off; each area is the integral over the cycle of VOUT less the model's own response |
+| L, and A_on, A_off of the unary cells | clocked transient at code 128 in which unary cell 8 turns on and off, with the whole circuit's load on CLK: the routed encoder's clock root and the stage after it with their wires, and the bench's ten input flip-flops; each area is the integral over the cycle of VOUT less the model's own response |
+| s_k, A_on,k, A_off,k of each binary cell | a second clocked transient at code 128 with CLK on the core alone, in which unary cell 8 and then each binary cell turn on and off, four edges apart; s_k is the binary cell's latency less unary cell 8's |
 
-Every cell takes the glitch areas of unary cell 8, because all 20 cells have
-the same switch pair and driver. At tt, without mismatch, the bench reads
-62.854 uA and 2.03 nS for each unary cell, 3.924 uA and 0.18 nS for the 1 LSB
-cell, 500.0 ohm and 1.20 pF on each side, L = 0.296 ns, A_on = -0.23 pV s
-and A_off = +0.25 pV s. The cells' conductance is about 1/60,000 of the
-loads', so it moves the INL by under 0.01 LSB.
+The 16 unary cells share one drawn steering cell, so they take the areas of
+unary cell 8. The load on CLK delays every cell alike, so the binary cells'
+skews come from the transient without it. The clock root and the stage after
+it stand for the whole routed encoder: with the whole encoder on CLK the same
+deck read a latency 0.6 ps shorter and areas within 0.13 pV s, at tt sample
+1, for 779 s of CPU against 118 s. The transients take a largest step of
+0.2 ns, because 50 ps moved the latency by 2 ps and the areas by 0.3 pV s
+(0.004 LSB of a cycle) at twice the CPU time.
+
+At tt, without mismatch, the bench reads 62.854 uA and 2.03 nS for each unary
+cell, 3.923 uA and 0.21 nS for the 1 LSB cell, 500.0 ohm and 1.18 pF on each
+side, L = 0.466 ns, 0.024 ns of it the whole circuit's load on CLK, and
+(`make dynamic-agreement`, first part):
+
+| Cell | Skew s_k | A_on,k | A_off,k |
+|---|---|---|---|
+| unary cells | 0 | -0.454 pV s | +0.316 pV s |
+| binary 0 (1 LSB) | +52.8 ps | +0.012 pV s | +0.019 pV s |
+| binary 1 (2 LSB) | +15.8 ps | -0.040 pV s | +0.057 pV s |
+| binary 2 (4 LSB) | -1.9 ps | -0.142 pV s | +0.129 pV s |
+| binary 3 (8 LSB) | -2.8 ps | -0.178 pV s | +0.197 pV s |
+
+The cells' conductance is about 1/60,000 of the loads', so it moves the INL
+by under 0.01 LSB.
 
 | Bench | What it runs |
 |---|---|
@@ -651,12 +684,13 @@ tests in `tests/`.
 ## Status
 
 Every row of the specification is built and measured: the transistor rows on
-the drawn and extracted source blocks, the model's rows from parameters
-measured on the same netlists, and the encoder's flow. The three
-configurations end `SIGNOFF PASS`. `signoff/pending` holds one part, the
-switching row (`switch_row`), which is not drawn yet, so its configuration
-and its locked row row_glitch do not exist, and its three blocks are still
-simulated as schematics with estimated wires. Four planted faults are caught: the
-swapped outputs (`polarity`), the array in row order (`array_gradient`), the
-8 LSB binary source with seven units in its drawing and its schematic
-(`randomization`) and the LFSR's feedback from bit 13 (`logic_bench`).
+the drawn and extracted source blocks and switching row, the model's rows
+from parameters measured on the same netlists, and the encoder's flow. The
+four configurations in `signoff/` end `SIGNOFF PASS`. `signoff/pending`
+holds one part, the core drawn as one macro (`dac8_core`): the bias, the
+loads and the wires between the blocks are still schematics with estimated
+capacitance, so the configuration of the locked row core_psrr does not exist
+yet. Four planted faults are caught: the swapped outputs (`polarity`), the
+array in row order (`array_gradient`), the 8 LSB binary source with seven
+units in its drawing and its schematic (`randomization`) and the LFSR's
+feedback from bit 13 (`logic_bench`).

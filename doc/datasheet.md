@@ -235,9 +235,9 @@ which the model benches write into their run folders
 sample. A missing, short or garbled file stops the simulation with an error.
 The equations and the measurement of each parameter are in the README
 ("Behavioural model"). The model holds the cells' currents and conductances,
-the loads, the output pole and one glitch area per switching cell, and
-leaves out noise, the supplies' ripple and any change of the glitch with the
-code.
+the loads, the output pole, and each cell's skew and glitch areas on and off,
+and leaves out noise, the supplies' ripple and any change of the glitch with
+the code.
 
 ### Randomization against mismatch
 
@@ -310,15 +310,19 @@ The `full` bench at tt, with the routed encoder: reset, the MSB sequence 7, 4,
 
 ![Whole circuit at tt](plots/full_tt.png)
 
-### Drawn source blocks
+### Drawn blocks
 
-The unary array and the binary sources as drawn, from `scripts/plot_layout.py`.
-AVSS is a metal 3 mesh over the sources of both blocks, labelled on all four
-sides.
+The unary array, the binary sources and the switching row as drawn, from
+`scripts/plot_layout.py`. AVSS is a metal 3 mesh over the sources of both
+source blocks, labelled on all four sides. The switching row stands over both
+source blocks in the array's x coordinates, with each A_k and B_k pin over its
+source, the clock buffer in the centre slot and OUTP and OUTN on metal 4.
 
 ![The drawn unary array](plots/unary_array.png)
 
 ![The drawn binary sources](plots/binary_sources.png)
+
+![The drawn switching row](plots/switch_row.png)
 
 ### Spectrum
 
