@@ -196,7 +196,9 @@ least.
 | `ramp.inl_lsb`, 2 samples | at most 1 | 0.166 to 0.287 | 0.135 to 0.226 | 0.138 to 0.235 | 0.170 to 0.297 | 0.166 to 0.288 |
 | `ramp.dnl_lsb`, 2 samples | at most 0.5 | 0.122 to 0.171 | 0.100 to 0.131 | 0.098 to 0.141 | 0.122 to 0.180 | 0.121 to 0.172 |
 | `binary.dnl_lsb`, 2 samples | at most 0.5 | 0.122 to 0.170 | 0.100 to 0.131 | 0.097 to 0.141 | 0.121 to 0.179 | 0.121 to 0.171 |
-FULL_ROWS
+| `full.errors` | 0 | not run | not run | 0 | 0 | not run |
+| `full.max_error_lsb` | | | | 0.020 | 0.007 | |
+| `full.slope_mv` | 3.922 +/- 20% | | | 4.618 | 3.292 | |
 
 The source margin's limit of 0.1 V and the cascode's of 50 mV are the
 design's own headroom rules, and both hold at every crossing and corner. The
