@@ -20,18 +20,18 @@ build/.setup: requirements.txt
 
 # Run the whole circuit at the typical corner and print its figures
 full: setup encoder gds
-	@echo "full: the whole circuit at tt, about 8 minutes of CPU at one thread, silent while ngspice runs"
+	@echo "full: the whole circuit at tt, about 9 minutes of CPU at one thread, silent while ngspice runs"
 	signoff sim $(CONFIG) full --corner tt
 
 # Unit tests of the measurements and the netlist writer, then the encoder bench
 test: setup encoder
-	@echo "test: the unit tests and the encoder's testbench, about 10 s"
+	@echo "test: the unit tests and the encoder's testbench, about 20 s"
 	$(PYTHON) -m pytest -q tests
 	bash logic/run.sh
 
 # Every check of the sign-off, as CI runs it
 signoff: setup encoder gds
-	@echo "signoff: dac8 on 7 cores beside the drawn blocks one after another on 1, about 25 minutes on 8 cores"
+	@echo "signoff: dac8 on 7 cores beside the drawn blocks one after another on 1, about 28 minutes on 8 cores"
 	(status=0; for block in unary_array binary_sources switch_row; do \
 	   signoff run signoff/$$block.toml -j 1 || status=1; done; exit $$status) & blocks=$$!; \
 	  signoff run $(CONFIG) -j 7; status=$$?; wait $$blocks && exit $$status
@@ -79,7 +79,7 @@ dynamic-agreement: setup encoder gds
 CROSSINGS := slow_cold_low_passives,slow_hot_low_supply,fast_hot_low_avdd,fast_cold_low_avdd,slow_cold_low_dvdd
 CROSSINGS_OUT := build/signoff/crossings
 crossings: setup encoder gds
-	@echo "crossings: about 75 minutes of CPU, 25 minutes on 4 cores"
+	@echo "crossings: about 90 minutes of CPU, about 35 minutes on 4 cores"
 	signoff sim benches/crossings.toml headroom --schematic --corner tt,ss_cold,ff_hot,$(CROSSINGS) --samples 0 -j 4 --out $(CROSSINGS_OUT)/headroom
 	signoff sim benches/crossings.toml settle glitch skew psrr --corner $(CROSSINGS) --samples 0 -j 4 --out $(CROSSINGS_OUT)/short
 	signoff sim benches/crossings.toml ramp binary --corner $(CROSSINGS) --samples 2 -j 4 --out $(CROSSINGS_OUT)/ramp

@@ -287,7 +287,8 @@ which part will cover it, and that part stands in ``signoff/pending``.
        transistor sine record with the model.
      - ``make dynamic-agreement`` (``benches/dynamic.toml``, whole circuit
        with the extracted source blocks and switching row), recorded in the
-       README: DYNAMIC_SUMMARY.
+       README: 0.027 LSB rms and 0.057 LSB at most, against 0.072 and
+       0.158 LSB before.
    * - 27
      - The model gave every cell the glitch areas of unary cell 8, while the
        binary cells, pushing less current through the same switch and node A
@@ -311,6 +312,7 @@ which part will cover it, and that part stands in ``signoff/pending``.
        clock root, the stage after it and the bench's input flip-flops on
        it. With the whole routed encoder in their place the latency moved
        by 0.6 ps.
-     - ``make dynamic-agreement``, whose sign term reads DYNAMIC_SIGN, and
+     - ``make dynamic-agreement``, whose sign term reads +0.004 LSB against
+       about 0.06 LSB before, and
        ``tests/test_parameters.py`` (the clock tree read from the routed
        netlist).

@@ -54,18 +54,22 @@ class Runs:
         raise MeasureError(f"no run of bench {bench} at {corner} under {', '.join(map(str, self.roots))}")
 
 
-DRAWN_BLOCKS = (("unary_array", "array"), ("binary_sources", "binary sources"))
+DRAWN_BLOCKS = (("unary_array", "array"), ("binary_sources", "binary sources"), ("switch_row", "switching row"))
 
 
 def netlist_kind(folder):
-    """Which drawn source blocks a run simulated as their extraction."""
+    """Which drawn blocks a run simulated as their extraction."""
     cells = folder / "cells.spice"
     try:
         text = cells.read_text(encoding="utf-8")
     except FileNotFoundError:
         raise MeasureError(f"{cells} does not exist, so the run's netlist is unknown") from None
     drawn = [name for cell, name in DRAWN_BLOCKS if f"{cell}, extracted" in text]
-    return "extracted " + " and ".join(drawn) if drawn else "schematic array"
+    if not drawn:
+        return "schematic array"
+    if len(drawn) == 1:
+        return f"extracted {drawn[0]}"
+    return f"extracted {', '.join(drawn[:-1])} and {drawn[-1]}"
 
 
 def title_line(run, corner, folders):
@@ -260,7 +264,7 @@ def plot_spectrum(folder, run, corner, output):
     axis.set_ylim(-120, 5)
     mismatch = f"mismatch sample {sample}" if sample else "no mismatch"
     axis.set_title(f"Model output spectrum, RTC against plain thermometer coding, {corner}, {mismatch}\n"
-                   f"{run}, model with parameters from the extracted array", fontsize=9)
+                   f"{run}, model with parameters from the {netlist_kind(folder)}", fontsize=9)
     axis.legend(fontsize=8)
     axis.grid(alpha=0.3)
     save(figure, output)

@@ -33,6 +33,7 @@ def synthetic_sfdr(root, corner="tt_sample_1"):
         levels[name][31] = 0.0
         levels[name][45] = spur
     write_spectrum(folder / "spectrum_31.csv", bins, levels["rtc"], levels["thermometer"])
+    (folder / "cells.spice").write_text("* unary_array, extracted by Magic\n* switch_row, extracted by Magic\n")
     return folder
 
 
@@ -139,6 +140,8 @@ def test_titles_name_the_netlist_and_the_samples(tmp_path):
     (["* binary_sources, extracted by Magic", "* unary_array, extracted by Magic"], "extracted array and binary sources"),
     (["* unary_array", "* binary_sources, extracted by Magic"], "extracted binary sources"),
     (["* unary_array", "* binary_sources"], "schematic array"),
+    (["* switch_row, extracted by Magic", "* unary_array, extracted by Magic", "* binary_sources, extracted by Magic"],
+     "extracted array, binary sources and switching row"),
 ])
 def test_netlist_names_each_extracted_block(tmp_path, lines, kind):
     (tmp_path / "cells.spice").write_text("\n".join(lines) + "\n")

@@ -9,7 +9,7 @@ drivers more than the unary switches, and the binary cells crossed 10 to 20 ps
 after the unary cells, bit 0 the latest. On the extracted row the spread of
 the twenty switching instants read 21.8 ps at ss_cold, over its 20 ps limit.
 
-Each dummy is now half the missing switch width (W 2.79, 2.63, 2.25 and 1.5 for
-bits 0 to 3), and the binary cells cross within 5 ps of the unary cells. The
-spread at ss_cold reads 8.9 ps on the extracted row (``signoff sim
-signoff/switch_row.toml skew --corner ss_cold``).
+Each dummy is now half the missing switch width (W 2.62, 2.5, 2.25 and 1.5 for
+bits 0 to 3, with the switches of W 0.75, 1, 1.5 and 3), and the binary cells
+cross within 5 ps of the unary cells. ``skew.spread_ps`` on the extracted row
+reads 4.37, 8.15 and 2.42 ps at tt, ss_cold and ff_hot in the sign-off.

@@ -30,11 +30,12 @@ binary cells of 1, 2, 4 and 8 LSB.
 
 ## Results
 
-The unary array and the binary sources are drawn and extracted (capacitance
-only), and every dac8 bench simulates both extractions with the other blocks
-as schematics, and the encoder as the OpenROAD flow routed it. Each cell below
+The unary array, the binary sources and the switching row are drawn and
+extracted (capacitance only). Every dac8 bench simulates the three
+extractions with the bias, the loads and the wires between the blocks as
+schematics, and the encoder as the OpenROAD flow routed it. Each cell below
 gives the figure from the sign-off run of `.ci/run` on a clean clone of commit
-bf5c139 (`signoff run signoff/dac8.toml`, which ends `SIGNOFF PASS`). A range
+a47f80f (`signoff run signoff/dac8.toml`, which ends `SIGNOFF PASS`). A range
 gives the least and the worst of the mismatch samples. The model rows come
 from the behavioural model with parameters measured on the same netlists at
 the same corner and sample. The time of a run is its wall time in that CI
@@ -45,59 +46,64 @@ at every corner and the output noise estimate.
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot | Time per run |
 |---|---|---|---|---|---|---|
-| function_tt, function | `full.errors` (cycles) | 0 | 0 | 0 | 0 | 8.3 to 9.9 min |
-| power | `full.power_mw` | at most 5, at tt | 2.32 | 2.05, printed only | 2.61, printed only | same run |
-| | `full.slope_mv` | 3.922 +/- 20% | 3.928 | 4.369 | 3.467 | same run |
-| | `full.max_error_lsb` | | 0.007 | 0.008 | 0.025 | same run |
-| dnl | `ramp.dnl_lsb`, 5 samples | at most 0.5 | 0.081 to 0.157 | 0.090 to 0.172 | 0.071 to 0.143 | 0.9 to 1.1 min |
-| inl | `ramp.inl_lsb`, 5 samples | at most 1 | 0.150 to 0.261 | 0.166 to 0.287 | 0.136 to 0.236 | same run |
-| settling | `settle.settle_ns` | at most 15 | 4.07 | 5.09 | 3.26 | 4.1 to 4.6 min |
+| function_tt, function | `full.errors` (cycles) | 0 | 0 | 0 | 0 | 12.0 to 14.0 min |
+| power | `full.power_mw` | at most 5, at tt | 2.35 | 2.08, printed only | 2.65, printed only | same run |
+| | `full.slope_mv` | 3.922 +/- 20% | 3.928 | 4.369 | 3.468 | same run |
+| | `full.max_error_lsb` | | 0.008 | 0.008 | 0.011 | same run |
+| dnl | `ramp.dnl_lsb`, 5 samples | at most 0.5 | 0.082 to 0.156 | 0.092 to 0.171 | 0.072 to 0.142 | 1.2 to 1.6 min |
+| inl | `ramp.inl_lsb`, 5 samples | at most 1 | 0.150 to 0.260 | 0.166 to 0.287 | 0.137 to 0.236 | same run |
+| settling | `settle.settle_ns` | at most 15 | 4.21 | 5.34 | 3.35 | 6.4 to 6.9 min |
 | | `settle.lsb_mv`, the corner's own LSB | | 3.928 | 4.369 | 3.467 | same run |
-| | `settle.hold_margin_ns` | at least 0.2 | 0.485 | 0.798 | 0.358 | same run |
-| glitch | `glitch.impulse_pvs` | at most 15 | 6.16 | 5.61 | 6.79 | 1.7 to 2.0 min |
-| | `glitch.latency_ns` | | 0.232 | 0.384 | 0.162 | same run |
-| psrr_avdd_mid | `psrr.avdd_mid_db`, 3 samples | at least 40 | 67.3 to 67.8 | 65.5 to 66.0 | 68.6 to 69.1 | 7 to 11 s |
-| psrr_avdd_full | `psrr.avdd_full_db`, worse of codes 0 and 255, 3 samples | at least 40 | 48.5 to 48.6 | 45.8 to 45.9 | 49.8 to 50.0 | same run |
-| psrr_dvdd_mid | `psrr.dvdd_mid_db`, 3 samples | at least 40 | 214 to 215 | 217 to 218 | 177 to 178 | same run |
-| psrr_dvdd_full | `psrr.dvdd_full_db`, worse of codes 0 and 255, 3 samples | at least 40 | 189 | 191 | 152 | same run |
-| sfdr | `sfdr.sfdr_dbc`, model, 3 samples | at least 56 | 68.0 to 70.1 | 66.7 to 69.8 | 69.5 to 70.2 | 0.8 to 1.0 min |
+| | `settle.hold_margin_ns` | at least 0.2 | 0.821 | 1.058 | 0.594 | same run |
+| glitch | `glitch.impulse_pvs` | at most 15 | 2.09 | 2.89 | 1.33 | 2.2 to 4.0 min |
+| | `glitch.latency_ns` | | 0.570 | 1.475 | 0.419 | same run |
+| psrr_avdd_mid | `psrr.avdd_mid_db`, 3 samples | at least 40 | 68.5 to 69.3 | 66.5 to 67.6 | 69.6 to 70.4 | 8 to 14 s |
+| psrr_avdd_full | `psrr.avdd_full_db`, worse of codes 0 and 255, 3 samples | at least 40 | 48.9 to 49.0 | 46.1 to 46.3 | 50.1 to 50.3 | same run |
+| psrr_dvdd_mid | `psrr.dvdd_mid_db`, 3 samples | at least 40 | 148.2 to 148.4 | 147.3 to 147.5 | 149.1 to 149.2 | same run |
+| psrr_dvdd_full | `psrr.dvdd_full_db`, worse of codes 0 and 255, 3 samples | at least 40 | 135.8 to 135.9 | 134.9 to 135.0 | 135.7 to 135.8 | same run |
+| sfdr | `sfdr.sfdr_dbc`, model, 3 samples | at least 56 | 69.6 to 70.0 | 63.8 to 69.3 | 69.9 to 70.6 | 2.7 to 3.0 min |
 | sfdr_stretch | `sfdr.sfdr_dbc`, model, 3 samples | at least 62, stretch | met | met | met | same run |
-| randomization | `spurs.improvement_db`, model | at least 6, at tt | 10.26 | | | 2.0 min |
-| model_inl | `agreement.inl_error_lsb`, 3 samples | at most 0.2 | 0.00011 to 0.00024 | 0.00016 | 0.00012 to 0.00013 | 1.5 to 2.1 min |
-| model_slope (own) | `agreement.slope_error_pct`, 3 samples | at most 1 | 0.00010 to 0.00023 | 0.00026 to 0.00027 | 0.00009 to 0.00010 | same run |
+| randomization | `spurs.improvement_db`, model | at least 6, at tt | 10.25 | | | 5.1 min |
+| model_inl | `agreement.inl_error_lsb`, 3 samples | at most 0.2 | 0.00010 to 0.00024 | 0.00017 to 0.00018 | 0.00012 to 0.00013 | 2.1 to 2.9 min |
+| model_slope (own) | `agreement.slope_error_pct`, 3 samples | at most 1 | 0.00010 to 0.00023 | 0.00027 to 0.00029 | 0.00009 to 0.00010 | same run |
 | polarity (own) | `polarity.slope_mv` | 3.137 to 4.707 | 3.928 | 4.369 | 3.468 | 3 s |
 | logic_bench, logic_reset | `logic.failures`, `logic.unknowns` | 0 | 0, 0 | | | under 1 s |
-| flow_violations | `flow.violations` | 0 | 0 | | | 1.4 min |
-| flow_slack_slow, flow_slack_fast | `flow.slack_slow_ns`, `flow.slack_fast_ns` | at least 0 | 0.115, 0.099 | | | same run |
+| flow_violations | `flow.violations` | 0 | 0 | | | 1.5 min |
+| flow_slack_slow, flow_slack_fast | `flow.slack_slow_ns`, `flow.slack_fast_ns` | at least 0 | 0.155, 0.114 | | | same run |
 | flow_netlist (own) | `flow.netlist_differences` (lines) | 0 | 0 | | | same run |
 
 Rows marked "own" are the project's own. The flow rows name tt only, because
 the flow times its slow and fast Liberty corners (ss_100C_1v60 and
 ff_n40C_1v95) in one run.
 
-Against the run before the binary sources were drawn (commit 9ad4397), the
-worst INL at ss_cold rose from 0.273 to 0.287 LSB and the worst SFDR at
-ss_cold fell from 69.5 to 66.7 dBc. The binary sources are now their
-extraction, with 36 dummy devices more than the old schematic and another
-device order, so a sample need not draw the same mismatch as the sample of
-the same number before, and the figures of one sample do not compare across
-the two runs. Both stay well inside their limits. `psrr.avdd_full_db` fell by about 1.2 dB at every corner because code 0
-now counts, and `settle.settle_ns` at ff_hot rose from 3.19 to 3.26 ns
-because its band is now half of that corner's own LSB of 3.467 mV.
+Against the run before the row was drawn (commit bf5c139), the glitch fell
+from 6.16, 5.61 and 6.79 pV s to 2.09, 2.89 and 1.33 pV s at tt, ss_cold
+and ff_hot, because the binary switches are now scaled with their current
+(design note "Binary cells commuting late at the mid-scale carry"). The
+drivers' hold margin rose from 0.36 to 0.59 ns at ff_hot, because the row's
+extracted clock phases close the latches 0.38 ns after CLK at ss against
+0.26 ns with the estimated wires, and the flow now holds the encoder's
+outputs 0.2 ns beyond that. The glitch's latency at ss_cold, the first time
+VOUT crosses the middle of its step, rose from 0.38 to 1.48 ns. There VOUT
+jumps by 1.6 mV of its 4.4 mV step within 0.9 ns of the edge and then rises
+more slowly to the middle. The cause of the slower part was not analysed. The worst SFDR of the model at ss_cold fell from 66.7 to
+63.8 dBc (sample 2), still over the stretch goal of 62 dBc. The DVDD rows
+fell from above 150 dB to 135 to 149 dB, because the row's extraction couples
+the data inputs, which carry DVDD through the kit buffers' output stages, to
+the nodes around the switches.
 
 The sign-off labels every dac8 row "met on the schematic", because the
-blocks around the source blocks are schematics in every deck. The source
-blocks themselves are the netlists that Magic extracted
-(`build/signoff/dac8/netlists/unary_array.spice` and `binary_sources.spice`).
-On the first circuit, before the flow, the array's schematic read 1.5 to
-2 dB more AVDD rejection at full scale than its extraction, a difference
-whose cause was not analysed.
+bias, the loads and the wires between the blocks are schematics in every
+deck. The drawn blocks themselves are the netlists that Magic extracted
+(`build/signoff/dac8/netlists/unary_array.spice`, `binary_sources.spice` and
+`switch_row.spice`). On the first circuit, before the flow, the array's
+schematic read 1.5 to 2 dB more AVDD rejection at full scale than its
+extraction, a difference whose cause was not analysed.
 
 Power is judged at tt only, and the other corners are printed for reference.
-The DVDD rejection rows of the AC bench read well above 150 dB because the AC
-path from DVDD ends at kit buffers whose outputs sit at a rail. Substrate and
-package coupling are not modelled, so these figures only show that no
-small-signal path exists.
+The DVDD rejection rows of the AC bench reach the switches only through the
+kit buffers' output stages and the row's extracted coupling. Substrate and
+package coupling are not modelled.
 
 The clocked ripple transient (`make psrr-transient`, bench `psrr_tran` in
 `benches/long.toml`) runs the whole circuit with its encoder, RTC on, with
@@ -124,19 +130,32 @@ set by the record's own floor and the ripple's share is not resolved.
 Sampling between updates keeps the start-position hops out of the record,
 which would otherwise put a floor of about 88 dB into every bin near 1 MHz.
 
-### The drawn source blocks
+### The drawn blocks
 
-`signoff run signoff/unary_array.toml` and `signoff run
-signoff/binary_sources.toml` end `SIGNOFF PASS` in the same CI run. Magic's
-full rules and the kit's KLayout deck find no error in either block. netgen
-matches 340 devices and 19 ports in the array, and 55 devices and 7 ports in
-the binary sources. Each block's row runs its five mismatch samples at every
-corner on its extraction, with the other blocks as schematics.
+`signoff run signoff/unary_array.toml`, `signoff run
+signoff/binary_sources.toml` and `signoff run signoff/switch_row.toml` end
+`SIGNOFF PASS` in the same CI run. Magic's full rules and the kit's KLayout
+deck find no error in any block. netgen matches 340 devices and 19 ports in
+the array, 55 devices and 7 ports in the binary sources, and 499 devices and
+45 ports in the switching row. Each block's rows run on its extraction, with
+the other blocks as schematics: the source blocks' five mismatch samples at
+every corner, and the row's `glitch` bench and its own `skew` bench, which
+switches all twenty cells on and then off from kit flip-flops and reads the
+instant at which each cell's two switch gates cross.
 
-| Row | Figure | Limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|---|
-| array_inl | `array.inl_lsb`, 5 samples, extracted array | at most 1 | 0.108 to 0.213 | 0.120 to 0.236 | 0.098 to 0.192 |
-| binary_dnl | `binary.dnl_lsb`, 5 samples, extracted binary sources | at most 0.5 | 0.051 to 0.154 | 0.056 to 0.169 | 0.048 to 0.140 |
+| Row | Figure | Limit | tt | ss_cold | ff_hot | Time per run |
+|---|---|---|---|---|---|---|
+| array_inl | `array.inl_lsb`, 5 samples, extracted array | at most 1 | 0.108 to 0.213 | 0.120 to 0.236 | 0.098 to 0.192 | 0.13 to 0.36 min |
+| binary_dnl | `binary.dnl_lsb`, 5 samples, extracted binary sources | at most 0.5 | 0.051 to 0.153 | 0.057 to 0.168 | 0.047 to 0.140 | 0.18 to 0.53 min |
+| row_glitch | `glitch.impulse_pvs`, extracted row | at most 15 | 2.07 | 2.91 | 1.34 | 3.6 to 7.7 min |
+| row_skew (own) | `skew.spread_ps`, extracted row | at most 20 | 4.37 | 8.15 | 2.42 | 1.7 to 3.6 min |
+| | `skew.delay_ns`, CLK falling to the latest gate crossing | | 0.478 | 0.783 | 0.346 | same run |
+
+The glitch goal of 5 pV s is met at every corner on the extracted row and at
+every crossing (at most 3.55 pV s, slow_hot_low_supply). The binary cells'
+dummy gates are half of the missing switch width, so their gates cross within
+5 ps of the unary cells' (design note "Dummy switch gates heavier than the
+switches").
 
 `binary.dnl_lsb` is the worst |DNL| over the 15 steps between the binary
 words and the 16 carries from word 15 into each unary cell alone, in LSB of
@@ -223,56 +242,61 @@ isolated.
 
 ### CI time
 
-`.ci/run` on a clean clone of commit bf5c139, on this 8-core machine, took
-17 minutes of wall time (1033 s), while one recorded ngspice run of `make
-rails-ramp` shared the machine. It signs off dac8 on 7 cores, and the two
-drawn blocks one after another on the eighth, and logs each stage:
+`.ci/run` on a clean clone of commit a47f80f, on this 8-core machine, took
+28 minutes of wall time (1674 s). One recorded `make dynamic-agreement` run
+shared the machine for its first 10 minutes. It signs off dac8 on 7 cores,
+and the three drawn blocks one after another on the eighth, and logs each
+stage:
 
 | Stage | Wall time |
 |---|---|
 | set-up, with the Python packages already installed | 2 s |
-| the encoder through the OpenROAD flow (`make encoder`) | 87 s |
-| GDS and unit tests | 19 s |
-| `signoff run signoff/binary_sources.toml -j 1` (DRC, LVS, extraction, 15 `binary` runs) | 145 s, beside dac8 |
-| `signoff run signoff/unary_array.toml -j 1` (DRC, LVS, extraction, 15 `array` runs, the layout fault) | 137 s, beside dac8 |
-| `signoff run signoff/dac8.toml -j 7`, specification runs | 816 s |
-| `signoff run signoff/dac8.toml -j 7`, the three planted faults | 111 s |
-| whole run | 1033 s |
+| the encoder through the OpenROAD flow (`make encoder`) | 90 s |
+| GDS and unit tests | 20 s |
+| `signoff run signoff/binary_sources.toml -j 1` (DRC, LVS, extraction, 15 `binary` runs) | 169 s, beside dac8 |
+| `signoff run signoff/switch_row.toml -j 1` (DRC, LVS, extraction, 3 `glitch` and 3 `skew` runs) | 815 s, beside dac8 |
+| `signoff run signoff/unary_array.toml -j 1` (DRC, LVS, extraction, 15 `array` runs, the layout fault) | 142 s, beside dac8 |
+| `signoff run signoff/dac8.toml -j 7`, specification runs | 1299 s |
+| `signoff run signoff/dac8.toml -j 7`, the three planted faults | 262 s |
+| whole run | 1674 s |
 
-A second run on a clean clone of commit 6937d55, which changed only the
-documents, the plot script's titles, two configurations outside the sign-off
-and tests, took 17.5 minutes (flow 85 s, dac8 sign-off 943 s, of which the
-faults 112 s) with nothing else on the machine, and gave the same figures.
+The run is 11 minutes longer than on commit bf5c139 (17 minutes). The model
+benches' parameter decks now run two clocked transients, the second with the
+whole circuit's clock load, and take about 2.3 minutes of CPU against 0.6,
+so each `sfdr` run and the `spurs` run that carries the binary source fault
+grew by about 2 minutes. Every clocked run of the whole circuit uses about
+2.7 GB, so at most eight can share this machine's 24 GB. Under that load
+every run took 30 to 40% longer than alone: `full` took 9.0 minutes of
+analysis at tt alone (`signoff sim signoff/dac8.toml full --corner tt`)
+against 11.7 to 13.7 minutes of analysis here.
 
-The wall time of each bench's runs in the first CI run, taken from its run
+The wall time of each bench's runs in that CI run, taken from its run
 folders by `scripts/run_times.py` (first file written to last):
 
 | Bench | Runs | Each run |
 |---|---|---|
-| `full` | 3 | 8.3 to 9.9 min |
-| `settle` | 3 | 4.1 to 4.6 min |
-| `agreement` | 9 | 1.5 to 2.1 min |
-| `spurs` | 1 | 2.0 min |
-| `glitch` | 3 | 1.7 to 2.0 min |
-| `flow` | 1 | 1.4 min |
-| `ramp` | 15 | 0.9 to 1.1 min |
-| `sfdr` | 9 | 0.8 to 1.0 min |
-| `binary` | 15 | 0.14 to 0.44 min |
-| `array` | 16 | 0.19 to 0.36 min |
-| `psrr` | 9 | 0.11 to 0.19 min |
+| `full` | 3 | 12.0 to 14.0 min |
+| `settle` | 3 | 6.4 to 6.9 min |
+| `spurs` | 1 | 5.1 min |
+| `glitch` | 3 | 2.2 to 4.0 min |
+| `sfdr` | 9 | 2.7 to 3.0 min |
+| `agreement` | 9 | 2.1 to 2.9 min |
+| `flow` | 1 | 1.5 min |
+| `ramp` | 15 | 1.2 to 1.6 min |
+| `psrr` | 9 | 0.13 to 0.23 min |
 | `polarity` | 3 | 3 s |
 | `logic` | 1 | under 1 s |
+| `glitch` on the row | 3 | 3.6 to 7.7 min |
+| `skew` on the row | 3 | 1.7 to 3.6 min |
+| `binary` | 15 | 0.18 to 0.53 min |
+| `array` | 16 | 0.13 to 0.36 min |
 
 The three faults of dac8 rerun short benches: the swapped outputs on
 `polarity` (3 runs of 3 s), the slipped LFSR on `logic`, and the binary source
 with seven units on `spurs` (one run). A fault reruns its row on one core, so
-the same fault on `sfdr`, which it also fails (54.1 to 54.7 dBc), would take
-its 9 runs one after another, about 10 minutes. The longest runs are `full`
-(three), `settle` and `agreement`, whose times in the results table were
-taken under CI's load. With other runs sharing the machine, `full` took 8.8 min of
-analysis at tt and 8.1 min at ff_hot (`signoff sim signoff/dac8.toml full
---corner ff_hot,tt -j 2`), under the project's budget of 10 minutes a run, so
-its sine was cut from 32 to 20 points and no further.
+the same fault on `sfdr`, which it also fails, would take its 9 runs one after
+another. If CI passes 30 minutes, the sine of `full` is cut first, as the
+plan says.
 
 ### Longer records
 
@@ -299,7 +323,8 @@ At tt the composition leaves out less than 0.001 LSB, so there the ramp's
 ![Mid-scale glitch at ss_cold](doc/plots/glitch_ss_cold.png)
 
 These plots are written by `scripts/plot_datasheet.py` from the run folders
-of the sign-off run in the results table, and show the extracted array and binary sources.
+of the sign-off run in the results table, and show the extracted array, binary
+sources and switching row.
 
 
 ## Quick start
@@ -313,7 +338,7 @@ commands do all the set-up on a fresh machine:
 | Command | What it does | Time |
 |---|---|---|
 | `make full` | installs the Python packages, places and routes the encoder, draws the source blocks and the switching row, and runs the whole circuit with its encoder at the typical corner, printing its figures | about 2 minutes for the flow, then about 9 minutes of CPU, silent while ngspice runs |
-| `make test` | installs the Python packages, places and routes the encoder, runs the unit tests of the measurements, the model, the flow's report reader, the layout and the netlist writer, and the encoder's logic testbench | about 2 minutes for the flow, then about 15 s |
+| `make test` | installs the Python packages, places and routes the encoder, runs the unit tests of the measurements, the model, the flow's report reader, the layout and the netlist writer, and the encoder's logic testbench | about 2 minutes for the flow, then about 20 s |
 
 `signoff run signoff/dac8.toml`, and `signoff run` on each drawn block's
 configuration (`signoff/unary_array.toml`, `signoff/binary_sources.toml` and
@@ -330,17 +355,17 @@ project's `shared` folder beside it, or the lock check fails.
 | Target | What it runs | Time |
 |---|---|---|
 | `make gds` | writes `build/gds/unary_array.gds`, `build/gds/binary_sources.gds` and `build/gds/switch_row.gds` | about 3 s |
-| `make signoff` | the four sign-offs, dac8 on 7 cores beside the drawn blocks on one | about 25 minutes on 8 cores |
+| `make signoff` | the four sign-offs, dac8 on 7 cores beside the drawn blocks on one | about 28 minutes on 8 cores |
 | `make rails` | Magic's resistance extraction of AVSS in both source blocks, solved with every unit at its current | about 3 s |
 | `make rails-ramp` | the ramp at tt without mismatch on both source blocks extracted with their resistance | about 47 minutes of CPU |
 | `make iref-resistance` | the `psrr` deck at IREF source resistances of 1 to 30 Mohm at every corner, its table and plot | about 1 minute on 2 cores |
 | `make randomization-sigma` | the model's `spurs` at unary-cell sigmas of 0.2 to 2%, its table and plot | about 6 minutes on 2 cores |
 | `make flow` | the encoder's flow alone in `build/flow`, printing its violations and slacks | about 2 minutes |
 | `make latch-closing` | the drivers' latch closing at ss, AVDD 1.62 V, on the switching row's extraction, that sets the flow's output hold | about 3 minutes |
-| `make dynamic-agreement` | a 128-cycle sine through the whole circuit at tt against the model with parameters from the same netlists | DYNAMIC_TIME |
+| `make dynamic-agreement` | a 128-cycle sine through the whole circuit at tt against the model with parameters from the same netlists | about 45 minutes of CPU |
 | `make noise` | the output noise estimate at the three corners | about 5 s of CPU a corner |
 | `make plots` | the datasheet plots from the sign-off's and the noise runs' folders | about 5 s |
-| `make crossings` | every bench at the five crossings below | about 75 minutes of CPU |
+| `make crossings` | every bench at the five crossings below | about 90 minutes of CPU |
 | `make psrr-transient` | the clocked ripple transient at every corner, four runs side by side | 23 to 27 minutes of CPU a run, about 85 minutes on 4 cores |
 | `make ramp-full` | all 4096 codes at tt, schematic array, two mismatch samples | 11 to 14 minutes of CPU a run |
 
@@ -384,12 +409,13 @@ reason for each size is given beside the device.
 |---|---|---|
 | unary_array | `circuits/unary_array.spice`, drawn by `layout/unary_array.py` | 16 cells, each sixteen unit sources (nfet W 2 L 4) and a cascode (W 16 L 1), with a ring of 68 dummy units |
 | binary_sources | `circuits/binary_sources.spice`, drawn by `layout/binary_sources.py` | 1, 2, 4 and 8 unit sources with their cascodes (W 1, 2, 4 and 8, L 1), with 36 dummy units |
-| switch_pair | `circuits/switch_pair.spice` | NMOS switch pair, W 6 L 0.15 in every cell |
+| switch_pair | `circuits/switch_pair.spice` | NMOS switch pair, L 0.15, W 6 in a unary cell and W 3, 1.5, 1 and 0.75 in the binary cells |
 | latch_driver | `circuits/latch_driver.spice` | transmission-gate latch, open while CLK is low, with clocked keepers and an output stage that crosses high |
 | clock_buffer | `circuits/clock_buffer.spice` | CLK to the drivers' two clock phases on AVDD |
+| switch_row | `circuits/switch_row.spice`, drawn by `layout/switch_row.py` | the 20 latch drivers and switch pairs with the clock buffer, and a dummy gate on each binary switch gate so that every driver sees a unary cell's load |
 | bias | `circuits/bias.spice` | replica of one unary source and its cascode at IREF, a thick-oxide VCN diode near its zero-temperature-coefficient density, MIM decoupling |
 | output_load | `circuits/output_load.spice` | two res_high_po 5.73 x 16.37 um in parallel on each side |
-| dac8_core | `circuits/dac8_core.spice` | the blocks above with estimated capacitance of the wires that are not drawn: node A from each source to its switches, the encoder's outputs, the outputs and the clock phases |
+| dac8_core | `circuits/dac8_core.spice` | the bias, both source blocks, the row and the loads, with estimated capacitance of the wires that are not drawn: node A from each source to the row, the encoder's outputs, and the outputs from the row to the loads |
 | rtc_encoder | `rtl/rtc_encoder.sv` | SystemVerilog, placed and routed on sky130_fd_sc_hd by the OpenROAD flow (`make encoder`) |
 | dac8 | `circuits/dac8.spice` | dac8_core with the routed encoder's netlist |
 
@@ -401,6 +427,16 @@ between 1.3 V and 1.7 V and the switch pair never turns off together. Its
 keepers are cut while the latch is open, so the input never fights them, which
 is the reference paper's cut of the short-circuit path (section 4, the
 low-glitch latch) mirrored for NMOS switches.
+
+The binary switches are scaled with their current, so that node B of a small
+cell can follow the switch gates at the crossing point and the binary cells
+commute with the unary ones. Bits 0 and 1 stay at W 0.75 and 1, wider than
+their current asks, because a narrower switch's higher threshold leaves the
+cascode too little headroom when slow and hot. A dummy gate of half the
+missing width, with drain, source and body on AVSS, sits on each binary switch
+gate. It inverts from about 0.5 V on its gate, well before a switch whose
+source is node A, so half the width gives every driver the unary cell's load
+and all twenty cells cross within 8.2 ps at every corner.
 
 The cascode bias VCN comes from a thick-oxide diode (nfet_g5v0d10v5 W 6 L 4)
 at 15.7 uA, close to its current density of zero temperature coefficient, so
@@ -587,6 +623,37 @@ side, L = 0.466 ns, 0.024 ns of it the whole circuit's load on CLK, and
 The cells' conductance is about 1/60,000 of the loads', so it moves the INL
 by under 0.01 LSB.
 
+### The model against the whole circuit on a sine
+
+`make dynamic-agreement` (bench `dynamic` in `benches/dynamic.toml`) runs
+the whole circuit of `benches/full.sp`, with its routed encoder and the drawn
+blocks extracted, through 8 lead codes and a 128-cycle coherent sine in bin
+11 (4.3 MHz) at tt with RTC on and no mismatch. It checks every cycle's
+switched cells against the reference, then runs the model on the same codes
+with parameters measured on the same netlists, and compares the cycle
+averages in the transistors' own LSB (3.898 mV). The run took 44 minutes of
+CPU.
+
+| Figure | Before (one set of areas, CLK on the core alone) | Now |
+|---|---|---|
+| rms difference | 0.072 LSB | 0.027 LSB |
+| largest difference | 0.158 LSB | 0.057 LSB |
+| part that follows the sign of each code step | about 0.06 LSB | +0.004 LSB |
+| rms left after that part | | 0.027 LSB |
+| largest bin of the difference | -70.8 dBc (H3) | -71.3 dBc, at the carrier |
+
+The first column is the run that found the lag, on the row's schematic
+before the binary switches were scaled. Most of the gain came from the clock
+load in the fixture. On an earlier record of the row's schematic with the
+binary switches scaled, the model read 0.052 LSB rms and a sign term of
+0.042 LSB with the old parameters, and 0.028 LSB rms with the new ones. What is left sits at the carrier and in phase with it: the
+model's cycle averages are 0.027% larger than the transistors' (0.032 LSB of
+a 121 LSB amplitude), while the quadrature part is 1.6 ps of delay. Without
+the carrier and DC the difference is 0.014 LSB rms. The static ramp agrees
+within 0.0003%, so the gain difference is dynamic. Its cause was not found.
+The glitch areas are measured at code 128 only, and the model carries no
+kick of the bias lines, so both are candidates.
+
 | Bench | What it runs |
 |---|---|
 | `sfdr` | the six tones (bins 31, 251, 1021, 2039, 3067 and 4093 of 8192) of a 12-bit sine at -0.5 dBFS, truncated to 8 bits after triangular dither of plus or minus one LSB from a fixed seed, each record twice in a row with RTC on; the SFDR to Nyquist of the second record's 8192 cycle averages, worst tone |
@@ -673,6 +740,7 @@ tests in `tests/`.
 | `ramp_full` | the same circuit swept over all 256 codes at each start position, with the ramp's composition taken from the same points; not part of the sign-off (`make ramp-full`, configuration `benches/long.toml`) |
 | `settle` | 0 to 255 and back through the routed encoder from its pins, RTC_EN low; settling from the falling CLK edge to half of the corner's own LSB (the settled full-scale step over 255), and the drivers' hold margin, which fails the bench below 0.2 ns |
 | `glitch` | 127 to 128 and back through the routed encoder with RTC_EN low; integral of VOUT less a step at its midpoint crossing over 10 ns |
+| `skew` | the core with every cell's data from a kit flip-flop clocked at the CLK pin, all twenty cells switched on and then off; the spread of the instants at which each cell's two switch gates cross after CLK falls (`signoff/switch_row.toml`, row row_skew) |
 | `polarity` | the core at codes 0 and 255, CLK low and the data through kit buffers; VOUT's slope in mV per code, which the project's own row polarity holds at 3.922 mV within 20% |
 | `psrr` | AC analysis at 1 MHz with 50 mV in series with AVDD, then DVDD, at codes 0, 128 and 255; full scale is the worse of codes 0 and 255 |
 | `array` | the drawn array with the real bias, switch pairs, drivers and loads, CLK low and the data through kit buffers: each cell steered into OUTN alone, 17 DC points; end-point INL of the 16 unary levels, worst start position, and the systematic figures from the GDS |
@@ -682,6 +750,7 @@ tests in `tests/`.
 | `logic` | the encoder's self-checking testbench in Icarus, with an X check of every output from reset on |
 | `flow` | the encoder through the OpenROAD flow, its violations and slacks (see "Encoder flow") |
 | `sfdr`, `spurs`, `agreement` | the behavioural model with parameters measured on the core (see "Behavioural model") |
+| `dynamic` | a 128-cycle coherent sine through the whole circuit at tt against the model on the same codes (`make dynamic-agreement`, configuration `benches/dynamic.toml`, see "Behavioural model") |
 
 ## Status
 

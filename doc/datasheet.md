@@ -88,9 +88,10 @@ encoder as soon as it is asserted and must be released synchronously to CLK.
 | Hold time of CODE, RTC_EN and RST_N at CLK | 0 | the flow's minimum input delay; its hold repair delays each input beyond the clock insertion, so the inputs can come from flip-flops on the same CLK net |
 | Setup time of CODE, RTC_EN and RST_N at CLK | 6 ns | the flow's maximum input delay of 14 ns, timed at ss_100C_1v60 and ff_n40C_1v95 with a 5% derate |
 | Sampling edge to output step | 0.5 cycle (10 ns) | the falling edge of CLK |
-| Falling CLK edge to the midpoint of a one-LSB step (`glitch.latency_ns`) | 0.16 to 0.38 ns | ff_hot to ss_cold |
-| Settling of a full-scale step to 0.5 LSB, from the falling CLK edge (`settle.settle_ns`) | 3.26 to 5.09 ns | ff_hot to ss_cold, at most 5.33 ns at the crossings |
-| Drivers' hold margin at the rising edge (`settle.hold_margin_ns`) | 0.358 to 0.798 ns | at least 0.314 ns at the crossings, 0.2 ns required, with the routed encoder |
+| Falling CLK edge to the midpoint of a one-LSB step (`glitch.latency_ns`) | 0.42 to 1.48 ns | ff_hot to ss_cold, at 127 to 128 |
+| Settling of a full-scale step to 0.5 LSB, from the falling CLK edge (`settle.settle_ns`) | 3.35 to 5.34 ns | ff_hot to ss_cold; at most 10.45 ns at the crossings, where the clock's feedthrough at the next rising edge leaves the band |
+| Drivers' hold margin at the rising edge (`settle.hold_margin_ns`) | 0.594 to 1.058 ns | at least 0.505 ns at the crossings, 0.2 ns required, with the routed encoder |
+| Falling CLK edge to the last switch gate crossing (`skew.delay_ns`) | 0.35 to 0.78 ns | ff_hot to ss_cold, all twenty cells within 8.2 ps of each other |
 
 With RTC_EN high, the start cell of the run is 0 for the first four codes after
 reset and then changes every fourth code to the four low bits of the LFSR
@@ -100,46 +101,51 @@ cell holds, and the DAC is a plain thermometer DAC.
 ## Performance
 
 The table holds every row that the sign-off holds dac8 and the drawn unary
-array and binary sources to, with the project's own rows model_slope,
-polarity, flow_netlist and array_gradient among them. "Extracted" means the capacitance extraction of the unary array and
-the binary sources with every other block as a schematic and the encoder as routed, which is how every dac8 bench runs. A range
-gives the least and the worst of the mismatch samples, and a row without
-samples runs without mismatch. Unless noted, each figure is from the sign-off
-run of CI on commit bf5c139 (`signoff run signoff/dac8.toml`, which ends `SIGNOFF PASS`).
+array, binary sources and switching row to, with the project's own rows
+model_slope, polarity, flow_netlist, array_gradient and row_skew among them.
+"Extracted" means the capacitance extraction of the unary array, the binary
+sources and the switching row with the bias, the loads and the wires between
+the blocks as schematics and the encoder as routed, which is how every dac8
+bench runs. A range gives the least and the worst of the mismatch samples,
+and a row without samples runs without mismatch. Unless noted, each figure is
+from the sign-off run of CI on commit a47f80f (`signoff run
+signoff/dac8.toml`, which ends `SIGNOFF PASS`).
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot | Run |
 |---|---|---|---|---|---|---|
 | function_tt | `full.errors` (cycles) | 0 | 0 | | | extracted, whole circuit with its encoder |
 | function | `full.errors` (cycles) | 0 | 0 | 0 | 0 | extracted, whole circuit with its encoder |
-| power | `full.power_mw` | at most 5, at tt | 2.32 | 2.05 | 2.61 | extracted, the other corners printed for reference |
-| dnl | `ramp.dnl_lsb` | at most 0.5 | 0.081 to 0.157 | 0.090 to 0.172 | 0.071 to 0.143 | extracted, 5 samples |
-| inl | `ramp.inl_lsb` | at most 1 | 0.150 to 0.261 | 0.166 to 0.287 | 0.136 to 0.236 | extracted, 5 samples |
-| settling | `settle.settle_ns` | at most 15 | 4.07 | 5.09 | 3.26 | extracted, routed encoder, band of half the corner's own LSB |
-| glitch | `glitch.impulse_pvs` | at most 15 | 6.16 | 5.61 | 6.79 | extracted, routed encoder |
-| psrr_avdd_mid | `psrr.avdd_mid_db` | at least 40 | 67.3 to 67.8 | 65.5 to 66.0 | 68.6 to 69.1 | extracted, 3 samples |
-| psrr_avdd_full | `psrr.avdd_full_db` | at least 40 | 48.5 to 48.6 | 45.8 to 45.9 | 49.8 to 50.0 | extracted, 3 samples, worse of codes 0 and 255 |
-| psrr_dvdd_mid | `psrr.dvdd_mid_db` | at least 40 | 214 to 215 | 217 to 218 | 177 to 178 | extracted, 3 samples |
-| psrr_dvdd_full | `psrr.dvdd_full_db` | at least 40 | 189 | 191 | 152 | extracted, 3 samples, worse of codes 0 and 255 |
-| sfdr | `sfdr.sfdr_dbc` | at least 56 | 68.0 to 70.1 | 66.7 to 69.8 | 69.5 to 70.2 | model with parameters from the extracted core, 3 samples |
-| sfdr_stretch | `sfdr.sfdr_dbc` | at least 62, stretch | 68.0 to 70.1 | 66.7 to 69.8 | 69.5 to 70.2 | the same runs |
-| randomization | `spurs.improvement_db` | at least 6, at tt | 10.26 | | | model, nominal tt currents with 20 seeds of 1% mismatch on each 16-LSB unary cell |
-| model_inl | `agreement.inl_error_lsb` | at most 0.2 | 0.00011 to 0.00024 | 0.00016 | 0.00012 to 0.00013 | model against the extracted core, 3 samples |
-| model_slope | `agreement.slope_error_pct` | at most 1 | 0.00010 to 0.00023 | 0.00026 to 0.00027 | 0.00009 to 0.00010 | the same runs |
+| power | `full.power_mw` | at most 5, at tt | 2.35 | 2.08 | 2.65 | extracted, the other corners printed for reference |
+| dnl | `ramp.dnl_lsb` | at most 0.5 | 0.082 to 0.156 | 0.092 to 0.171 | 0.072 to 0.142 | extracted, 5 samples |
+| inl | `ramp.inl_lsb` | at most 1 | 0.150 to 0.260 | 0.166 to 0.287 | 0.137 to 0.236 | extracted, 5 samples |
+| settling | `settle.settle_ns` | at most 15 | 4.21 | 5.34 | 3.35 | extracted, routed encoder, band of half the corner's own LSB |
+| glitch | `glitch.impulse_pvs` | at most 15 | 2.09 | 2.89 | 1.33 | extracted, routed encoder |
+| psrr_avdd_mid | `psrr.avdd_mid_db` | at least 40 | 68.5 to 69.3 | 66.5 to 67.6 | 69.6 to 70.4 | extracted, 3 samples |
+| psrr_avdd_full | `psrr.avdd_full_db` | at least 40 | 48.9 to 49.0 | 46.1 to 46.3 | 50.1 to 50.3 | extracted, 3 samples, worse of codes 0 and 255 |
+| psrr_dvdd_mid | `psrr.dvdd_mid_db` | at least 40 | 148 | 147 | 149 | extracted, 3 samples |
+| psrr_dvdd_full | `psrr.dvdd_full_db` | at least 40 | 136 | 135 | 136 | extracted, 3 samples, worse of codes 0 and 255 |
+| sfdr | `sfdr.sfdr_dbc` | at least 56 | 69.6 to 70.0 | 63.8 to 69.3 | 69.9 to 70.6 | model with parameters from the extracted core, 3 samples |
+| sfdr_stretch | `sfdr.sfdr_dbc` | at least 62, stretch | 69.6 to 70.0 | 63.8 to 69.3 | 69.9 to 70.6 | the same runs |
+| randomization | `spurs.improvement_db` | at least 6, at tt | 10.25 | | | model, nominal tt currents with 20 seeds of 1% mismatch on each 16-LSB unary cell |
+| model_inl | `agreement.inl_error_lsb` | at most 0.2 | 0.00010 to 0.00024 | 0.00017 to 0.00018 | 0.00012 to 0.00013 | model against the extracted core, 3 samples |
+| model_slope | `agreement.slope_error_pct` | at most 1 | 0.00010 to 0.00023 | 0.00027 to 0.00029 | 0.00009 to 0.00010 | the same runs |
 | polarity | `polarity.slope_mv` | 3.137 to 4.707 | 3.928 | 4.369 | 3.468 | extracted core, codes 0 and 255 |
 | logic_bench | `logic.failures` | 0 | 0 | | | RTL in Icarus, once |
 | logic_reset | `logic.unknowns` | 0 | 0 | | | RTL in Icarus, once |
 | flow_violations | `flow.violations` | 0 | 0 | | | encoder through OpenROAD, once |
-| flow_slack_slow | `flow.slack_slow_ns` | at least 0 | 0.115 | | | ss_100C_1v60, 5% derate |
-| flow_slack_fast | `flow.slack_fast_ns` | at least 0 | 0.099 | | | ff_n40C_1v95, 5% derate |
+| flow_slack_slow | `flow.slack_slow_ns` | at least 0 | 0.155 | | | ss_100C_1v60, 5% derate |
+| flow_slack_fast | `flow.slack_fast_ns` | at least 0 | 0.114 | | | ff_n40C_1v95, 5% derate |
 | flow_netlist | `flow.netlist_differences` | 0 | 0 | | | the routed netlist against the simulated one |
 | array_inl | `array.inl_lsb` | at most 1 | 0.108 to 0.213 | 0.120 to 0.236 | 0.098 to 0.192 | extracted array with the bias, binary sources, switches, drivers and loads as schematics, 5 samples, `signoff run signoff/unary_array.toml` |
-| binary_dnl | `binary.dnl_lsb` | at most 0.5 | 0.051 to 0.154 | 0.056 to 0.169 | 0.048 to 0.140 | extracted binary sources with the bias, array, switches, drivers and loads as schematics, 5 samples, `signoff run signoff/binary_sources.toml` |
+| binary_dnl | `binary.dnl_lsb` | at most 0.5 | 0.051 to 0.153 | 0.057 to 0.168 | 0.047 to 0.140 | extracted binary sources with the bias, array, switches, drivers and loads as schematics, 5 samples, `signoff run signoff/binary_sources.toml` |
 | array_gradient | `array.gradient_lsb` | at most 0.2, at tt | 0.128 | | | drawn unit positions read from the GDS |
+| row_glitch | `glitch.impulse_pvs` | at most 15 | 2.07 | 2.91 | 1.34 | extracted row with the sources, bias, encoder and loads around it, `signoff run signoff/switch_row.toml` |
+| row_skew | `skew.spread_ps` | at most 20 | 4.37 | 8.15 | 2.42 | the same configuration, all twenty cells switched on and off |
 
 The power row holds at tt only, because the specification sets power at the
 typical corner with the encoder included. `full.slope_mv` reads 3.928, 4.369
-and 3.467 mV per code at tt, ss_cold and ff_hot against 3.922 mV plus or minus
-20%, and `full.max_error_lsb` stays at or below 0.025 LSB.
+and 3.468 mV per code at tt, ss_cold and ff_hot against 3.922 mV plus or minus
+20%, and `full.max_error_lsb` stays at or below 0.011 LSB.
 
 `array.inl_lsb` is the end-point INL of the 16 unary levels alone, worst of
 the 16 start positions. `array.gradient_lsb` is the worst of that INL under a
@@ -148,10 +154,12 @@ drawn ring order (0.078, 0.128 and 0.082 LSB). Plain row-by-row order would
 read 0.412 LSB along y.
 
 The DVDD rows read far above their limit because the only small-signal path
-from DVDD ends at kit buffers whose outputs sit at a rail. Substrate and
+from DVDD runs through the output stages of the kit buffers that feed the
+data inputs, and from there through the row's extracted coupling. Substrate and
 package coupling are not modelled. A clocked transient with 50 mV of 1 MHz
 ripple, the encoder running and the source blocks' schematics without
-mismatch (`make psrr-transient`) reads:
+mismatch (`make psrr-transient`, run on the circuits of commit 4b5a427,
+before the switching row was drawn and its binary switches scaled) reads:
 
 | Ripple, code | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -190,29 +198,35 @@ at every corner.
 ### At the crossings
 
 The worst figure over the five crossings, each from one run without mismatch
-except `ramp` and `binary`, which ran two mismatch samples. `full` ran at the
-two fast crossings before the binary sources were drawn, and `headroom` on
-the schematics. Every other figure is from the extracted source blocks.
+except `ramp` and `binary`, which ran two mismatch samples, on the circuits of
+commit a47f80f with the source blocks and the switching row extracted.
+`headroom` runs on the schematics, and `full` ran at the two fast crossings.
 
 | Figure | Limit | Worst | At |
 |---|---|---|---|
-| `settle.settle_ns` | at most 15 | 5.33 | slow_hot_low_supply |
-| `settle.hold_margin_ns` | at least 0.2 | 0.314 | fast_cold_low_avdd |
-| `glitch.impulse_pvs` | at most 15 | 6.05 | slow_cold_low_dvdd |
-| `psrr.avdd_mid_db` | at least 40 | 64.8 | slow_hot_low_supply |
-| `psrr.avdd_full_db` | at least 40 | 43.9 | slow_hot_low_supply, code 0 |
-| `psrr.dvdd_mid_db`, `psrr.dvdd_full_db` | at least 40 | 205, 178 | slow_hot_low_supply |
+| `settle.settle_ns` | at most 15 | 10.45 | slow_cold_low_passives |
+| `settle.hold_margin_ns` | at least 0.2 | 0.505 | fast_cold_low_avdd |
+| `glitch.impulse_pvs` | at most 15 | 3.55 | slow_hot_low_supply |
+| `skew.spread_ps` | at most 20 | 8.38 | slow_cold_low_passives |
+| `psrr.avdd_mid_db` | at least 40 | 65.4 | slow_hot_low_supply |
+| `psrr.avdd_full_db` | at least 40 | 44.0 | slow_hot_low_supply, code 0 |
+| `psrr.dvdd_mid_db`, `psrr.dvdd_full_db` | at least 40 | 147, 134 | slow_hot_low_supply |
 | `ramp.inl_lsb` | at most 1 | 0.297 | fast_cold_low_avdd |
-| `ramp.dnl_lsb` | at most 0.5 | 0.181 | fast_cold_low_avdd |
-| `binary.dnl_lsb` | at most 0.5 | 0.180 | fast_cold_low_avdd |
-| `headroom.cascode_margin_mv` | at least 50 | 98.9 | slow_hot_low_supply, schematic array |
-| `headroom.source_margin_mv` | at least 100 | 129.4 | slow_hot_low_supply, schematic array |
+| `ramp.dnl_lsb` | at most 0.5 | 0.180 | fast_cold_low_avdd |
+| `binary.dnl_lsb` | at most 0.5 | 0.179 | fast_cold_low_avdd |
+| `headroom.cascode_margin_mv` | at least 50 | 79.8 | slow_hot_low_supply, 4 LSB cell, schematics |
+| `headroom.source_margin_mv` | at least 100 | 126.7 | slow_hot_low_supply, schematics |
 | `full.errors` | 0 | 0 | fast_hot_low_avdd and fast_cold_low_avdd, the only crossings run |
 | `full.slope_mv` | 3.922 +/- 20% | 4.618 and 3.292 | fast_hot_low_avdd and fast_cold_low_avdd |
 
 The margins of the headroom bench are the design's own rules for the cascodes
-and the sources, and they come from the array's schematic because the bench
-reads each device's vdsat by its schematic path.
+and the sources, and they come from the schematics because the bench reads
+each device's vdsat by its schematic path. At the two crossings with low
+passives (slow_cold_low_passives and fast_cold_low_avdd) the LSB is 3.28 mV,
+and the clock's feedthrough at the rising edge 10 ns after the step, about
+plus and minus 2 mV, leaves the band of half an LSB, so `settle.settle_ns`
+reads 10.2 to 10.5 ns there. Up to that edge the step settles in 3.4 to
+3.7 ns.
 
 ## Behavioural model
 
@@ -262,7 +276,7 @@ tt with other sigmas and the row's 20 seeds:
 ## Plots
 
 The plots are written by `scripts/plot_datasheet.py` (`make plots`) from the
-run folders of the sign-off run of CI on commit bf5c139, except the noise
+run folders of the sign-off run of CI on commit a47f80f, except the noise
 plot, which comes from `make noise`. Each title names the run, the corner,
 the mismatch and the netlist. To write them again after a sign-off run, run
 `make noise plots`. The script stops with an error where a bench or a corner
@@ -330,7 +344,7 @@ The behavioural model's output at tt, mismatch sample 1, for the tone in bin
 1021, with RTC and with plain thermometer coding (RTC_EN low). With RTC the
 largest spur lies in the dither's noise, 70.5 dBc below the carrier. With
 plain thermometer coding the sample's mismatch puts a second harmonic at
-bin 2042, 61.9 dBc below.
+bin 2042, 61.4 dBc below.
 
 ![Model spectrum at tt](plots/spectrum_tt.png)
 
@@ -339,7 +353,9 @@ bin 2042, 61.9 dBc below.
 The output noise is an estimate from ngspice's `.noise` about the operating
 point at mid-scale (code 128, start position 0) with CLK held low, so every
 driver latch is open and the data come through kit buffers as in the `ramp`
-bench. The output is V(OUTP, OUTN) with the extracted array and no mismatch.
+bench. The output is V(OUTP, OUTN) with the extracted array, binary sources
+and switching row and no mismatch (`make noise` after the row was drawn read
+the same figures as before it).
 The bench (`benches/noise.sp`) is not a sign-off row, and you run it with
 `signoff sim benches/noise.toml noise --corner tt,ss_cold,ff_hot`, which takes
 about 5 s of CPU a corner.
