@@ -86,11 +86,14 @@ extracted clock phases close the latches 0.38 ns after CLK at ss against
 outputs 0.2 ns beyond that. The glitch's latency at ss_cold, the first time
 VOUT crosses the middle of its step, rose from 0.38 to 1.48 ns. There VOUT
 jumps by 1.6 mV of its 4.4 mV step within 0.9 ns of the edge and then rises
-more slowly to the middle. The cause of the slower part was not analysed. The worst SFDR of the model at ss_cold fell from 66.7 to
-63.8 dBc (sample 2), still over the stretch goal of 62 dBc. The DVDD rows
-fell from above 150 dB to 135 to 149 dB, because the row's extraction couples
-the data inputs, which carry DVDD through the kit buffers' output stages, to
-the nodes around the switches.
+more slowly to the middle. The cause of the slower part was not analysed.
+The worst SFDR of the model at ss_cold fell from 66.7 to 63.8 dBc (sample 2),
+still over the stretch goal of 62 dBc. The sample's parameters now include
+its own binary cells' areas and skews, measured under mismatch, and the row's
+extracted devices draw their mismatch in another order than the schematic's,
+so a sample does not compare across the two runs. The fall was not analysed
+further. The DVDD rows fell from above 150 dB to 135 to 149 dB with the row
+extracted. Their path was not traced.
 
 The sign-off labels every dac8 row "met on the schematic", because the
 bias, the loads and the wires between the blocks are schematics in every
@@ -101,9 +104,7 @@ schematic read 1.5 to 2 dB more AVDD rejection at full scale than its
 extraction, a difference whose cause was not analysed.
 
 Power is judged at tt only, and the other corners are printed for reference.
-The DVDD rejection rows of the AC bench reach the switches only through the
-kit buffers' output stages and the row's extracted coupling. Substrate and
-package coupling are not modelled.
+Substrate and package coupling are not modelled in the DVDD rejection rows.
 
 The clocked ripple transient (`make psrr-transient`, bench `psrr_tran` in
 `benches/long.toml`) runs the whole circuit with its encoder, RTC on, with
@@ -269,6 +270,12 @@ grew by about 2 minutes. Every clocked run of the whole circuit uses about
 every run took 30 to 40% longer than alone: `full` took 9.0 minutes of
 analysis at tt alone (`signoff sim signoff/dac8.toml full --corner tt`)
 against 11.7 to 13.7 minutes of analysis here.
+
+A second run on a clean clone of commit 7ca7662, which changed only the
+documents, the plots, the plot script's titles and their test after the first,
+took 23 minutes (1380 s: flow 79 s, dac8 sign-off 1282 s, the drawn blocks
+891 s beside it) with nothing else on the machine, and every configuration
+ended `SIGNOFF PASS`.
 
 The wall time of each bench's runs in that CI run, taken from its run
 folders by `scripts/run_times.py` (first file written to last):

@@ -153,10 +153,9 @@ linear gradient of 1% of the cell current along x, y or the diagonal, for the
 drawn ring order (0.078, 0.128 and 0.082 LSB). Plain row-by-row order would
 read 0.412 LSB along y.
 
-The DVDD rows read far above their limit because the only small-signal path
-from DVDD runs through the output stages of the kit buffers that feed the
-data inputs, and from there through the row's extracted coupling. Substrate and
-package coupling are not modelled. A clocked transient with 50 mV of 1 MHz
+The DVDD rows read far above their limit. The AC path from DVDD runs
+through the kit buffers that feed the data inputs, and was not traced further.
+Substrate and package coupling are not modelled. A clocked transient with 50 mV of 1 MHz
 ripple, the encoder running and the source blocks' schematics without
 mismatch (`make psrr-transient`, run on the circuits of commit 4b5a427,
 before the switching row was drawn and its binary switches scaled) reads:
