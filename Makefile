@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/dac8.toml
 export TMPDIR ?= /tmp
 
-.PHONY: all setup full test signoff tables stimulus ramp-full psrr-transient iref-resistance randomization-sigma rails-ramp dynamic-agreement crossings noise plots flow latch-closing clean
+.PHONY: all setup full test signoff tables stimulus standby-crossing pd-corners ramp-full psrr-transient iref-resistance iref-low randomization-sigma band rails-ramp dynamic-agreement crossings noise plots flow latch-closing clean
 
 all: encoder
 
@@ -57,6 +57,18 @@ iref-resistance: setup gds
 	  --out $(IREF_OUT)
 	$(PYTHON) scripts/plot_iref_resistance.py $(IREF_OUT)/spec --resistances $(IREF_RESISTANCES)
 
+# The rows' benches and the model's sfdr at the low end of IREF at every corner, with the rows'
+# mismatch samples. A missed row is printed in the table, and the target fails only where a run
+# gave no value.
+IREF_LOW := 15.7u
+IREF_LOW_OUT := build/signoff/iref-low
+IREF_LOW_CORNERS := tt,ss_cold,ff_hot
+iref-low: setup encoder gds
+	@echo "iref-low: ramp, settle, glitch, psrr and sfdr at IREF $(IREF_LOW), 39 runs two at a time, then the table"
+	signoff sim benches/iref.toml ramp settle glitch psrr sfdr --corner $(IREF_LOW_CORNERS) --at iref=$(IREF_LOW) -j 2 \
+	  --out $(IREF_LOW_OUT); \
+	  $(PYTHON) scripts/iref_table.py benches/iref.toml $(IREF_LOW_OUT)/spec --corners $(IREF_LOW_CORNERS) --at iref=$(IREF_LOW)
+
 # Randomization gain against the sigma of a unary cell, the row's 20 seeds at each sigma
 SIGMA_OUT := build/signoff/randomization-sigma
 UNARY_SIGMAS := 0.2,0.25,0.5,1,2
@@ -64,6 +76,13 @@ randomization-sigma: setup gds
 	@echo "randomization-sigma: five spurs runs of about 3 minutes, two at a time, then the table and the plot"
 	signoff sim benches/sweeps.toml spurs_sigma --corner tt --at unary_sigma_pct=$(UNARY_SIGMAS) -j 2 --out $(SIGMA_OUT)
 	$(PYTHON) scripts/plot_randomization_sigma.py $(SIGMA_OUT)/spec --sigmas $(UNARY_SIGMAS)
+
+# The model's SFDR and THD from 1 kHz to 1 MHz, RTC on and off, two mismatch samples at each corner
+BAND_OUT := build/signoff/band
+band: setup encoder gds
+	@echo "band: six model runs of about 7 minutes of CPU, two at a time, about 20 minutes, then the table and the plot"
+	signoff sim benches/band.toml band --corner tt,ss_cold,ff_hot --samples 2 -j 2 --out $(BAND_OUT)
+	$(PYTHON) scripts/plot_band.py $(BAND_OUT)/spec
 
 # The ramp at tt without mismatch, with the rails of both source blocks extracted with resistance
 rails-ramp: setup gds
@@ -84,6 +103,16 @@ crossings: setup encoder gds
 	signoff sim benches/crossings.toml settle glitch skew psrr --corner $(CROSSINGS) --samples 0 -j 4 --out $(CROSSINGS_OUT)/short
 	signoff sim benches/crossings.toml ramp binary --corner $(CROSSINGS) --samples 2 -j 4 --out $(CROSSINGS_OUT)/ramp
 	signoff sim benches/crossings.toml full --corner fast_hot_low_avdd,fast_cold_low_avdd -j 2 --out $(CROSSINGS_OUT)/full
+
+# Standby current at ff, 85 C, AVDD 1.98 V, DVDD 1.62 V, where a DVDD-high input would leak most
+standby-crossing: setup encoder gds
+	@echo "standby-crossing: one static transient of the whole circuit, under a minute"
+	signoff sim benches/crossings.toml standby --corner fast_hot_low_dvdd --out build/signoff/standby-crossing
+
+# The whole circuit through power-down and wake-up at ss_cold and ff_hot, two at a time
+pd-corners: setup encoder gds
+	@echo "pd-corners: two runs of about 10 minutes of CPU, silent while ngspice runs"
+	signoff sim signoff/dac8.toml pd_full --corner ss_cold,ff_hot -j 2 --out build/signoff/pd-corners
 
 # Place and route the encoder alone and print its violations and slacks
 flow:
@@ -112,9 +141,10 @@ plots: setup
 tables:
 	$(PYTHON) scripts/gmid_tables.py
 
-# Regenerate the stimulus of the full bench
+# Regenerate the stimulus of the full and pd_full benches
 stimulus:
 	$(PYTHON) scripts/make_full_stimulus.py
+	$(PYTHON) scripts/make_pd_stimulus.py
 
 clean:
 	rm -rf build

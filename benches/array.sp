@@ -3,6 +3,7 @@ dac8 unary array, one cell at a time through its switch pair and the loads
 * The drawn array is the listed cell. The blocks around it are the schematics, so
 * the cells see the real bias, switches, drivers and loads.
 .include $ROOT/circuits/bias.spice
+.include $ROOT/circuits/power_down.spice
 .include $ROOT/circuits/binary_sources.spice
 .include $ROOT/circuits/switch_pair.spice
 .include $ROOT/circuits/latch_driver.spice

@@ -3,6 +3,7 @@ dac8 binary sources, each binary word and the carry into every unary cell
 * The drawn binary sources are the listed cell. The blocks around them are the
 * schematics, so the sources see the real bias, switches, drivers and loads.
 .include $ROOT/circuits/bias.spice
+.include $ROOT/circuits/power_down.spice
 .include $ROOT/circuits/unary_array.spice
 .include $ROOT/circuits/switch_pair.spice
 .include $ROOT/circuits/latch_driver.spice

@@ -3,6 +3,7 @@ dac8 mid-scale carry 127 to 128 and back, start position held
 * Under the row's own configuration the blocks around the row are these schematics;
 * the sign-off replaces each listed block with its own netlist.
 .include $ROOT/circuits/bias.spice
+.include $ROOT/circuits/power_down.spice
 .include $ROOT/circuits/unary_array.spice
 .include $ROOT/circuits/binary_sources.spice
 .include $ROOT/circuits/output_load.spice
@@ -17,7 +18,8 @@ RDVDD dvdd_src dvdd 1
 VBENCH vbench 0 {dvdd}
 
 * reference current
-IREF avdd iref 62.75u
+.param iref=62.75u
+IREF avdd iref {iref}
 RIREF avdd iref 10meg
 
 * 50 MHz clock with 100 ps edges through the bench clock buffer
@@ -43,9 +45,9 @@ XFC4 clk code_low_d 0 0 vbench vbench code_4 sky130_fd_sc_hd__dfxtp_1
 XFC5 clk code_low_d 0 0 vbench vbench code_5 sky130_fd_sc_hd__dfxtp_1
 XFC6 clk code_low_d 0 0 vbench vbench code_6 sky130_fd_sc_hd__dfxtp_1
 XFC7 clk code_high_d 0 0 vbench vbench code_7 sky130_fd_sc_hd__dfxtp_1
-XENC clk rst_n rtc_en code_0 code_1 code_2 code_3 code_4 code_5 code_6 code_7 du_0 du_1 du_2 du_3 du_4 du_5 du_6 du_7 du_8 du_9 du_10 du_11 du_12 du_13 du_14 du_15 db_0 db_1 db_2 db_3 dvdd 0 rtc_encoder
+XENC clk rst_n rtc_en 0 code_0 code_1 code_2 code_3 code_4 code_5 code_6 code_7 du_0 du_1 du_2 du_3 du_4 du_5 du_6 du_7 du_8 du_9 du_10 du_11 du_12 du_13 du_14 du_15 db_0 db_1 db_2 db_3 dvdd 0 rtc_encoder
 
-XDUT du_0 du_1 du_2 du_3 du_4 du_5 du_6 du_7 du_8 du_9 du_10 du_11 du_12 du_13 du_14 du_15 db_0 db_1 db_2 db_3 clk iref outp outn avdd 0 dac8_core
+XDUT du_0 du_1 du_2 du_3 du_4 du_5 du_6 du_7 du_8 du_9 du_10 du_11 du_12 du_13 du_14 du_15 db_0 db_1 db_2 db_3 clk 0 iref outp outn avdd 0 dvdd dac8_core
 
 * 1 pF kit MIM loads
 XCP outp 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2

@@ -12,7 +12,8 @@ RDVDD dvdd_rip dvdd 1
 
 * reference current, with the least source resistance that the IREF pin allows
 .param riref=10meg
-IREF avdd iref 62.75u
+.param iref=62.75u
+IREF avdd iref {iref}
 RIREF avdd iref {riref}
 
 * clock held low, so every driver latch is open
@@ -62,7 +63,7 @@ XBB1 db_src_1 0 0 dvdd dvdd db_1 sky130_fd_sc_hd__buf_2
 XBB2 db_src_2 0 0 dvdd dvdd db_2 sky130_fd_sc_hd__buf_2
 XBB3 db_src_3 0 0 dvdd dvdd db_3 sky130_fd_sc_hd__buf_2
 
-XDUT du_0 du_1 du_2 du_3 du_4 du_5 du_6 du_7 du_8 du_9 du_10 du_11 du_12 du_13 du_14 du_15 db_0 db_1 db_2 db_3 clk iref outp outn avdd 0 dac8_core
+XDUT du_0 du_1 du_2 du_3 du_4 du_5 du_6 du_7 du_8 du_9 du_10 du_11 du_12 du_13 du_14 du_15 db_0 db_1 db_2 db_3 clk 0 iref outp outn avdd 0 dvdd dac8_core
 
 * 1 pF kit MIM loads
 XCP outp 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2

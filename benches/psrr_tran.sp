@@ -51,7 +51,7 @@ XFC5 clk code_d_5 0 0 vbench vbench code_5 sky130_fd_sc_hd__dfxtp_1
 XFC6 clk code_d_6 0 0 vbench vbench code_6 sky130_fd_sc_hd__dfxtp_1
 XFC7 clk code_d_7 0 0 vbench vbench code_7 sky130_fd_sc_hd__dfxtp_1
 
-XDUT clk rst_n rtc_en code_0 code_1 code_2 code_3 code_4 code_5 code_6 code_7 iref outp outn avdd 0 dvdd 0 dac8
+XDUT clk rst_n rtc_en 0 code_0 code_1 code_2 code_3 code_4 code_5 code_6 code_7 iref outp outn avdd 0 dvdd 0 dac8
 
 * 1 pF kit MIM loads
 XCP outp 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2

@@ -14,7 +14,8 @@ VDVDD dvdd_src 0 {dvdd}
 RDVDD dvdd_src dvdd 1
 
 * reference current from the chip's bias generator
-IREF avdd iref 62.75u
+.param iref=62.75u
+IREF avdd iref {iref}
 RIREF avdd iref 10meg
 
 * clock held low through the bench clock buffer
@@ -75,7 +76,7 @@ XBB1 db_src_1 0 0 dvdd dvdd DB_1 sky130_fd_sc_hd__buf_2
 XBB2 db_src_2 0 0 dvdd dvdd DB_2 sky130_fd_sc_hd__buf_2
 XBB3 db_src_3 0 0 dvdd dvdd DB_3 sky130_fd_sc_hd__buf_2
 
-XDUT DU_0 DU_1 DU_2 DU_3 DU_4 DU_5 DU_6 DU_7 DU_8 DU_9 DU_10 DU_11 DU_12 DU_13 DU_14 DU_15 DB_0 DB_1 DB_2 DB_3 clk iref outp outn avdd 0 dac8_core
+XDUT DU_0 DU_1 DU_2 DU_3 DU_4 DU_5 DU_6 DU_7 DU_8 DU_9 DU_10 DU_11 DU_12 DU_13 DU_14 DU_15 DB_0 DB_1 DB_2 DB_3 clk 0 iref outp outn avdd 0 dvdd dac8_core
 
 * 1 pF kit MIM loads
 XCP outp 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2

@@ -3,6 +3,7 @@ dac8 switching instants of all twenty cells
 * Under the row's own configuration the blocks around the row are these schematics;
 * the sign-off replaces each listed block with its own netlist.
 .include $ROOT/circuits/bias.spice
+.include $ROOT/circuits/power_down.spice
 .include $ROOT/circuits/unary_array.spice
 .include $ROOT/circuits/binary_sources.spice
 .include $ROOT/circuits/output_load.spice
@@ -49,7 +50,7 @@ XFB1 clk data_d 0 0 vbench vbench db_1 sky130_fd_sc_hd__dfxtp_1
 XFB2 clk data_d 0 0 vbench vbench db_2 sky130_fd_sc_hd__dfxtp_1
 XFB3 clk data_d 0 0 vbench vbench db_3 sky130_fd_sc_hd__dfxtp_1
 
-XDUT du_0 du_1 du_2 du_3 du_4 du_5 du_6 du_7 du_8 du_9 du_10 du_11 du_12 du_13 du_14 du_15 db_0 db_1 db_2 db_3 clk iref outp outn avdd 0 dac8_core
+XDUT du_0 du_1 du_2 du_3 du_4 du_5 du_6 du_7 du_8 du_9 du_10 du_11 du_12 du_13 du_14 du_15 db_0 db_1 db_2 db_3 clk 0 iref outp outn avdd 0 dvdd dac8_core
 
 * 1 pF kit MIM loads
 XCP outp 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2

@@ -1,15 +1,18 @@
 * dac8 core
 
 * The bias input VBN is the IREF pin itself.
-.subckt dac8_core UNARY_0 UNARY_1 UNARY_2 UNARY_3 UNARY_4 UNARY_5 UNARY_6 UNARY_7 UNARY_8 UNARY_9 UNARY_10 UNARY_11 UNARY_12 UNARY_13 UNARY_14 UNARY_15 BIN_0 BIN_1 BIN_2 BIN_3 CLK IREF OUTP OUTN AVDD AVSS
+.subckt dac8_core UNARY_0 UNARY_1 UNARY_2 UNARY_3 UNARY_4 UNARY_5 UNARY_6 UNARY_7 UNARY_8 UNARY_9 UNARY_10 UNARY_11 UNARY_12 UNARY_13 UNARY_14 UNARY_15 BIN_0 BIN_1 BIN_2 BIN_3 CLK PD IREF OUTP OUTN AVDD AVSS DVDD
+
+* power-down control and the gated clock
+XPDC PD CLK CLKG PDH KB AVDDR AVDD AVSS DVDD power_down
 
 * bias and sources
-XBIAS IREF VCN AVDD AVSS bias
+XBIAS IREF VCN PDH KB AVDD AVSS bias
 XUA A_0 A_1 A_2 A_3 A_4 A_5 A_6 A_7 A_8 A_9 A_10 A_11 A_12 A_13 A_14 A_15 IREF VCN AVSS unary_array
 XBS B_0 B_1 B_2 B_3 IREF VCN AVSS binary_sources
 
 * drivers, switches and clock buffer
-XROW UNARY_0 UNARY_1 UNARY_2 UNARY_3 UNARY_4 UNARY_5 UNARY_6 UNARY_7 UNARY_8 UNARY_9 UNARY_10 UNARY_11 UNARY_12 UNARY_13 UNARY_14 UNARY_15 BIN_0 BIN_1 BIN_2 BIN_3 A_0 A_1 A_2 A_3 A_4 A_5 A_6 A_7 A_8 A_9 A_10 A_11 A_12 A_13 A_14 A_15 B_0 B_1 B_2 B_3 CLK OUTP OUTN AVDD AVSS switch_row
+XROW UNARY_0 UNARY_1 UNARY_2 UNARY_3 UNARY_4 UNARY_5 UNARY_6 UNARY_7 UNARY_8 UNARY_9 UNARY_10 UNARY_11 UNARY_12 UNARY_13 UNARY_14 UNARY_15 BIN_0 BIN_1 BIN_2 BIN_3 A_0 A_1 A_2 A_3 A_4 A_5 A_6 A_7 A_8 A_9 A_10 A_11 A_12 A_13 A_14 A_15 B_0 B_1 B_2 B_3 CLKG OUTP OUTN AVDDR AVSS switch_row
 
 * loads
 XLOAD OUTP OUTN AVDD AVSS output_load
@@ -65,4 +68,7 @@ CWDB3 BIN_3 AVSS 25f
 * extraction holds the buses along the row and the clock phases
 CWOP OUTP AVSS 15f
 CWON OUTN AVSS 15f
+
+* gated clock from the power-down control to the row's clock buffer, about 20 um
+CWCG CLKG AVSS 5f
 .ends dac8_core

@@ -74,7 +74,7 @@ which part will cover it, and that part stands in ``signoff/pending``.
        64.
      - ``logic.failures`` and ``tests/test_rtc.py``, and the planted fault
        ``tests/faults/lfsr_tap13.patch`` (the feedback from bit 13), which the
-       row logic_bench fails with 324 failing selections.
+       row logic_bench fails with 395 failing selections.
    * - 7
      - The drawn array needs a configuration of kind analog, and it cannot
        include the limits of kind models.
@@ -316,3 +316,48 @@ which part will cover it, and that part stands in ``signoff/pending``.
        about 0.06 LSB before, and
        ``tests/test_parameters.py`` (the clock tree read from the routed
        netlist).
+   * - 29
+     - The SFDR tones ran from 0.19 to 25 MHz, while the chip excites from
+       1 kHz to 1 MHz, so the application's band was never measured.
+     - the application's band unmeasured
+     - A model bench of the project's own runs tones near 1 kHz, 10 kHz,
+       100 kHz and 1 MHz in coherent records of at least four periods, with
+       the transistor sample's mismatch, RTC on and off, and prints SFDR and
+       the THD of harmonics 2 to 10.
+     - ``make band`` at tt, ss_cold and ff_hot, recorded in the datasheet,
+       and ``tests/test_band.py``.
+   * - 30
+     - At ff, 85 C, AVDD 1.98 V and DVDD 1.62 V, with PD high, code 255 held
+       and CLK stopped high, each DVDD-high input sits 0.36 V below AVDD at an
+       AVDD gate, about 8 uA in all. Beyond that, every driver keeps one PMOS
+       of W 2 off whatever its data, and at ff, 85 C a thin-oxide PMOS of
+       L 0.15 leaks about 45 nA per um, so the row alone leaks 3 uA.
+     - the standby budget missed at a legal supply pair
+     - The encoder clears UNARY and BIN in power-down, CLK is gated into the
+       row on AVDD, and PD enters through a cross-coupled shifter that powers
+       the core down while DVDD is off. The row's supply is switched by a
+       high-threshold PMOS header and held at AVSS in power-down.
+     - ``standby`` at every corner and ``standby_tt`` (CLK stopped high and
+       low, the IREF resistor printed apart), the recorded crossing
+       (``make standby-crossing``), the planted fault ``shifter_polarity``
+       and the logic bench's power-down runs.
+   * - 31
+     - On release VBN carries 15.5 pF and VCN 3.5 pF, and the start is
+       circular, because the replica's cascode gate is VCN, whose mirror is
+       driven from VBN. At IREF 15.7 uA this takes 1 to 1.2 us, past the
+       1 us limit.
+     - the wake-up limit missed at the low end of the IREF range
+     - A release pulse of about 100 ns, timed by a weak PMOS on a gate
+       capacitor, turns on a PMOS into VCN and one into VBN as PD falls.
+       The replica runs at once and pulls VBN back to its value after the
+       pulse.
+     - ``wake`` at IREF of 62.75 and 15.7 uA at every corner.
+   * - 32
+     - The CPU table had no line for the new rows, and a clocked whole circuit
+       through a 1 us wake-up at three corners would take 50 to 70 CPU minutes.
+     - the 30-minute CI aim missed
+     - Standby and wake-up come from short benches with static data. The
+       whole circuit through a power-down (``pd_full``) keeps CLK stopped
+       through the wake-up and clocks only the cycles after it, at tt in CI.
+     - CI's wall time and each bench's time in the README, and
+       ``make pd-corners`` for ss_cold and ff_hot.

@@ -11,10 +11,12 @@ module tb_rtc_encoder;
   localparam int STREAM_LENGTH = 1024;
   localparam int SEED = 7919;
   localparam logic [RING-1:0] FIFTH_CODE_CELLS = 16'h801f;
+  localparam int POWERED_DOWN_CHECKS = 43;
 
   logic                  clk = 1'b0;
   logic                  rst_n = 1'bx;
   logic                  rtc_en = 1'bx;
+  logic                  pd = 1'b0;
   logic [7:0]            code = 'x;
   wire  [RING-1:0]       unary;
   wire  [BIN_WIDTH-1:0]  bin;
@@ -26,12 +28,17 @@ module tb_rtc_encoder;
   bit checking = 1'b0;
   bit known_run = 1'b0;
   int known_checks = 0;
+  int powered_down_checks = 0;
+  bit clock_running = 1'b1;
 
   rtc_encoder #(.RING(RING), .BIN_WIDTH(BIN_WIDTH)) dut (
-    .clk(clk), .rst_n(rst_n), .rtc_en(rtc_en), .code(code), .unary(unary), .bin(bin)
+    .clk(clk), .rst_n(rst_n), .rtc_en(rtc_en), .pd(pd), .code(code), .unary(unary), .bin(bin)
   );
 
-  always #(PERIOD / 2) clk = ~clk;
+  // Stop the clock at either level by clearing clock_running just after that edge
+  always #(PERIOD / 2)
+    if (clock_running)
+      clk = ~clk;
 
   // Start cells after release, stepped by hand from the seed
   function automatic int known_start(input int index);
@@ -94,24 +101,31 @@ module tb_rtc_encoder;
     return -1;
   endfunction
 
-  // Reference model
+  // Reference model, which counts only the edges with PD low
   int                    model_index;
   int                    model_start;
   logic [RING-1:0]       model_unary;
   logic [BIN_WIDTH-1:0]  model_bin;
+  bit                    model_fresh;
 
-  always @(posedge clk or negedge rst_n) begin
+  always @(posedge clk or negedge rst_n or posedge pd) begin
     if (!rst_n) begin
       model_index = 0;
       model_start = 0;
       model_unary = '0;
       model_bin = '0;
+      model_fresh = 1'b0;
+    end else if (pd === 1'b1) begin
+      model_unary = '0;
+      model_bin = '0;
+      model_fresh = 1'b0;
     end else begin
       if (model_index >= 4 && model_index % 4 == 0 && rtc_en === 1'b1)
         model_start = stream_start(model_index);
       model_unary = run_cells(model_start, code[7:4]);
       model_bin = code[3:0];
       model_index++;
+      model_fresh = 1'b1;
     end
   end
 
@@ -125,19 +139,23 @@ module tb_rtc_encoder;
     seen = {unary, bin};
     wanted = {model_unary, model_bin};
     checks++;
+    if (pd === 1'b1)
+      powered_down_checks++;
     for (int b = 0; b < OUTPUTS; b++)
       if (seen[b] !== 1'b0 && seen[b] !== 1'b1)
         unknowns++;
 
-    if (seen !== wanted) begin
+    if (seen !== wanted || $isunknown(seen) || $isunknown(wanted)) begin
       failures++;
       if (failures <= 10)
         $display("  mismatch %s at %0t: unary %b bin %b, model %b %b",
                  where, $time, unary, bin, model_unary, model_bin);
     end
 
-    if (!known_run || rst_n !== 1'b1 || model_index == 0)
+    // Check each code's start once, while the outputs still show it
+    if (!known_run || rst_n !== 1'b1 || model_index == 0 || !model_fresh)
       return;
+    model_fresh = 1'b0;
     index = model_index - 1;
     expected = known_start(index);
     if (expected < 0)
@@ -170,20 +188,140 @@ module tb_rtc_encoder;
     return value;
   endfunction
 
-  // Release reset at a falling edge and drive one code per cycle
-  task automatic release_and_run(input string name, input int total, input int disable_at,
-                                 input int enable_at, input bit known);
-    @(negedge clk);
-    rst_n = 1'b1;
+  // Power-downs of run 4, around the hops at codes 4, 16, 20, 32, 48, 76 and 80
+  typedef enum {NO_POWER_DOWN, CLOCK_RUNNING, STOPPED_HIGH, STOPPED_LOW} power_down_kind;
+
+  function automatic int running_edges(input int index);
+    case (index)
+      3:       return 3;
+      27:      return 1;
+      47:      return 5;
+      75:      return 2;
+      80:      return 2;
+      default: return 0;
+    endcase
+  endfunction
+
+  function automatic power_down_kind power_down_after(input int index);
+    if (running_edges(index) > 0)
+      return CLOCK_RUNNING;
+    case (index)
+      9, 19, 59, 74: return STOPPED_HIGH;
+      16, 32, 60, 90: return STOPPED_LOW;
+      default: return NO_POWER_DOWN;
+    endcase
+  endfunction
+
+  // Resume the clock between ticks of its generator
+  task automatic resume_clock();
+    #(PERIOD / 4);
+    clock_running = 1'b1;
+  endtask
+
+  // Power down around the code just driven at a falling edge. With the clock running or
+  // stopped high, that code is registered first. Stopped low, the clock halts ahead of
+  // the edge that registers it, so the outputs still show the code before.
+  task automatic power_down(input string name, input power_down_kind kind, input int edges);
+    logic [7:0] held_code;
+    logic       held_rtc_en;
+
+    held_code = code;
+    held_rtc_en = rtc_en;
+    case (kind)
+      CLOCK_RUNNING: begin
+        @(posedge clk);
+        #(PERIOD / 4);
+      end
+      STOPPED_HIGH: begin
+        @(posedge clk);
+        clock_running = 1'b0;
+        #(PERIOD / 4);
+      end
+      STOPPED_LOW: begin
+        clock_running = 1'b0;
+        #(PERIOD / 4);
+      end
+      default: $fatal(1, "power_down: no kind given");
+    endcase
+
+    // Assert PD with a new code on the inputs, which no edge may register
+    check({name, ", before power-down"});
+    pd = 1'b1;
+    code = $random(seed);
+    rtc_en = ~held_rtc_en;
+    #1;
+    check({name, ", power-down asserted"});
+
+    // Let the clock run with PD high, or hold it and check again
+    if (kind == CLOCK_RUNNING) begin
+      repeat (edges) @(posedge clk);
+      #(PERIOD / 4);
+    end else begin
+      #(PERIOD);
+      check({name, ", clock stopped in power-down"});
+    end
+
+    // Release PD between edges and check that the outputs stay clear until the next edge
+    pd = 1'b0;
+    code = held_code;
+    rtc_en = held_rtc_en;
+    #1;
+    check({name, ", power-down released"});
+    if (kind != CLOCK_RUNNING) begin
+      #(PERIOD);
+      check({name, ", clock still stopped"});
+      resume_clock();
+    end
+  endtask
+
+  // Drive one code per cycle from the falling edge on, with the power-downs of a run
+  task automatic drive_codes(input string name, input int total, input int disable_at,
+                             input int enable_at, input bit known, input bit power_downs);
+    power_down_kind kind;
+
     known_run = known;
-    $display("%s: release, %0d codes, rtc_en low for codes %0d to %0d",
-             name, total, disable_at, enable_at - 1);
     for (int index = 0; index < total; index++) begin
       if (index > 0)
         @(negedge clk);
       code = next_code(index);
       rtc_en = !(index >= disable_at && index < enable_at);
+      kind = power_down_after(index);
+      if (power_downs && kind != NO_POWER_DOWN)
+        power_down($sformatf("%s code %0d", name, index), kind, running_edges(index));
     end
+  endtask
+
+  // Release reset at a falling edge and drive one code per cycle
+  task automatic release_and_run(input string name, input int total, input int disable_at,
+                                 input int enable_at, input bit known);
+    @(negedge clk);
+    rst_n = 1'b1;
+    $display("%s: release, %0d codes, rtc_en low for codes %0d to %0d",
+             name, total, disable_at, enable_at - 1);
+    drive_codes(name, total, disable_at, enable_at, known, 1'b0);
+  endtask
+
+  // Reset in power-down and release reset before PD, so that code 0 follows the fall of PD
+  task automatic reset_in_power_down(input string name);
+    @(posedge clk);
+    #(PERIOD / 4);
+    pd = 1'b1;
+    code = $random(seed);
+    #1;
+    check({name, ", power-down asserted"});
+    repeat (2) @(posedge clk);
+    #(PERIOD / 4);
+    rst_n = 1'b0;
+    #1;
+    check({name, ", reset in power-down"});
+    @(negedge clk);
+    rst_n = 1'b1;
+    #1;
+    check({name, ", reset released in power-down"});
+    repeat (3) @(negedge clk);
+    #(PERIOD / 4);
+    pd = 1'b0;
+    $display("%s: reset and release in power-down, failures so far %0d", name, failures);
   endtask
 
   // Assert reset between clock edges and check that it clears at once
@@ -215,13 +353,22 @@ module tb_rtc_encoder;
     reset_mid_cycle("run 2");
     release_and_run("run 3", 40, 0, 40, 1'b0);
 
+    reset_in_power_down("run 4");
+    $display("run 4: PD falls, 100 codes with 13 power-downs, rtc_en low for codes 70 to 79");
+    drive_codes("run 4", 100, 70, 80, 1'b1, 1'b1);
+
     @(negedge clk);
     #1;
-    if (known_checks != 14) begin
+    if (known_checks != 21) begin
       failures++;
-      $display("  %0d known start positions checked, expected 14", known_checks);
+      $display("  %0d known start positions checked, expected 21", known_checks);
     end
-    $display("%0d checks, %0d of them on known start positions", checks, known_checks);
+    if (powered_down_checks != POWERED_DOWN_CHECKS) begin
+      failures++;
+      $display("  %0d checks in power-down, expected %0d", powered_down_checks, POWERED_DOWN_CHECKS);
+    end
+    $display("%0d checks, %0d of them on known start positions, %0d in power-down",
+             checks, known_checks, powered_down_checks);
     $display("failures = %0d", failures);
     $display("unknowns = %0d", unknowns);
     $finish;

@@ -6,6 +6,7 @@ module dac8_model #(
   input  logic       clk,
   input  logic       rst_n,
   input  logic       rtc_en,
+  input  logic       pd,
   input  logic [7:0] code,
   output real        vout [SETS],
   output real        vout_average [SETS],
@@ -26,7 +27,7 @@ module dac8_model #(
 
   // Selection from the encoder's own RTL
   rtc_encoder #(.RING(RING), .BIN_WIDTH(BIN_WIDTH)) encoder (
-    .clk(clk), .rst_n(rst_n), .rtc_en(rtc_en), .code(code), .unary(unary), .bin(bin)
+    .clk(clk), .rst_n(rst_n), .rtc_en(rtc_en), .pd(pd), .code(code), .unary(unary), .bin(bin)
   );
 
   // Every parameter has one value for each set, so that one run of the encoder can serve
@@ -160,7 +161,10 @@ module dac8_model #(
   // areas of the cells that switch at an edge are kept until that cycle ends.
   real switching_area [SETS];
 
-  // Update the drivers at the falling edge
+  // Update the drivers at the falling edge. PD is read there too: because the bias turns
+  // off at once, a cycle that ends with PD high carries no cell current throughout, and
+  // both sides leave that edge from rest at their load voltages. The wake-up transient of
+  // the bias is not modelled.
   logic [CELLS-1:0] data;
   logic [CELLS-1:0] last_data;
   logic [CELLS-1:0] changed;
@@ -191,6 +195,8 @@ module dac8_model #(
     word = bin;
     if ($isunknown(data))
       $fatal(1, "dac8_model: unknown driver data %b at %0t", data, $realtime);
+    if ($isunknown(pd))
+      $fatal(1, "dac8_model: unknown PD at %0t", $realtime);
 
     // Set up the sums at the first edge with every unary cell low, then move those that switch
     if (cycles == 0) begin
@@ -249,21 +255,28 @@ module dac8_model #(
           origin[set][s] = level;
           head[set][s] = level * delay;
         end
+
+        // Rest at the load voltage in power-down
+        if (pd) begin
+          origin[set][s] = load_voltage[set][s];
+          head[set][s] = load_voltage[set][s] * delay;
+        end
       end
 
       // Glitch area less dV_k s_k of each cell that switches now, none at the first edge
+      // or in power-down
       switching_area[set] = 0.0;
       for (int k = 0; k < CELLS; k++)
-        if (cycles > 0 && changed[k]) begin
+        if (cycles > 0 && changed[k] && !pd) begin
           sign = data[k] ? 1.0 : -1.0;
           step = sign * (rise_numerator[set][k][P] / conductance_sum[P] - rise_numerator[set][k][N] / conductance_sum[N]);
           switching_area[set] += (data[k] ? area_on[set][k] : area_off[set][k]) - step * skew[set][k];
         end
 
-      // Average and settled VOUT = V_P - V_N
+      // Average and settled VOUT = V_P - V_N, both 0 in power-down
       if (cycles > 0)
-        vout_average[set] = area / span;
-      vout[set] = target[set][P] - target[set][N];
+        vout_average[set] = pd ? 0.0 : area / span;
+      vout[set] = pd ? 0.0 : target[set][P] - target[set][N];
     end
 
     last_data = data;

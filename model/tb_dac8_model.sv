@@ -12,13 +12,14 @@ module tb_dac8_model #(
   logic       clk = 1'b0;
   logic       rst_n = 1'b0;
   logic       rtc_en = 1'b0;
+  logic       pd = 1'b0;
   logic [7:0] code = '0;
   real        vout [SETS];
   real        vout_average [SETS];
   int         cycles;
 
   dac8_model #(.SETS(SETS)) dut (
-    .clk(clk), .rst_n(rst_n), .rtc_en(rtc_en), .code(code),
+    .clk(clk), .rst_n(rst_n), .rtc_en(rtc_en), .pd(pd), .code(code),
     .vout(vout), .vout_average(vout_average), .cycles(cycles)
   );
 

@@ -7,6 +7,7 @@ module rtc_encoder #(
   input  logic                                 clk,
   input  logic                                 rst_n,
   input  logic                                 rtc_en,
+  input  logic                                 pd,
   input  logic [$clog2(RING)+BIN_WIDTH-1:0]    code,
   output logic [RING-1:0]                      unary,
   output logic [BIN_WIDTH-1:0]                 bin
@@ -29,6 +30,7 @@ module rtc_encoder #(
   logic [POINTER_WIDTH-1:0] count;
   logic [POINTER_WIDTH-1:0] offset;
   logic [RING-1:0]          next_unary;
+  logic                     clear_n;
 
   assign count = code[BIN_WIDTH +: POINTER_WIDTH];
   assign hop_start = lfsr[POINTER_WIDTH-1:0];
@@ -48,22 +50,33 @@ module rtc_encoder #(
     end
   end
 
-  // Register outputs and state
+  // Register state, frozen while powered down
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       lfsr    <= LFSR_SEED;
       phase   <= '0;
       started <= 1'b0;
       start   <= '0;
-      unary   <= '0;
-      bin     <= '0;
-    end else begin
+    end else if (!pd) begin
       lfsr    <= {lfsr[LFSR_WIDTH-2:0], lfsr[0] ^ lfsr[LFSR_WIDTH-1]};
       phase   <= phase + 2'd1;
       started <= 1'b1;
       start   <= next_start;
-      unary   <= next_unary;
-      bin     <= code[BIN_WIDTH-1:0];
+    end
+  end
+
+  // Clear the outputs at once in power-down, with CLK stopped at either level, so that
+  // no DVDD-high output sits at an AVDD gate. PD must change while CLK is stopped or a
+  // setup time ahead of a rising edge, as CODE does.
+  assign clear_n = rst_n & ~pd;
+
+  always_ff @(posedge clk or negedge clear_n) begin
+    if (!clear_n) begin
+      unary <= '0;
+      bin   <= '0;
+    end else begin
+      unary <= next_unary;
+      bin   <= code[BIN_WIDTH-1:0];
     end
   end
 

@@ -3,6 +3,7 @@
 import numpy as np
 
 from dac8 import MeasureError
+from dac8.function import Cycle
 from dac8.measure import crossings, moves_in, value_at
 
 UNARY = 16
@@ -71,3 +72,16 @@ def gate_word(waves, time, kind, count, half):
             raise MeasureError(f"cell {kind}{index}: both switch gates {'high' if high else 'low'} at {time * 1e9:.2f} ns")
         word |= int(high) << index
     return word
+
+
+def sampled_cycle(waves, code, sample, expected, moved):
+    """The whole circuit's cycle of code, read at sample against the expected (unary, binary) words."""
+    half = 0.5 * float(np.median(waves["v(avdd)"]))
+    return Cycle(
+        code=code,
+        vout=value_at(waves.time, waves["v(outp)"] - waves["v(outn)"], sample),
+        unary_seen=gate_word(waves, sample, "u", UNARY, half),
+        unary_expected=expected[0],
+        binary_seen=gate_word(waves, sample, "b", BINARY, half),
+        binary_expected=expected[1],
+        gate_moved=moved)

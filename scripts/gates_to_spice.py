@@ -12,7 +12,7 @@ from pathlib import Path
 TOP = "rtc_encoder"
 KIT_PREFIX = "sky130_fd_sc_hd__"
 POWER_PINS = {"VPWR": "DVDD", "VPB": "DVDD", "VGND": "DVSS", "VNB": "DVSS"}
-PORT_ORDER = ("clk", "rst_n", "rtc_en", "code", "unary", "bin")
+PORT_ORDER = ("clk", "rst_n", "rtc_en", "pd", "code", "unary", "bin")
 
 
 class NetlistError(Exception):

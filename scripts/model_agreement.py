@@ -7,9 +7,11 @@ from model_bench import characterise, environment, figure, main_guard
 from dac8 import MeasureError
 from dac8.agreement import compare
 from dac8.model import compile_model, static_ramp
+from dac8.reference import full_scale_share, run_iref
 from dac8.waves import read_wrdata
 
 STARTS = (0, 8)
+# least span from code 0 to 255 at the nominal IREF, scaled with the run's IREF
 MIN_SPAN = 0.8
 
 
@@ -29,8 +31,9 @@ def main():
 
     inl_errors = {}
     slope_errors = {}
+    min_span = MIN_SPAN * full_scale_share(run_iref())
     for start in STARTS:
-        result = compare(static_ramp(vvp, parameter_file, start, folder), transistor_ramp(folder, start), MIN_SPAN)
+        result = compare(static_ramp(vvp, parameter_file, start, folder), transistor_ramp(folder, start), min_span)
         inl_errors[start] = result.inl_error
         slope_errors[start] = result.slope_error_pct
         print(f"start {start}: slope {result.model_slope * 1e3:.5f} mV per code model, "

@@ -9,6 +9,7 @@ from benchpath import figure
 
 from dac8 import MeasureError
 from dac8.parameters import TOGGLED, cell_label, describe, format_parameters, read_parameters, run_deck
+from dac8.reference import run_iref
 
 __all__ = ["figure", "characterise", "environment", "main_guard"]
 
@@ -34,10 +35,12 @@ def environment():
 
 
 def characterise(folder, header, netlist, vdd, ramp_starts=(), clocked=True):
-    """Run the parameter deck, print every parameter and write the model's parameter file."""
-    cpu = run_deck(folder, header, netlist, vdd, ramp_starts, clocked)
+    """Run the parameter deck at the run's IREF, print every parameter and write the model's parameter file."""
+    iref = run_iref()
+    print(f"IREF {iref * 1e6:.4g} uA", flush=True)
+    cpu = run_deck(folder, header, netlist, vdd, ramp_starts, clocked, iref=iref)
     print(f"ngspice took {cpu:.1f} s of CPU", flush=True)
-    parameters, checks = read_parameters(folder, vdd, clocked)
+    parameters, checks = read_parameters(folder, vdd, clocked, iref=iref)
     for line in describe(parameters):
         print(line)
     if not clocked:

@@ -6,18 +6,16 @@ import sys
 
 import numpy as np
 from benchpath import ROOT, figure, run_folder
-from clocked import WHOLE_CIRCUIT_CORE, gate_moves, gate_word
+from clocked import WHOLE_CIRCUIT_CORE, gate_moves, sampled_cycle
 from make_full_stimulus import MSB_SEQUENCE
 
 from dac8 import MeasureError
-from dac8.function import Cycle, check_cycles
-from dac8.measure import crossings, mean_power, value_at
+from dac8.function import check_cycles
+from dac8.measure import crossings, mean_power
 from dac8.rtc import selections
 from dac8.waves import read_wrdata
 
 SAMPLE_BEFORE = 1e-9
-UNARY = 16
-BINARY = 4
 
 
 def read_codes():
@@ -53,7 +51,6 @@ def main():
     clock_half = 0.5 * float(np.median(waves["v(dvdd_src)"]))
     rises = crossings(time, clock, clock_half, "rise")
     falls = crossings(time, clock, clock_half, "fall")
-    half = 0.5 * float(np.median(waves["v(avdd)"]))
 
     # reference selection of every registered code
     code_rows = [row for row in rows if row[1] != "reset"]
@@ -75,16 +72,8 @@ def main():
         if len(updates) < 2:
             raise MeasureError(f"the record ends before the cycle of {rise_nominal * 1e9:.1f} ns is sampled")
         sample = updates[1] - SAMPLE_BEFORE
-        unary_expected, binary_expected = expected.get(rise_nominal, (0, 0))
         moved = any(rise < move <= updates[1] for move in moves)
-        cycles.append(Cycle(
-            code=code,
-            vout=value_at(time, waves["v(outp)"] - waves["v(outn)"], sample),
-            unary_seen=gate_word(waves, sample, "u", UNARY, half),
-            unary_expected=unary_expected,
-            binary_seen=gate_word(waves, sample, "b", BINARY, half),
-            binary_expected=binary_expected,
-            gate_moved=moved))
+        cycles.append(sampled_cycle(waves, code, sample, expected.get(rise_nominal, (0, 0)), moved))
         print(f"{index:>5} code {code:3d}: vout {cycles[-1].vout:+.4f} V, unary {cycles[-1].unary_seen:04x}, "
               f"binary {cycles[-1].binary_seen:x}")
 

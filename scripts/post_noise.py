@@ -10,10 +10,10 @@ from benchpath import figure, run_folder
 from dac8 import MeasureError
 from dac8.noise import (BOLTZMANN, KELVIN, density_at, device_densities, group_power, integrated, read_density,
                         read_raw_point, thermal_density)
+from dac8.reference import lsb_current, run_iref
 from dac8.waves import read_wrdata
 
 CODE = 128
-LSB_AMPS = 62.75e-6 / 16
 LOAD_CHECK_AMPS = 0.5e-3
 SPOT_HZ = 1e6
 BAND_HZ = (1e3, 25e6)
@@ -73,9 +73,10 @@ def main():
 
     # check the code at the operating point
     vout = float(op["v(outp)"][0] - op["v(outn)"][0])
-    ideal = side * LSB_AMPS * (2 * CODE - 271)
+    lsb_amps = lsb_current(run_iref())
+    ideal = side * lsb_amps * (2 * CODE - 271)
     print(f"VOUT {vout * 1e3:.2f} mV at code {CODE}, {ideal * 1e3:.2f} mV from the loads", flush=True)
-    if abs(vout - ideal) > side * LSB_AMPS:
+    if abs(vout - ideal) > side * lsb_amps:
         raise MeasureError(f"VOUT {vout * 1e3:.2f} mV is over half a code from {ideal * 1e3:.2f} mV")
 
     # check that the VCN diode makes positive noise near thermal

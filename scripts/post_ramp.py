@@ -9,10 +9,17 @@ from benchpath import figure, run_folder
 from dac8 import MeasureError
 from dac8.measure import endpoint_inl_dnl, worst_over
 from dac8.ramp import compose_levels
+from dac8.reference import full_scale_share, run_iref
 from dac8.waves import read_wrdata
 
+# least span from code 0 to 255 at the nominal IREF, scaled with the run's IREF
 MIN_SPAN = 0.8
 STARTS = range(16)
+
+
+def least_span():
+    """Least span from code 0 to 255 at the run's IREF."""
+    return MIN_SPAN * full_scale_share(run_iref())
 
 
 def levels(path, codes, swept="codes"):
@@ -35,9 +42,10 @@ def main():
     inl = {}
     dnl = {}
     span = {}
+    min_span = least_span()
 
     for start, vout in composed_ramps(run_folder()).items():
-        linearity = endpoint_inl_dnl(vout, MIN_SPAN)
+        linearity = endpoint_inl_dnl(vout, min_span)
         inl[start] = linearity.inl_worst
         dnl[start] = linearity.dnl_worst
         span[start] = vout[-1] - vout[0]

@@ -5,7 +5,7 @@ import sys
 
 import numpy as np
 from benchpath import figure, run_folder
-from post_ramp import MIN_SPAN, STARTS, levels
+from post_ramp import STARTS, least_span, levels
 
 from dac8 import MeasureError
 from dac8.measure import endpoint_inl_dnl, worst_over
@@ -22,12 +22,13 @@ def main():
     composed_inl = {}
     composed_dnl = {}
     error = {}
+    min_span = least_span()
 
     for start in STARTS:
         vout = measured[start]
         composed = compose_levels(vout[::16], binary)
-        linearity = endpoint_inl_dnl(vout, MIN_SPAN)
-        composed_linearity = endpoint_inl_dnl(composed, MIN_SPAN)
+        linearity = endpoint_inl_dnl(vout, min_span)
+        composed_linearity = endpoint_inl_dnl(composed, min_span)
         inl[start] = linearity.inl_worst
         dnl[start] = linearity.dnl_worst
         composed_inl[start] = composed_linearity.inl_worst

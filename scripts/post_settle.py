@@ -5,7 +5,7 @@ import sys
 
 from benchpath import figure, run_folder
 from clocked import HOLD_MARGIN_MIN, clock_edges, gate_moves, hold_margin
-from post_ramp import MIN_SPAN
+from post_ramp import least_span
 
 from dac8 import MeasureError
 from dac8.measure import full_scale_settling
@@ -24,7 +24,7 @@ def step_settling(waves):
         raise MeasureError(f"{len(falls)} falling CLK edges, at least {max(STEP_UPDATES) + 2} are needed")
     there, back = ((falls[update], falls[update + 1]) for update in STEP_UPDATES)
     vout = waves["v(outp)"] - waves["v(outn)"]
-    return full_scale_settling(waves.time, vout, there, back, FINAL_WINDOW, CODES, MIN_SPAN)
+    return full_scale_settling(waves.time, vout, there, back, FINAL_WINDOW, CODES, least_span())
 
 
 def main():

@@ -4,7 +4,7 @@ set period 20.0
 create_clock -name clk -period $period [get_ports clk]
 set_clock_transition 0.15 [get_clocks clk]
 
-set data_inputs [get_ports {code[*] rtc_en rst_n}]
+set data_inputs [get_ports {code[*] rtc_en rst_n pd}]
 set data_outputs [get_ports {unary[*] bin[*]}]
 
 # Drive and load as in the benches
@@ -20,11 +20,12 @@ set_input_delay -clock clk -max 14.0 $data_inputs
 
 # The drivers' latches are closed once CK has risen and CKB has fallen through half
 # of AVDD. logic/flow/latch_closing.py measured that on dac8_core with the drawn
-# switching row extracted, at ss, AVDD 1.62 V, with CLK from a kit clkbuf_4 on DVDD:
-# 0.379 ns after CLK at -20 C and 0.359 ns at 85 C (DVDD 1.62 V). The latch itself
-# holds data that moves from 0.1 ns before CLK on, so the clock phases set the
-# closing. The outputs must hold 0.2 ns beyond the latest closing.
-set latch_closed 0.38
+# switching row extracted and CLK through the power-down clock gate, at ss,
+# AVDD 1.62 V, with CLK from a kit clkbuf_4 on DVDD: 0.504 ns after CLK at -20 C and
+# 0.483 ns at 85 C (DVDD 1.62 V). The latch itself holds data that moves from
+# 0.05 ns before CLK on, so the clock phases set the closing. The outputs must hold
+# 0.2 ns beyond the latest closing.
+set latch_closed 0.51
 set output_hold [expr {$latch_closed + 0.2}]
 set_output_delay -clock clk -min [expr {-$output_hold}] $data_outputs
 

@@ -55,7 +55,7 @@ def write_deck(folder, process, passives, avdd, dvdd, temp, delays, row=None):
     row_files = [Path(row).resolve()] if row else [ROOT / "circuits" / f"{cell}.spice" for cell in (
         "switch_pair", "latch_driver", "clock_buffer", "switch_row")]
     lines += [f".include {ROOT / 'circuits' / f'{cell}.spice'}" for cell in (
-        "unary_array", "binary_sources", "bias", "output_load", "dac8_core")]
+        "unary_array", "binary_sources", "bias", "output_load", "power_down", "dac8_core")]
     lines += [f".include {path}" for path in row_files]
     lines += [
         f"VAVDD avdd 0 {avdd}",
@@ -76,7 +76,7 @@ def write_deck(folder, process, passives, avdd, dvdd, temp, delays, row=None):
         lines.append(f"V{name} {name}_src 0 PWL(0 0 {up:.4e} 0 {up + 50e-12:.4e} {dvdd} "
                      f"{down:.4e} {dvdd} {down + 50e-12:.4e} 0)")
         lines.append(f"XB{name} {name}_src 0 0 dvdd dvdd {name} sky130_fd_sc_hd__buf_2")
-    lines.append("XDUT " + " ".join(INPUTS) + " clk iref outp outn avdd 0 dac8_core")
+    lines.append("XDUT " + " ".join(INPUTS) + " clk 0 iref outp outn avdd 0 dvdd dac8_core")
     lines += ["RLP outp avdd 500", "RLN outn avdd 500"]
 
     saved = " ".join(f"v({node})" for node in ["clk", "xdut.xrow.ck", "xdut.xrow.ckb", *INPUTS, *GATES])

@@ -402,3 +402,43 @@ def spread(values):
     earliest = min(checked, key=checked.get)
     latest = max(checked, key=checked.get)
     return checked[latest] - checked[earliest], earliest, latest
+
+
+class Wake(NamedTuple):
+    time: float
+    final: float
+    lsb: float
+
+
+def wake_time(t, y, release, final_from, codes, band_lsb=0.5, drift_lsb=0.1):
+    """Time from release until y last leaves band_lsb of its final value.
+
+    The final value is the mean of y from final_from to the end of the record,
+    and y must stay within drift_lsb of it there. One LSB is the final value's
+    magnitude over codes, the LSBs that the held code sits from mid-scale.
+    """
+    t, y = _record(t, y)
+    release = _inside(t, release, "release")
+    final_from = _inside(t, final_from, "final_from")
+    codes = _number(codes, "codes")
+    if codes <= 0:
+        raise MeasureError(f"codes is {codes:.6g}, it must be positive")
+    if final_from <= release:
+        raise MeasureError(f"the final window starts at {final_from:.9g}, not after the release at {release:.9g}")
+
+    final = settled_value(t, y, final_from, t[-1])
+    lsb = abs(final) / codes
+    if lsb == 0:
+        raise MeasureError("the final value is 0, so it gives no LSB")
+    _, tail = window_samples(t, y, final_from, t[-1])
+    drift = float(np.max(np.abs(tail - final)))
+    if drift > drift_lsb * lsb:
+        raise MeasureError(
+            f"y moves {drift / lsb:.3f} LSB about its final value after {final_from:.9g}, "
+            f"more than {drift_lsb} LSB, so it has not settled")
+    return Wake(settling_time(t, y, release, final, band_lsb * lsb), final, lsb)
+
+
+def supply_current(t, i, start, stop):
+    """Mean current that a source delivers over [start, stop], from its ngspice branch current."""
+    return -settled_value(t, i, start, stop)

@@ -11,6 +11,7 @@ import numpy as np
 
 from . import MeasureError
 from .measure import crossings, trapezoid, window_samples
+from .reference import NOMINAL_IREF, VARIABLE, lsb_current
 from .waves import read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent.parent
@@ -58,9 +59,8 @@ TRANSIENT_RELTOL = float(os.environ.get("SIGNOFF_TRAN_RELTOL", "1e-4"))
 TRANSIENT_MAX_STEP = float(os.environ.get("SIGNOFF_TRAN_MAX_STEP", "0.2e-9"))
 SETTLED_WINDOW = 1e-9
 
-# A cell must move at least this share of one LSB from one side to the other
+# A cell must move at least this share of one LSB, at the run's IREF, from one side to the other
 MIN_STEER = 0.5
-LSB_CURRENT = 62.75e-6 / 16
 
 # A step in the transient must lie within this share of the one that the cell's held
 # current gives, so that a cell toggled out of turn fails
@@ -172,15 +172,19 @@ def configurations():
     return result
 
 
-def _deck_start(title, header, netlist, clock_load):
+def _deck_start(title, header, netlist, clock_load, iref):
     lines = [
         title,
         f".include {header}",
         f".include {netlist}",
         ".include kit_cells.spice",
         f".include {CORE}",
-        f".include {FIXTURE}",
     ]
+    # Define iref once: the header holds it where the run sets it, because ngspice can
+    # lose the parameter after one that is defined twice
+    if VARIABLE not in os.environ:
+        lines.append(f".param iref={iref:.12g}")
+    lines.append(f".include {FIXTURE}")
     if clock_load:
         lines += [
             f".include {CLOCK_LOAD}",
@@ -198,7 +202,7 @@ def _deck_start(title, header, netlist, clock_load):
     ]
 
 
-def write_deck(folder, header, netlist, vdd, ramp_starts=(), clocked=True):
+def write_deck(folder, header, netlist, vdd, ramp_starts=(), clocked=True, iref=NOMINAL_IREF):
     """Write the parameter deck, and the transistor ramps at ramp_starts, into folder.
 
     Without the clocked transient the deck measures the static parameters and the
@@ -206,7 +210,7 @@ def write_deck(folder, header, netlist, vdd, ramp_starts=(), clocked=True):
     """
     folder = Path(folder)
     hold = vdd - HOLD_DROP
-    lines = _deck_start("dac8 model parameters", header, netlist, clock_load=False)
+    lines = _deck_start("dac8 model parameters", header, netlist, clock_load=False, iref=iref)
     lines += [
         "",
         "* held outputs",
@@ -265,9 +269,9 @@ def write_deck(folder, header, netlist, vdd, ramp_starts=(), clocked=True):
     return deck
 
 
-def write_loaded_deck(folder, header, netlist):
+def write_loaded_deck(folder, header, netlist, iref=NOMINAL_IREF):
     """Write the clocked transient of unary cell 8 with the whole circuit's loads on CLK."""
-    lines = _deck_start("dac8 model latency with the whole circuit's clock load", header, netlist, clock_load=True)
+    lines = _deck_start("dac8 model latency with the whole circuit's clock load", header, netlist, clock_load=True, iref=iref)
     lines += [
         "",
         "* unary cell 8 on and off, open outputs",
@@ -299,7 +303,7 @@ def _ngspice(folder, deck):
             raise MeasureError(f"ngspice: {line.strip()} (see {log})")
 
 
-def run_deck(folder, header, netlist, vdd, ramp_starts=(), clocked=True, library=None):
+def run_deck(folder, header, netlist, vdd, ramp_starts=(), clocked=True, library=None, iref=NOMINAL_IREF):
     """Write and run the parameter decks in folder; return ngspice's CPU time in seconds."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -316,9 +320,9 @@ def run_deck(folder, header, netlist, vdd, ramp_starts=(), clocked=True, library
             stale.unlink()
     (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
     before = os.times()
-    _ngspice(folder, write_deck(folder, header, netlist, vdd, ramp_starts, clocked))
+    _ngspice(folder, write_deck(folder, header, netlist, vdd, ramp_starts, clocked, iref))
     if clocked:
-        _ngspice(folder, write_loaded_deck(folder, header, netlist))
+        _ngspice(folder, write_loaded_deck(folder, header, netlist, iref))
     after = os.times()
     return (after.children_user - before.children_user) + (after.children_system - before.children_system)
 
@@ -332,7 +336,7 @@ def _hold_currents(folder, name, hold):
     return np.array([waves["i(vholdp)"], waves["i(vholdn)"]])
 
 
-def cell_parameters(held, steps):
+def cell_parameters(held, steps, iref=NOMINAL_IREF):
     """Polarity, current and conductance of each cell on each side from the held configurations.
 
     held[name] is the hold current injected into each side at the hold voltage and at
@@ -349,7 +353,7 @@ def cell_parameters(held, steps):
         # the side whose current rises when the cell goes high is its high side
         joined = int(np.argmax(rise[:, 0]))
         left = 1 - joined
-        least = MIN_STEER * LSB_CURRENT
+        least = MIN_STEER * lsb_current(iref)
         if not (rise[joined, 0] > least and rise[left, 0] < -least
                 and fall[joined, 0] < -least and fall[left, 0] > least):
             raise MeasureError(
@@ -520,7 +524,7 @@ def per_cell(unloaded, loaded):
     return loaded.latency, skew, area_on, area_off
 
 
-def read_parameters(folder, vdd, clocked=True):
+def read_parameters(folder, vdd, clocked=True, iref=NOMINAL_IREF):
     """Every model parameter from a run of the parameter deck in folder.
 
     A deck run without its clocked transient leaves the latency, skews and glitch areas
@@ -529,7 +533,7 @@ def read_parameters(folder, vdd, clocked=True):
     folder = Path(folder)
     hold = vdd - HOLD_DROP
     held = {name: _hold_currents(folder, name, hold) for name, _ in configurations()}
-    high_side, current, conductance = cell_parameters(held, STEPS)
+    high_side, current, conductance = cell_parameters(held, STEPS, iref)
     load_voltage, load_conductance = load_parameters(held, high_side, current, conductance, hold, STEPS)
 
     # check superposition on the configurations left out

@@ -15,7 +15,7 @@ Current-Steering Digital-to-Analog Converter, section 2). The four LSBs drive
 binary cells of 1, 2, 4 and 8 LSB.
 
 ```
- CODE[7:0] RTC_EN RST_N                       AVDD          AVDD
+ CODE[7:0] RTC_EN RST_N PD                    AVDD          AVDD
      |                                         |             |
  +---v------------+ UNARY[15:0]  +---------+  RL 500       RL 500
  | rtc_encoder    |------------->| latch   |   |             |
@@ -23,9 +23,9 @@ binary cells of 1, 2, 4 and 8 LSB.
  |  LFSR 1+x+x^15)|------------->| x20     |   |  1 pF       |  1 pF
  +---^------------+              +----^----+ +-+-------------+-+
      |                                |      | 16 unary + 4 binary |
- CLK +---------------------> clock_buffer    | cascoded NMOS cells |
-                                             +----------^----------+
- IREF ---------------------------> bias (VBN, VCN) -----+
+ CLK, PD -----> power_down --> clock_buffer | cascoded NMOS cells |
+                    |                        +----------^----------+
+ IREF --------------+------------> bias (VBN, VCN) -----+
 ```
 
 ## Results
@@ -375,6 +375,10 @@ project's `shared` folder beside it, or the lock check fails.
 | `make crossings` | every bench at the five crossings below | about 90 minutes of CPU |
 | `make psrr-transient` | the clocked ripple transient at every corner, four runs side by side | 23 to 27 minutes of CPU a run, about 85 minutes on 4 cores |
 | `make ramp-full` | all 4096 codes at tt, schematic array, two mismatch samples | 11 to 14 minutes of CPU a run |
+| `make standby-crossing` | the standby bench at ff, 85 C, AVDD 1.98 V, DVDD 1.62 V | under a minute |
+| `make pd-corners` | `pd_full` at ss_cold and ff_hot | about 9 minutes of CPU a run, two side by side |
+| `make iref-low` | `ramp`, `settle`, `glitch`, `psrr` and the model's `sfdr` at IREF 15.7 uA at every corner, with their table | IREF_LOW_TIME |
+| `make band` | the model's SFDR and THD over the bioimpedance band at every corner, two mismatch samples, and its plot | about 20 minutes on 2 cores |
 
 ## Pins
 
@@ -386,7 +390,8 @@ project's `shared` folder beside it, or the lock check fails.
 | RST_N | input | DVDD | encoder reset, asserted low, released synchronously to CLK |
 | CODE[7:0] | input | DVDD | offset-binary code, sampled at the rising edge of CLK |
 | RTC_EN | input | DVDD | 1 randomizes the start position, 0 holds it (plain thermometer coding) |
-| IREF | input | 0.77 to 0.84 V | reference current of 62.75 uA sunk by the DAC from AVDD, from a source of at least 10 Mohm at 1 MHz |
+| PD | input | DVDD | 1 powers the analog core down: no cell current, OUTP and OUTN at AVDD, the encoder's state kept |
+| IREF | input | 0.6 to 0.84 V | reference current of 15.7 to 62.75 uA (62.75 uA for 1 mA full scale) sunk by the DAC from AVDD, from a source of at least 10 Mohm at 1 MHz |
 | OUTP, OUTN | output | AVDD - 0.63 V to AVDD | VOUT = V(OUTP) - V(OUTN) = 500 ohm x 3.922 uA x (2 CODE - 271) |
 
 CODE, RTC_EN and RST_N have a hold time of zero and a setup time of 6 ns at
@@ -420,7 +425,8 @@ reason for each size is given beside the device.
 | latch_driver | `circuits/latch_driver.spice` | transmission-gate latch, open while CLK is low, with clocked keepers and an output stage that crosses high |
 | clock_buffer | `circuits/clock_buffer.spice` | CLK to the drivers' two clock phases on AVDD |
 | switch_row | `circuits/switch_row.spice`, drawn by `layout/switch_row.py` | the 20 latch drivers and switch pairs with the clock buffer, and a dummy gate on each binary switch gate so that every driver sees a unary cell's load |
-| bias | `circuits/bias.spice` | replica of one unary source and its cascode at IREF, a thick-oxide VCN diode near its zero-temperature-coefficient density, MIM decoupling |
+| bias | `circuits/bias.spice` | replica of one unary source and its cascode at IREF, a thick-oxide VCN diode near its zero-temperature-coefficient density, MIM decoupling, the power-down switches on VBN and VCN and the release kick into both |
+| power_down | `circuits/power_down.spice` | PD's level shifter onto AVDD, the clock gate in front of the row, the release pulse, and the row's switched supply (a high-threshold PMOS header with its decoupling) |
 | output_load | `circuits/output_load.spice` | two res_high_po 5.73 x 16.37 um in parallel on each side |
 | dac8_core | `circuits/dac8_core.spice` | the bias, both source blocks, the row and the loads, with estimated capacitance of the wires that are not drawn: node A from each source to the row, the encoder's outputs, and the outputs from the row to the loads |
 | rtc_encoder | `rtl/rtc_encoder.sv` | SystemVerilog, placed and routed on sky130_fd_sc_hd by the OpenROAD flow (`make encoder`) |
@@ -456,13 +462,47 @@ cascodes out of saturation when slow and hot.
 No block has a feedback amplifier or a self-biased loop. The bias is a
 chain of mirrors driven by IREF, which comes from the chip's bias generator,
 so it has no second operating point to start from and no loop whose phase
-margin could be shown. The driver latches regenerate only while CLK is high,
-as digital storage.
+margin could be shown. Its one start-up is the wake from power-down, below.
+The driver latches regenerate only while CLK is high, as digital storage.
+
+### Power-down
+
+PD high powers the analog core down for the duty-cycled sweeps of a
+wearable. PD enters the core through a cross-coupled level shifter onto AVDD
+whose input NMOS pass a low PD and turn off at a high one, so no DVDD-level
+signal reaches a PMOS gate on AVDD. A PMOS with its gate on DVDD pulls the
+shifted PD high while DVDD is off, so the core powers down whichever supply
+rises first. In power-down the bias pulls VBN and VCN to AVSS, a current
+still flowing into IREF is sunk to AVSS, every cell's current stops and both
+outputs rest at AVDD through their loads. The encoder clears UNARY and BIN
+at once and freezes its LFSR and start position, so the code after the
+power-down continues the sequence. A NAND on AVDD gates CLK into the row,
+whose latches then stay open onto the cleared outputs, and CLK may stop at
+either level.
+
+The row's twenty drivers and clock buffer keep one PMOS of W 2 and one of
+W 8 off whatever the data, and at ff, 85 C a thin-oxide PMOS of L 0.15 leaks
+about 45 nA per um, so the row alone would draw 3 uA. The row's supply is
+therefore switched by a header of high-threshold PMOS (W 400 L 0.15, about
+6 pA per um at ff, 85 C, 1.6 ohm at ss_cold) with 3.4 pF on the row's rail,
+and held at AVSS in power-down. The header costs 0.4 pV s of glitch at tt
+(design note "Switching row leaking 3 uA in power-down").
+
+On release VBN must charge about 15.5 pF and VCN 3.5 pF, and the start is
+circular, because the replica's cascode gate is VCN and VCN's mirror is
+driven from VBN. A release pulse of about 100 ns, timed by a weak PMOS
+charging a gate capacitor, turns on a PMOS into VCN and one into VBN as PD
+falls. The replica runs at once and pulls VBN back to its value after the
+pulse. The datasheet gives the standby current and the wake-up time at
+every corner, at IREF of 62.75 and 15.7 uA.
+
+PD must change while CLK is stopped or a setup time ahead of a rising edge,
+like CODE. After PD falls, CLK may run once the wake-up time has passed.
 
 The encoder registers its 20 outputs at each rising edge of CLK. It is placed
 and routed by the stock OpenROAD flow (see "Encoder flow" below), and the
 benches simulate the routed netlist with its clock tree, hold buffers and
-wire capacitance. The drivers' latches close 0.38 ns after CLK rises at the
+wire capacitance. The drivers' latches close 0.50 ns after CLK rises at the
 slow AVDD, and the flow keeps every output from changing until 0.2 ns after
 that.
 
@@ -712,18 +752,26 @@ from the one that the transistor benches simulate.
 | Constraint | Value |
 |---|---|
 | Clock | 20 ns at CLK, with a 5% early and late derate on cells and nets |
-| Input delay of CODE, RTC_EN and RST_N | at least 0 ns and at most 14 ns after CLK rises |
-| Output delay of UNARY and BIN | no change before 0.58 ns after CLK rises, settled 1 ns before CLK falls |
+| Input delay of CODE, RTC_EN, RST_N and PD | at least 0 ns and at most 14 ns after CLK rises |
+| Output delay of UNARY and BIN | no change before 0.71 ns after CLK rises, settled 1 ns before CLK falls |
 | Drive and load | dfxtp_1 on the data inputs, clkbuf_4 on CLK, 30 fF on each output |
 
 The minimum output delay is the latest closing of the drivers' latches plus
-0.2 ns. The latches close 0.38 ns after CLK, measured on `dac8_core` with the
-drawn switching row extracted, at ss, AVDD 1.62 V and -20 C, by
-`logic/flow/latch_closing.py` as the time by which CK has risen and CKB has
-fallen through half of AVDD (`make latch-closing`, 0.379 ns at -20 C and
-0.359 ns at 85 C). With the row's schematic and an estimate of 60 fF on each
-clock phase the same run read 0.26 ns. The row's extraction holds 86 and
+0.2 ns. The latches close 0.51 ns after CLK, measured on `dac8_core` with the
+drawn switching row extracted and CLK through the power-down clock gate, at
+ss, AVDD 1.62 V and -20 C, by `logic/flow/latch_closing.py` as the time by
+which CK has risen and CKB has fallen through half of AVDD (`make
+latch-closing`, 0.504 ns at -20 C and 0.483 ns at 85 C). Without the clock
+gate the same run read 0.379 ns, and with the row's schematic and an estimate
+of 60 fF on each clock phase 0.26 ns. The row's extraction holds 86 and
 95 fF on the two phases, 34 fF of it between them, and its drivers' drawn junctions.
+
+PD clears the output flip-flops through their asynchronous reset, as RST_N
+does, and the flow times its recovery and removal at both corners. OpenSTA
+does not time the path from PD through the clear to the outputs, so a PD that
+rises just after a rising edge can clear an output before the latches close.
+That only happens while the bias turns off, so no cell current is steered
+wrongly.
 
 `scripts/gates_to_spice.py` converts the final netlist into the subcircuit
 `rtc_encoder`, with the extracted capacitance of each net lumped to DVSS.
@@ -754,10 +802,14 @@ tests in `tests/`.
 | `binary` | the drawn binary sources with the same circuit around them: the 16 binary words and each unary cell alone, 32 DC points; the worst DNL of the steps between words and of the carry from word 15 into each unary cell, in LSB of the mean unary cell over 16 |
 | `headroom` | operating points at codes 0, 128 and 255: each cascode's and source's vds less its vdsat, node A, VCN and the lowest output (`benches/crossings.toml`, schematic array) |
 | `psrr_tran` | the whole circuit with its encoder running, 50 mV of 1 MHz ripple on AVDD or DVDD, codes 128 and 255 held, the 1 MHz component of VOUT by a DFT over whole periods (`make psrr-transient`, every corner) |
-| `logic` | the encoder's self-checking testbench in Icarus, with an X check of every output from reset on |
+| `standby` | dac8 with its encoder, PD high, RST_N pulsed low first, code 255 and RTC_EN held, CLK stopped high and then low, IREF off; the mean AVDD and DVDD current over 100 ns at each clock level, worse level, with the bench's IREF resistor printed apart. Gear integration, because the trapezoidal rule rang in the supply currents at the long steps of a static circuit. |
+| `wake` | the core with code 255 on its data pins, CLK stopped low, PD released at 100 ns with IREF on throughout; the time from PD falling until VOUT last lies more than half an LSB from its final value, the mean of the last microsecond, which must hold within 0.1 LSB. The row `wake` runs it at IREF of 62.75 and 15.7 uA. |
+| `pd_full` | dac8 with its encoder through a power-down: reset, six codes, CLK stopped, PD high for 200 ns, 1 us of wake-up with CLK still stopped, then eight codes, inputs from flip-flops clocked at the CLK pin (stimulus from `scripts/make_pd_stimulus.py`); every cycle checked as in `full`, except the one that the power-down cuts short |
+| `logic` | the encoder's self-checking testbench in Icarus, with an X check of every output from reset on, and power-downs with CLK running and stopped at either level, reset asserted and released while powered down |
 | `flow` | the encoder through the OpenROAD flow, its violations and slacks (see "Encoder flow") |
 | `sfdr`, `spurs`, `agreement` | the behavioural model with parameters measured on the core (see "Behavioural model") |
 | `dynamic` | a 128-cycle coherent sine through the whole circuit at tt against the model on the same codes (`make dynamic-agreement`, configuration `benches/dynamic.toml`, see "Behavioural model") |
+| `band` | the model's SFDR to Nyquist and THD of harmonics 2 to 10 for tones near 1 kHz, 10 kHz, 100 kHz and 1 MHz in 2^18-point records, RTC on and off (`make band`, configuration `benches/band.toml`, see the datasheet) |
 
 ## Status
 

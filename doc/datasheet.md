@@ -24,7 +24,8 @@ is open while CLK is low. The encoder is synthesised logic on DVDD.
 | RST_N | input | DVDD | encoder reset, asserted low, released synchronously to CLK |
 | CODE[7:0] | input | DVDD | offset-binary code, sampled at the rising edge of CLK |
 | RTC_EN | input | DVDD | 1 randomizes the start position, 0 holds it (plain thermometer coding) |
-| IREF | input | 0.77 to 0.84 V | reference current of 62.75 uA sunk by the DAC from AVDD, from a source of at least 10 Mohm at 1 MHz |
+| PD | input | DVDD | 1 powers the analog core down: no cell current, OUTP and OUTN at AVDD, the encoder's state kept |
+| IREF | input | 0.6 to 0.84 V | reference current of 15.7 to 62.75 uA sunk by the DAC from AVDD, from a source of at least 10 Mohm at 1 MHz |
 | OUTP, OUTN | output | AVDD - 0.63 V to AVDD | differential output, see the transfer function below |
 
 ## Operating conditions
@@ -33,7 +34,7 @@ is open while CLK is low. The encoder is synthesised logic on DVDD.
 |---|---|
 | AVDD and DVDD | 1.62 to 1.98 V each, in any combination |
 | Temperature | -20 to 85 C |
-| IREF | 62.75 uA (16 LSB) from the chip's bias generator, with a source resistance of at least 10 Mohm at 1 MHz |
+| IREF | 15.7 to 62.75 uA from the chip's bias generator (62.75 uA for 1 mA full scale), with a source resistance of at least 10 Mohm at 1 MHz |
 | CLK | 50 MHz, 50% duty cycle |
 | Load on each output | 1 pF |
 
@@ -72,6 +73,11 @@ follows the process and temperature of the kit's poly, so the span moves with
 it (1.00 V at tt, 1.11 V at ss_cold and 0.88 V at ff_hot in the `ramp` runs).
 Each output stays between AVDD - 0.63 V and AVDD at every corner and crossing.
 
+Full scale follows IREF, which is 1/17 of the total output current, so IREF
+of 15.7 to 62.75 uA gives 0.25 to 1 mA full scale (0.25 to 1 Vpp
+differential) without trim. "Full scale set by IREF" below gives the rows at
+the low end.
+
 An asserted cell steers its current into the load of OUTN. Reset clears every
 selection, so all current goes to OUTP and VOUT reads as at code 0.
 
@@ -92,6 +98,13 @@ encoder as soon as it is asserted and must be released synchronously to CLK.
 | Settling of a full-scale step to 0.5 LSB, from the falling CLK edge (`settle.settle_ns`) | 3.35 to 5.34 ns | ff_hot to ss_cold; at most 10.45 ns at the crossings, where the clock's feedthrough at the next rising edge leaves the band |
 | Drivers' hold margin at the rising edge (`settle.hold_margin_ns`) | 0.594 to 1.058 ns | at least 0.505 ns at the crossings, 0.2 ns required, with the routed encoder |
 | Falling CLK edge to the last switch gate crossing (`skew.delay_ns`) | 0.35 to 0.78 ns | ff_hot to ss_cold, all twenty cells within 8.2 ps of each other |
+
+PD must change while CLK is stopped or at least the setup time ahead of a
+rising edge, like CODE. While PD is high the encoder ignores CLK, keeps its
+LFSR and start position, and holds UNARY and BIN at 0, so code n is the n-th
+code registered with PD low after RST_N is released. After PD falls, keep CLK
+stopped, or ignore the output, for the wake-up time given under
+"Power-down".
 
 With RTC_EN high, the start cell of the run is 0 for the first four codes after
 reset and then changes every fourth code to the four low bits of the LFSR
@@ -227,16 +240,90 @@ plus and minus 2 mV, leaves the band of half an LSB, so `settle.settle_ns`
 reads 10.2 to 10.5 ns there. Up to that edge the step settles in 3.4 to
 3.7 ns.
 
+## Full scale set by IREF
+
+IREF sets full scale from 0.25 mA (IREF 15.7 uA) to 1 mA (62.75 uA). At
+15.7 uA each unit source runs at about 1 uA, near weak inversion. `make
+iref-low` runs the sign-off's `ramp`, `settle`, `glitch` and `psrr` benches
+and the model's `sfdr` at IREF 15.7 uA at every corner, with the same
+mismatch samples as the sign-off (`benches/iref.toml`). Every LSB below is
+the LSB at that IREF, a quarter of the nominal one. The figures are from one
+run of `make iref-low` on the extracted source blocks and row with the
+power-down control in the core, about 40 minutes on two cores. The
+figures at 62.75 uA are under "Performance".
+
+| Row | Figure | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| dnl | `ramp.dnl_lsb`, 5 samples | at most 0.5 | 0.110 to 0.302 | 0.123 to 0.334 | 0.098 to 0.269 |
+| inl | `ramp.inl_lsb`, 5 samples | at most 1 | 0.244 to 0.411 | 0.269 to 0.452 | 0.218 to 0.368 |
+| settling | `settle.settle_ns` | at most 15 | 10.65 | 10.56 | 10.58 |
+| glitch | `glitch.impulse_pvs` | at most 15 | 0.48 | 0.78 | 0.36 |
+| psrr_avdd_mid | `psrr.avdd_mid_db`, 3 samples | at least 40 | 68.8 to 69.1 | 67.8 to 68.3 | 69.5 to 69.8 |
+| psrr_avdd_full | `psrr.avdd_full_db`, 3 samples | at least 40 | 49.9 | 49.0 | 50.4 to 50.5 |
+| psrr_dvdd_mid | `psrr.dvdd_mid_db`, 3 samples | at least 40 | 148 | 148 | 149 |
+| psrr_dvdd_full | `psrr.dvdd_full_db`, 3 samples | at least 40 | 136 | 135 | 135 |
+| sfdr | `sfdr.sfdr_dbc`, model, 3 samples | at least 56 | 59.8 to 69.6 | 60.6 to 69.2 | 59.8 to 69.7 |
+| sfdr_stretch | `sfdr.sfdr_dbc`, model, 3 samples | at least 62, stretch | missed, 59.8 | missed, 60.6 | missed, 59.8 |
+| | `settle.hold_margin_ns` | at least 0.2 | 0.644 | 0.787 | 0.457 |
+| | `glitch.latency_ns` | | 0.717 | 1.109 | 0.491 |
+| | `ramp.span_v` | | 0.251 to 0.252 | 0.279 to 0.280 | 0.222 to 0.223 |
+
+Every row of the specification holds at 15.7 uA. The stretch goal of 62 dBc
+SFDR is missed at every corner by the worst of the three samples, so at the
+low end of the range you get at least 59.8 dBc from the model. Mismatch
+grows near weak inversion, and INL and DNL rise by about half. Settling
+reads about 10.6 ns at every corner, because the clock's feedthrough at the
+rising edge 10 ns after the step, 0.9 to 1.2 mV, leaves a band that is a
+quarter as wide as at 62.75 uA (0.44 to 0.55 mV). Up to that edge the step
+settles in 3.6 to 5.7 ns (ff_hot to ss_cold, read from the same runs).
+
+## Power-down
+
+PD high powers the analog core down. The shifted PD pulls VBN and VCN to AVSS,
+so every source turns off and both outputs rest at AVDD through their loads,
+and a current still flowing into IREF is sunk to AVSS. The encoder clears
+UNARY and BIN at once, CLK is gated off at the switching row, and the row's
+supply is switched off by a high-threshold PMOS header. CLK may stop at
+either level. While DVDD is off, the core stays powered down whichever
+supply rises first.
+
+| Figure | Limit | tt | ss_cold | ff_hot | Run |
+|---|---|---|---|---|---|
+| Standby current, AVDD and DVDD (`standby.current_ua`) | at most 1 at tt, at most 3 | STANDBY_TT | STANDBY_SS | STANDBY_FF | whole circuit, PD high, code 255 held, CLK stopped high and then low, IREF off, the worse clock level |
+| of it from AVDD (`standby.avdd_ua`) | | AVDD_TT | AVDD_SS | AVDD_FF | the same runs |
+| of it from DVDD (`standby.dvdd_ua`) | | DVDD_TT | DVDD_SS | DVDD_FF | the same runs |
+| Bench's 10 Mohm across IREF, apart (`standby.iref_resistor_ua`) | | 0.180 | 0.162 | 0.198 | the same runs, not counted above |
+| Wake-up at IREF 62.75 uA (`wake.wake_us`) | at most 1 | WAKE_HI_TT | WAKE_HI_SS | WAKE_HI_FF | core with code 255 static, PD falling to VOUT within 0.5 LSB of its final value |
+| Wake-up at IREF 15.7 uA (`wake.wake_us`) | at most 1 | WAKE_LO_TT | WAKE_LO_SS | WAKE_LO_FF | the same bench |
+| Cycles converted wrongly around a power-down (`pd_full.errors`) | 0 | PDF_TT | 0 | 0 | whole circuit, 6 codes, PD for 200 ns with CLK stopped, 1 us of wake-up with CLK stopped, 8 codes after it; ss_cold and ff_hot from `make pd-corners` |
+
+The standby figures come from the sign-off run of CI named under
+"Performance". At ff, 85 C with AVDD at 1.98 V and DVDD at 1.62 V, where a
+DVDD-high input at an AVDD gate would leak most, the standby current reads
+0.132 uA (`make standby-crossing`). At ss_cold the DVDD share is the kit's
+hold-delay cells (dlygate4sd3) of the routed encoder, each of whose off PMOS
+conducts about 38 nA there in the kit's model.
+
+On release the bias restarts from AVSS. A pulse of about 100 ns from the
+falling PD drives a current into VCN and into VBN, so the replica of the
+unary source runs at once and pulls VBN back to its value when the pulse
+ends. The wake-up time is the time from PD falling at its pin to the last
+moment VOUT lies more than half an LSB (a code step at that IREF) from its
+final value, which is the mean of the last microsecond of a 3.5 us run, and
+that final value must itself hold within 0.1 LSB.
+
 ## Behavioural model
 
 `model/dac8_model.sv` is a real-number SystemVerilog model of the whole DAC
 for your system simulation in Icarus (`iverilog -g2012`, with
-`rtl/rtc_encoder.sv`). It takes the pins CLK, RST_N, RTC_EN and CODE[7:0],
-selects the cells with the encoder's own RTL, and gives VOUT.
+`rtl/rtc_encoder.sv`). It takes the pins CLK, RST_N, RTC_EN, PD and
+CODE[7:0], selects the cells with the encoder's own RTL, and gives VOUT. A
+cycle that ends with PD high reads 0, and the model does not show the bias's
+wake-up, so hold its output for the wake-up time after PD falls.
 
 | Port | Direction | Description |
 |---|---|---|
-| clk, rst_n, rtc_en, code[7:0] | input | as the pins of the same names |
+| clk, rst_n, rtc_en, pd, code[7:0] | input | as the pins of the same names |
 | vout[SETS] | output real | settled VOUT of the present selection, in V |
 | vout_average[SETS] | output real | VOUT averaged over the cycle that ended at the last falling edge of CLK, pole and glitch areas included, in V |
 | cycles | output int | falling edges of CLK seen |
@@ -271,6 +358,69 @@ tt with other sigmas and the row's 20 seeds:
 | 2% | -52.22 dBc | -65.14 dBc | 12.92 dB |
 
 ![Randomization gain against the sigma of a unary cell](plots/randomization_sigma.png)
+
+### SFDR and THD over the bioimpedance band
+
+The chip excites its load from 1 kHz to 1 MHz. `make band` runs the model's
+`band` bench (`benches/band.toml`) at tt, ss_cold and ff_hot, two mismatch
+samples at each, with the parameters measured on the extracted core at the
+run's corner and sample as in the `sfdr` bench. Each tone is the `sfdr`
+bench's -0.5 dBFS sine with triangular dither, in a record of 2^18 cycles
+(5.24 ms) and in the prime bin nearest its nominal frequency: bins 5, 53,
+523 and 5237, or 0.9537, 10.11, 99.75 and 998.9 kHz. The SFDR runs to
+Nyquist and leaves out DC. The THD is the power of harmonics 2 to 10, folded
+into the first Nyquist zone, against the carrier. The bench holds no row. Its
+figures `band.sfdr_band_dbc` and `band.thd_band_dbc` give the worst tone with
+RTC on, and `band.sfdr_band_plain_dbc` and `band.thd_band_plain_dbc` the
+worst with RTC off.
+
+The figures below are from the model, from one run of `make band` on the
+circuits of commit fce36fb with the power-down control (`power_down`) in the
+core. Each of its six runs took 366 to 420 s of CPU, 168 to 197 s of it in
+ngspice, and the whole took 20 minutes on two cores. A range gives the two
+samples' figures.
+
+SFDR to Nyquist in dBc:
+
+| Tone | RTC | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| 0.9537 kHz | on | 80.1 to 85.3 | 79.2 to 85.4 | 81.0 to 85.3 |
+| 0.9537 kHz | off | 65.7 to 73.6 | 64.8 to 72.8 | 66.5 to 74.4 |
+| 10.11 kHz | on | 79.5 to 83.7 | 78.7 to 84.4 | 80.3 to 83.2 |
+| 10.11 kHz | off | 65.9 to 75.4 | 65.0 to 74.5 | 66.8 to 76.3 |
+| 99.75 kHz | on | 80.2 to 83.8 | 79.3 to 83.8 | 81.1 to 83.8 |
+| 99.75 kHz | off | 66.2 to 74.0 | 65.4 to 73.2 | 67.1 to 74.8 |
+| 998.9 kHz | on | 78.1 to 84.7 | 77.3 to 84.1 | 78.8 to 85.2 |
+| 998.9 kHz | off | 65.7 to 74.5 | 64.7 to 73.7 | 66.6 to 75.4 |
+
+THD of harmonics 2 to 10 in dBc:
+
+| Tone | RTC | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| 0.9537 kHz | on | -83.3 to -81.5 | -85.2 to -80.3 | -83.1 to -82.4 |
+| 0.9537 kHz | off | -69.6 to -64.5 | -68.8 to -63.7 | -70.3 to -65.4 |
+| 10.11 kHz | on | -84.9 to -83.0 | -85.7 to -81.8 | -84.8 to -83.8 |
+| 10.11 kHz | off | -70.4 to -64.9 | -69.6 to -64.0 | -71.2 to -65.8 |
+| 99.75 kHz | on | -85.5 to -83.8 | -84.9 to -82.9 | -85.5 to -84.3 |
+| 99.75 kHz | off | -70.2 to -64.9 | -69.4 to -64.1 | -71.0 to -65.8 |
+| 998.9 kHz | on | -85.4 to -82.7 | -83.8 to -80.5 | -85.4 to -84.0 |
+| 998.9 kHz | off | -70.6 to -64.7 | -69.9 to -63.7 | -71.4 to -65.6 |
+
+With RTC off, the sample's mismatch puts a second or third harmonic above
+every other bin, and neither figure of a run moves by more than 2 dB across
+the band, because up to 1 MHz the static mismatch sets the distortion. With
+RTC on, the SFDR reads 77.3 to 85.4 dBc and the THD -85.7 to -80.3 dBc. The
+record's own codes through an ideal DAC read 84.0 to 85.4 dBc and -87.2 to
+-85.3 dBc, the floor of the dither in 2^18 points, and sample 2 comes
+within 2.2 dB of that floor. With RTC on, sample 1's largest spur is the
+45th harmonic of every tone at every corner, beyond the orders of the THD,
+and it is also sample 2's largest at 998.9 kHz. Its cause was not analysed.
+The floor of a bin is 15 dB lower than in the 8192 points of the `sfdr`
+bench, so these SFDR figures do not compare with that row's. The model
+carries no device noise, so the flicker noise of the sources (see "Output
+noise") is not in these records.
+
+![Model SFDR and THD over the bioimpedance band](plots/band.png)
 
 ## Plots
 
