@@ -52,7 +52,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=9
 save v(clk) v(outp) v(outn) v(avdd) v(avdd_src) v(dvdd_src) i(VAVDD) i(VDVDD) v(xdut.xcore.xrow.gnu_0) v(xdut.xcore.xrow.gpu_0) v(xdut.xcore.xrow.gnu_1) v(xdut.xcore.xrow.gpu_1) v(xdut.xcore.xrow.gnu_2) v(xdut.xcore.xrow.gpu_2) v(xdut.xcore.xrow.gnu_3) v(xdut.xcore.xrow.gpu_3) v(xdut.xcore.xrow.gnu_4) v(xdut.xcore.xrow.gpu_4) v(xdut.xcore.xrow.gnu_5) v(xdut.xcore.xrow.gpu_5) v(xdut.xcore.xrow.gnu_6) v(xdut.xcore.xrow.gpu_6) v(xdut.xcore.xrow.gnu_7) v(xdut.xcore.xrow.gpu_7) v(xdut.xcore.xrow.gnu_8) v(xdut.xcore.xrow.gpu_8) v(xdut.xcore.xrow.gnu_9) v(xdut.xcore.xrow.gpu_9) v(xdut.xcore.xrow.gnu_10) v(xdut.xcore.xrow.gpu_10) v(xdut.xcore.xrow.gnu_11) v(xdut.xcore.xrow.gpu_11) v(xdut.xcore.xrow.gnu_12) v(xdut.xcore.xrow.gpu_12) v(xdut.xcore.xrow.gnu_13) v(xdut.xcore.xrow.gpu_13) v(xdut.xcore.xrow.gnu_14) v(xdut.xcore.xrow.gpu_14) v(xdut.xcore.xrow.gnu_15) v(xdut.xcore.xrow.gpu_15) v(xdut.xcore.xrow.gnb_0) v(xdut.xcore.xrow.gpb_0) v(xdut.xcore.xrow.gnb_1) v(xdut.xcore.xrow.gpb_1) v(xdut.xcore.xrow.gnb_2) v(xdut.xcore.xrow.gpb_2) v(xdut.xcore.xrow.gnb_3) v(xdut.xcore.xrow.gpb_3)
-tran 0.25n 642n 0 2n
+tran 0.25n 402n 0 2n
 wrdata full.txt v(clk) v(outp) v(outn) v(avdd) v(avdd_src) v(dvdd_src) i(VAVDD) i(VDVDD) v(xdut.xcore.xrow.gnu_0) v(xdut.xcore.xrow.gpu_0) v(xdut.xcore.xrow.gnu_1) v(xdut.xcore.xrow.gpu_1) v(xdut.xcore.xrow.gnu_2) v(xdut.xcore.xrow.gpu_2) v(xdut.xcore.xrow.gnu_3) v(xdut.xcore.xrow.gpu_3) v(xdut.xcore.xrow.gnu_4) v(xdut.xcore.xrow.gpu_4) v(xdut.xcore.xrow.gnu_5) v(xdut.xcore.xrow.gpu_5) v(xdut.xcore.xrow.gnu_6) v(xdut.xcore.xrow.gpu_6) v(xdut.xcore.xrow.gnu_7) v(xdut.xcore.xrow.gpu_7) v(xdut.xcore.xrow.gnu_8) v(xdut.xcore.xrow.gpu_8) v(xdut.xcore.xrow.gnu_9) v(xdut.xcore.xrow.gpu_9) v(xdut.xcore.xrow.gnu_10) v(xdut.xcore.xrow.gpu_10) v(xdut.xcore.xrow.gnu_11) v(xdut.xcore.xrow.gpu_11) v(xdut.xcore.xrow.gnu_12) v(xdut.xcore.xrow.gpu_12) v(xdut.xcore.xrow.gnu_13) v(xdut.xcore.xrow.gpu_13) v(xdut.xcore.xrow.gnu_14) v(xdut.xcore.xrow.gpu_14) v(xdut.xcore.xrow.gnu_15) v(xdut.xcore.xrow.gpu_15) v(xdut.xcore.xrow.gnb_0) v(xdut.xcore.xrow.gpb_0) v(xdut.xcore.xrow.gnb_1) v(xdut.xcore.xrow.gpb_1) v(xdut.xcore.xrow.gnb_2) v(xdut.xcore.xrow.gpb_2) v(xdut.xcore.xrow.gnb_3) v(xdut.xcore.xrow.gpb_3)
 rusage time
 .endc

@@ -28,11 +28,12 @@ XGP2 CLKN PDHB AVDD AVDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4
 XGIN CLKG CLKN AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XGIP CLKG CLKN AVDD AVDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 
-* release pulse: KB goes low when PD falls and stays low until DL falls, about 150 ns
-* at tt, while the weak PMOS charges the gate capacitance on SLOW
+* release pulse: KB goes low when PD falls and stays low until DL falls, 45 to 83 ns,
+* while the weak PMOS charges the gate capacitance on SLOW. With an L 10 PMOS in its
+* place every operating point of the core took about 60% longer.
 XSN SLOW PDH AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSP SLOW PDH AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSC AVSS SLOW AVSS AVSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XSP SLOW PDH AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSC AVSS SLOW AVSS AVSS sky130_fd_pr__nfet_01v8 w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XDN DL SLOW AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XDP DL SLOW AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XKN1 KB PDHB KS AVSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26

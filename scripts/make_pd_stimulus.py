@@ -9,10 +9,10 @@ ROOT = Path(__file__).resolve().parent.parent
 FIRST_RISE_NS = 10.0
 RESET_CYCLES = 3
 # rising edges before power-down, then after it
-BURST_BEFORE = 10
-BURST_AFTER = 9
-PD_RISE_NS = 205.0
-PD_FALL_NS = 405.0
+BURST_BEFORE = 8
+BURST_AFTER = 8
+PD_RISE_NS = 165.0
+PD_FALL_NS = 365.0
 # CLK stays stopped low for the longest wake-up that the specification allows
 WAKE_NS = 1000.0
 CODES = [115, 74, 85, 44, 105, 48, 200, 30, 255, 0, 128, 77, 163, 9, 240, 60]

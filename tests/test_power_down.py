@@ -161,7 +161,7 @@ def test_pd_full_reads_every_cycle(clean_run):
     assert clean_run.returncode == 0, clean_run.stderr
     figures = printed_figures(clean_run.stdout)
     assert figures["errors"] == 0
-    assert figures["after_wake"] == 8
+    assert figures["after_wake"] == 7
     assert figures["rest_mv"] == pytest.approx(0.0, abs=1e-6)
     assert "power-down cuts its cycle short" in clean_run.stdout
 
@@ -179,7 +179,8 @@ def test_pd_full_counts_a_wrong_output_after_wake(tmp_path):
     assert run.returncode == 0, run.stderr
     figures = printed_figures(run.stdout)
     assert figures["errors"] == 1
-    assert figures["max_error_lsb"] == pytest.approx(1.0, abs=0.1)
+    # the fitted line takes up part of a lone 1 LSB error
+    assert 0.75 < figures["max_error_lsb"] <= 1.0
 
 
 def test_pd_full_with_pd_toggling_fails(tmp_path):

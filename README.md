@@ -391,7 +391,7 @@ project's `shared` folder beside it, or the lock check fails.
 | CODE[7:0] | input | DVDD | offset-binary code, sampled at the rising edge of CLK |
 | RTC_EN | input | DVDD | 1 randomizes the start position, 0 holds it (plain thermometer coding) |
 | PD | input | DVDD | 1 powers the analog core down: no cell current, OUTP and OUTN at AVDD, the encoder's state kept |
-| IREF | input | 0.6 to 0.84 V | reference current of 15.7 to 62.75 uA (62.75 uA for 1 mA full scale) sunk by the DAC from AVDD, from a source of at least 10 Mohm at 1 MHz |
+| IREF | input | 0.63 to 0.84 V | reference current of 15.7 to 62.75 uA (62.75 uA for 1 mA full scale) sunk by the DAC from AVDD, from a source of at least 10 Mohm at 1 MHz |
 | OUTP, OUTN | output | AVDD - 0.63 V to AVDD | VOUT = V(OUTP) - V(OUTN) = 500 ohm x 3.922 uA x (2 CODE - 271) |
 
 CODE, RTC_EN and RST_N have a hold time of zero and a setup time of 6 ns at

@@ -25,7 +25,7 @@ is open while CLK is low. The encoder is synthesised logic on DVDD.
 | CODE[7:0] | input | DVDD | offset-binary code, sampled at the rising edge of CLK |
 | RTC_EN | input | DVDD | 1 randomizes the start position, 0 holds it (plain thermometer coding) |
 | PD | input | DVDD | 1 powers the analog core down: no cell current, OUTP and OUTN at AVDD, the encoder's state kept |
-| IREF | input | 0.6 to 0.84 V | reference current of 15.7 to 62.75 uA sunk by the DAC from AVDD, from a source of at least 10 Mohm at 1 MHz |
+| IREF | input | 0.63 to 0.84 V | reference current of 15.7 to 62.75 uA sunk by the DAC from AVDD, from a source of at least 10 Mohm at 1 MHz |
 | OUTP, OUTN | output | AVDD - 0.63 V to AVDD | differential output, see the transfer function below |
 
 ## Operating conditions
@@ -276,6 +276,12 @@ reads about 10.6 ns at every corner, because the clock's feedthrough at the
 rising edge 10 ns after the step, 0.9 to 1.2 mV, leaves a band that is a
 quarter as wide as at 62.75 uA (0.44 to 0.55 mV). Up to that edge the step
 settles in 3.6 to 5.7 ns (ff_hot to ss_cold, read from the same runs).
+
+The VCN diode carries a quarter of IREF, so VCN falls from 1.22 to 1.27 V at
+62.75 uA to 0.95 to 1.07 V at 15.7 uA (ff_hot to ss_cold, the final values of
+the `wake` runs), and VBN from 0.78 to 0.84 V to 0.63 to 0.72 V. The
+`headroom` bench, which holds the cascode and source margins, was not run at
+15.7 uA.
 
 ## Power-down
 
