@@ -31,7 +31,7 @@ test: setup encoder
 
 # Every check of the sign-off, as CI runs it
 signoff: setup encoder gds
-	@echo "signoff: dac8 on 7 cores beside the drawn blocks one after another on 1, about 28 minutes on 8 cores"
+	@echo "signoff: dac8 on 7 cores beside the drawn blocks one after another on 1, about 40 minutes on 8 cores"
 	(status=0; for block in unary_array binary_sources switch_row; do \
 	   signoff run signoff/$$block.toml -j 1 || status=1; done; exit $$status) & blocks=$$!; \
 	  signoff run $(CONFIG) -j 7; status=$$?; wait $$blocks && exit $$status

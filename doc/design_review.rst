@@ -347,7 +347,7 @@ which part will cover it, and that part stands in ``signoff/pending``.
        driven from VBN. At IREF 15.7 uA this takes 1 to 1.2 us, past the
        1 us limit.
      - the wake-up limit missed at the low end of the IREF range
-     - A release pulse of about 100 ns, timed by a weak PMOS on a gate
+     - A release pulse of 45 to 83 ns, timed by a weak PMOS on a gate
        capacitor, turns on a PMOS into VCN and one into VBN as PD falls.
        The replica runs at once and pulls VBN back to its value after the
        pulse.

@@ -32,72 +32,70 @@ binary cells of 1, 2, 4 and 8 LSB.
 
 The unary array, the binary sources and the switching row are drawn and
 extracted (capacitance only). Every dac8 bench simulates the three
-extractions with the bias, the loads and the wires between the blocks as
-schematics, and the encoder as the OpenROAD flow routed it. Each cell below
-gives the figure from the sign-off run of `.ci/run` on a clean clone of commit
-a47f80f (`signoff run signoff/dac8.toml`, which ends `SIGNOFF PASS`). A range
-gives the least and the worst of the mismatch samples. The model rows come
-from the behavioural model with parameters measured on the same netlists at
-the same corner and sample. The time of a run is its wall time in that CI
-run, with seven runs sharing the machine's eight cores beside the drawn
-blocks' sign-offs on the eighth. The datasheet (`doc/datasheet.md`) lists
-every row with its run, corner and netlist, the timing at the pins, the plots
-at every corner and the output noise estimate.
+extractions with the bias, the power-down control, the loads and the wires
+between the blocks as schematics, and the encoder as the OpenROAD flow routed
+it. Each cell below gives the figure from the sign-off run of `.ci/run` on a
+clean clone of commit 6e34b36 (`signoff run signoff/dac8.toml`, which ends
+`SIGNOFF PASS`). A range gives the least and the worst of the mismatch
+samples. The model rows come from the behavioural model with parameters
+measured on the same netlists at the same corner and sample. The time of a
+run is its wall time in that CI run, with seven runs sharing the machine's
+eight cores beside the drawn blocks' sign-offs on the eighth. The datasheet
+(`doc/datasheet.md`) lists every row with its run, corner and netlist, the
+timing at the pins, the power-down figures, the rows at IREF 15.7 uA, the
+plots at every corner and the output noise estimate.
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot | Time per run |
 |---|---|---|---|---|---|---|
-| function_tt, function | `full.errors` (cycles) | 0 | 0 | 0 | 0 | 12.0 to 14.0 min |
-| power | `full.power_mw` | at most 5, at tt | 2.35 | 2.08, printed only | 2.65, printed only | same run |
-| | `full.slope_mv` | 3.922 +/- 20% | 3.928 | 4.369 | 3.468 | same run |
-| | `full.max_error_lsb` | | 0.008 | 0.008 | 0.011 | same run |
-| dnl | `ramp.dnl_lsb`, 5 samples | at most 0.5 | 0.082 to 0.156 | 0.092 to 0.171 | 0.072 to 0.142 | 1.2 to 1.6 min |
-| inl | `ramp.inl_lsb`, 5 samples | at most 1 | 0.150 to 0.260 | 0.166 to 0.287 | 0.137 to 0.236 | same run |
-| settling | `settle.settle_ns` | at most 15 | 4.21 | 5.34 | 3.35 | 6.4 to 6.9 min |
+| function_tt, function | `full.errors` (cycles) | 0 | 0 | 0 | 0 | 7.8 to 9.3 min |
+| power | `full.power_mw` | at most 5, at tt | 2.36 | 2.09, printed only | 2.65, printed only | same run |
+| | `full.slope_mv` | 3.922 +/- 20% | 3.928 | 4.369 | 3.467 | same run |
+| | `full.max_error_lsb` | | 0.009 | 0.010 | 0.013 | same run |
+| dnl | `ramp.dnl_lsb`, 5 samples | at most 0.5 | 0.059 to 0.164 | 0.065 to 0.184 | 0.054 to 0.147 | 1.5 to 2.8 min |
+| inl | `ramp.inl_lsb`, 5 samples | at most 1 | 0.134 to 0.224 | 0.149 to 0.248 | 0.120 to 0.201 | same run |
+| settling | `settle.settle_ns` | at most 15 | 4.36 | 5.53 | 3.47 | 7.0 to 7.7 min |
 | | `settle.lsb_mv`, the corner's own LSB | | 3.928 | 4.369 | 3.467 | same run |
-| | `settle.hold_margin_ns` | at least 0.2 | 0.821 | 1.058 | 0.594 | same run |
-| glitch | `glitch.impulse_pvs` | at most 15 | 2.09 | 2.89 | 1.33 | 2.2 to 4.0 min |
-| | `glitch.latency_ns` | | 0.570 | 1.475 | 0.419 | same run |
-| psrr_avdd_mid | `psrr.avdd_mid_db`, 3 samples | at least 40 | 68.5 to 69.3 | 66.5 to 67.6 | 69.6 to 70.4 | 8 to 14 s |
-| psrr_avdd_full | `psrr.avdd_full_db`, worse of codes 0 and 255, 3 samples | at least 40 | 48.9 to 49.0 | 46.1 to 46.3 | 50.1 to 50.3 | same run |
-| psrr_dvdd_mid | `psrr.dvdd_mid_db`, 3 samples | at least 40 | 148.2 to 148.4 | 147.3 to 147.5 | 149.1 to 149.2 | same run |
-| psrr_dvdd_full | `psrr.dvdd_full_db`, worse of codes 0 and 255, 3 samples | at least 40 | 135.8 to 135.9 | 134.9 to 135.0 | 135.7 to 135.8 | same run |
-| sfdr | `sfdr.sfdr_dbc`, model, 3 samples | at least 56 | 69.6 to 70.0 | 63.8 to 69.3 | 69.9 to 70.6 | 2.7 to 3.0 min |
+| | `settle.hold_margin_ns` | at least 0.2 | 0.643 | 0.787 | 0.457 | same run |
+| glitch | `glitch.impulse_pvs` | at most 15 | 2.14 | 2.92 | 1.39 | 3.1 to 3.9 min |
+| | `glitch.latency_ns` | | 0.717 | 1.674 | 0.539 | same run |
+| psrr_avdd_mid | `psrr.avdd_mid_db`, 3 samples | at least 40 | 68.1 to 68.5 | 66.1 to 66.6 | 69.3 to 69.7 | 0.4 to 0.7 min |
+| psrr_avdd_full | `psrr.avdd_full_db`, worse of codes 0 and 255, 3 samples | at least 40 | 48.7 | 45.8 to 46.0 | 50.0 | same run |
+| psrr_dvdd_mid | `psrr.dvdd_mid_db`, 3 samples | at least 40 | 148.4 to 148.5 | 147.5 to 147.6 | 149.0 to 149.1 | same run |
+| psrr_dvdd_full | `psrr.dvdd_full_db`, worse of codes 0 and 255, 3 samples | at least 40 | 135.8 | 134.8 to 134.9 | 134.9 to 135.0 | same run |
+| sfdr | `sfdr.sfdr_dbc`, model, 3 samples | at least 56 | 69.7 to 70.0 | 68.5 to 69.6 | 69.9 to 70.2 | 3.7 to 4.3 min |
 | sfdr_stretch | `sfdr.sfdr_dbc`, model, 3 samples | at least 62, stretch | met | met | met | same run |
-| randomization | `spurs.improvement_db`, model | at least 6, at tt | 10.25 | | | 5.1 min |
-| model_inl | `agreement.inl_error_lsb`, 3 samples | at most 0.2 | 0.00010 to 0.00024 | 0.00017 to 0.00018 | 0.00012 to 0.00013 | 2.1 to 2.9 min |
-| model_slope (own) | `agreement.slope_error_pct`, 3 samples | at most 1 | 0.00010 to 0.00023 | 0.00027 to 0.00029 | 0.00009 to 0.00010 | same run |
-| polarity (own) | `polarity.slope_mv` | 3.137 to 4.707 | 3.928 | 4.369 | 3.468 | 3 s |
+| randomization | `spurs.improvement_db`, model | at least 6, at tt | 10.26 | | | 6.2 min |
+| model_inl | `agreement.inl_error_lsb`, 3 samples | at most 0.2 | 0.00014 to 0.00018 | 0.00017 to 0.00019 | 0.00012 | 3.1 to 4.6 min |
+| model_slope (own) | `agreement.slope_error_pct`, 3 samples | at most 1 | 0.00013 to 0.00017 | 0.00028 to 0.00029 | 0.00008 to 0.00009 | same run |
+| polarity (own) | `polarity.slope_mv` | 3.137 to 4.707 | 3.928 | 4.369 | 3.468 | 4 to 5 s |
+| standby (own) | `standby.current_ua`, AVDD and DVDD | at most 3 | 0.0051 | 0.946 | 0.148 | 0.5 to 0.6 min |
+| standby_tt (own) | `standby.current_ua` | at most 1, at tt | 0.0051 | | | same run |
+| wake (own) | `wake.wake_us`, IREF 62.75 and 15.7 uA | at most 1 | 0.200, 0.364 | 0.208, 0.345 | 0.202, 0.369 | 0.4 to 0.5 min |
+| power_down_function (own) | `pd_full.errors` (cycles) | 0, at tt | 0 | 0, `make pd-corners` | 0, `make pd-corners` | 7.9 min |
 | logic_bench, logic_reset | `logic.failures`, `logic.unknowns` | 0 | 0, 0 | | | under 1 s |
-| flow_violations | `flow.violations` | 0 | 0 | | | 1.5 min |
-| flow_slack_slow, flow_slack_fast | `flow.slack_slow_ns`, `flow.slack_fast_ns` | at least 0 | 0.155, 0.114 | | | same run |
+| flow_violations | `flow.violations` | 0 | 0 | | | 1.9 min |
+| flow_slack_slow, flow_slack_fast | `flow.slack_slow_ns`, `flow.slack_fast_ns` | at least 0 | 0.209, 0.127 | | | same run |
 | flow_netlist (own) | `flow.netlist_differences` (lines) | 0 | 0 | | | same run |
 
 Rows marked "own" are the project's own. The flow rows name tt only, because
 the flow times its slow and fast Liberty corners (ss_100C_1v60 and
 ff_n40C_1v95) in one run.
 
-Against the run before the row was drawn (commit bf5c139), the glitch fell
-from 6.16, 5.61 and 6.79 pV s to 2.09, 2.89 and 1.33 pV s at tt, ss_cold
-and ff_hot, because the binary switches are now scaled with their current
-(design note "Binary cells commuting late at the mid-scale carry"). The
-drivers' hold margin rose from 0.36 to 0.59 ns at ff_hot, because the row's
-extracted clock phases close the latches 0.38 ns after CLK at ss against
-0.26 ns with the estimated wires, and the flow now holds the encoder's
-outputs 0.2 ns beyond that. The glitch's latency at ss_cold, the first time
-VOUT crosses the middle of its step, rose from 0.38 to 1.48 ns. There VOUT
-jumps by 1.6 mV of its 4.4 mV step within 0.9 ns of the edge and then rises
-more slowly to the middle. The cause of the slower part was not analysed.
-The worst SFDR of the model at ss_cold fell from 66.7 to 63.8 dBc (sample 2),
-still over the stretch goal of 62 dBc. The sample's parameters now include
-its own binary cells' areas and skews, measured under mismatch, and the row's
-extracted devices draw their mismatch in another order than the schematic's,
-so a sample does not compare across the two runs. The fall was not analysed
-further. The DVDD rows fell from above 150 dB to 135 to 149 dB with the row
-extracted. Their path was not traced.
+Against the run on commit a47f80f, before the power-down control, CLK
+reaches the row through the clock gate and the row's supply through its
+header. The latches now close 0.50 ns after CLK at ss, AVDD 1.62 V (was
+0.38 ns), so the flow holds the encoder's outputs 0.71 ns and the hold margin
+fell from 0.594 to 0.457 ns at ff_hot. The glitch's latency rose by 0.12 to
+0.20 ns, the glitch itself by at most 0.06 pV s, and settling by 0.12 to
+0.19 ns. The worst model SFDR at ss_cold rose from 63.8 to
+68.5 dBc. Sample 2's parameters now come from a circuit with other devices,
+so its mismatch draws differ, and the change was not analysed further. The
+DVDD rows and the AVDD rows moved by less than 0.5 dB. `full`'s sine was cut
+from 20 to 8 points to shorten CI (see "CI time").
 
 The sign-off labels every dac8 row "met on the schematic", because the
-bias, the loads and the wires between the blocks are schematics in every
-deck. The drawn blocks themselves are the netlists that Magic extracted
+bias, the power-down control, the loads and the wires between the blocks are
+schematics in every deck. The drawn blocks themselves are the netlists that Magic extracted
 (`build/signoff/dac8/netlists/unary_array.spice`, `binary_sources.spice` and
 `switch_row.spice`). On the first circuit, before the flow, the array's
 schematic read 1.5 to 2 dB more AVDD rejection at full scale than its
@@ -146,11 +144,11 @@ instant at which each cell's two switch gates cross.
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot | Time per run |
 |---|---|---|---|---|---|---|
-| array_inl | `array.inl_lsb`, 5 samples, extracted array | at most 1 | 0.108 to 0.213 | 0.120 to 0.236 | 0.098 to 0.192 | 0.13 to 0.36 min |
-| binary_dnl | `binary.dnl_lsb`, 5 samples, extracted binary sources | at most 0.5 | 0.051 to 0.153 | 0.057 to 0.168 | 0.047 to 0.140 | 0.18 to 0.53 min |
-| row_glitch | `glitch.impulse_pvs`, extracted row | at most 15 | 2.07 | 2.91 | 1.34 | 3.6 to 7.7 min |
-| row_skew (own) | `skew.spread_ps`, extracted row | at most 20 | 4.37 | 8.15 | 2.42 | 1.7 to 3.6 min |
-| | `skew.delay_ns`, CLK falling to the latest gate crossing | | 0.478 | 0.783 | 0.346 | same run |
+| array_inl | `array.inl_lsb`, 5 samples, extracted array | at most 1 | 0.088 to 0.192 | 0.098 to 0.212 | 0.079 to 0.174 | 0.13 to 0.57 min |
+| binary_dnl | `binary.dnl_lsb`, 5 samples, extracted binary sources | at most 0.5 | 0.074 to 0.164 | 0.081 to 0.183 | 0.069 to 0.146 | 0.18 to 0.66 min |
+| row_glitch | `glitch.impulse_pvs`, extracted row | at most 15 | 2.12 | 2.91 | 1.36 | 4.8 to 8.2 min |
+| row_skew (own) | `skew.spread_ps`, extracted row | at most 20 | 4.43 | 8.11 | 2.55 | 2.1 to 4.8 min |
+| | `skew.delay_ns`, CLK falling to the latest gate crossing, through the clock gate | | 0.616 | 0.972 | 0.460 | same run |
 
 The glitch goal of 5 pV s is met at every corner on the extracted row and at
 every crossing (at most 3.55 pV s, slow_hot_low_supply). The binary cells'
@@ -243,67 +241,62 @@ isolated.
 
 ### CI time
 
-`.ci/run` on a clean clone of commit a47f80f, on this 8-core machine, took
-28 minutes of wall time (1674 s). One recorded `make dynamic-agreement` run
-shared the machine for its first 10 minutes. It signs off dac8 on 7 cores,
-and the three drawn blocks one after another on the eighth, and logs each
-stage:
+`.ci/run` on a clean clone of commit 6e34b36, on this 8-core machine with
+nothing else running, took 41 minutes of wall time (2485 s), over the
+30 minutes that CI aims at. Every configuration ended `SIGNOFF PASS`. It signs
+off dac8 on 7 cores, and the three drawn blocks one after another on the
+eighth, and logs each stage:
 
 | Stage | Wall time |
 |---|---|
-| set-up, with the Python packages already installed | 2 s |
-| the encoder through the OpenROAD flow (`make encoder`) | 90 s |
-| GDS and unit tests | 20 s |
-| `signoff run signoff/binary_sources.toml -j 1` (DRC, LVS, extraction, 15 `binary` runs) | 169 s, beside dac8 |
-| `signoff run signoff/switch_row.toml -j 1` (DRC, LVS, extraction, 3 `glitch` and 3 `skew` runs) | 815 s, beside dac8 |
-| `signoff run signoff/unary_array.toml -j 1` (DRC, LVS, extraction, 15 `array` runs, the layout fault) | 142 s, beside dac8 |
-| `signoff run signoff/dac8.toml -j 7`, specification runs | 1299 s |
-| `signoff run signoff/dac8.toml -j 7`, the three planted faults | 262 s |
-| whole run | 1674 s |
+| set-up, with the Python packages already installed | 3 s |
+| the encoder through the OpenROAD flow (`make encoder`) | 113 s |
+| GDS and unit tests | 38 s |
+| `signoff run signoff/binary_sources.toml -j 1` (DRC, LVS, extraction, 15 `binary` runs) | 210 s, beside dac8 |
+| `signoff run signoff/switch_row.toml -j 1` (DRC, LVS, extraction, 3 `glitch` and 3 `skew` runs) | 943 s, beside dac8 |
+| `signoff run signoff/unary_array.toml -j 1` (DRC, LVS, extraction, 15 `array` runs, the layout fault) | 189 s, beside dac8 |
+| `signoff run signoff/dac8.toml -j 7`, specification runs | 1977 s |
+| `signoff run signoff/dac8.toml -j 7`, the four planted faults | 354 s |
+| whole run | 2485 s |
 
-The run is 11 minutes longer than on commit bf5c139 (17 minutes). The model
-benches' parameter decks now run two clocked transients, the second with the
-whole circuit's clock load, and take about 2.3 minutes of CPU against 0.6,
-so each `sfdr` run and the `spurs` run that carries the binary source fault
-grew by about 2 minutes. Every clocked run of the whole circuit uses about
-2.7 GB, so at most eight can share this machine's 24 GB. Under that load
-every run took 30 to 40% longer than alone: `full` took 9.0 minutes of
-analysis at tt alone (`signoff sim signoff/dac8.toml full --corner tt`)
-against 11.7 to 13.7 minutes of analysis here.
-
-A second run on a clean clone of commit 7ca7662, which changed only the
-documents, the plots, the plot script's titles and their test after the first,
-took 23 minutes (1380 s: flow 79 s, dac8 sign-off 1282 s, the drawn blocks
-891 s beside it) with nothing else on the machine, and every configuration
-ended `SIGNOFF PASS`.
+The run on the commit before (fe0ed63, the sine of `full` at 20 points and
+the release pulse timed by an L 10 PMOS) took 40 minutes (dac8 2317 s). With
+the L 10 PMOS every operating point of the core took about 60% longer (the
+`psrr` bench at tt alone read 45 s against 27 s with L 4), and cutting
+`full`'s sine to 8 points shortened each `full` run from 10.7 to 12.9 minutes
+to 7.8 to 9.3 minutes. Even so the second run was no shorter, because most
+other runs took 10 to 30% longer than in the first, with nothing else on the
+machine. The power-down rows add 17 CPU minutes (`pd_full` 7.9 minutes,
+`standby` and `wake` 5 minutes), and the runs whose operating points carry
+the power-down control (`ramp`, `psrr`, `sfdr`, `agreement`) grew from the
+figures of commit a47f80f. The cause of the spread between the two runs was
+not found.
 
 The wall time of each bench's runs in that CI run, taken from its run
 folders by `scripts/run_times.py` (first file written to last):
 
 | Bench | Runs | Each run |
 |---|---|---|
-| `full` | 3 | 12.0 to 14.0 min |
-| `settle` | 3 | 6.4 to 6.9 min |
-| `spurs` | 1 | 5.1 min |
-| `glitch` | 3 | 2.2 to 4.0 min |
-| `sfdr` | 9 | 2.7 to 3.0 min |
-| `agreement` | 9 | 2.1 to 2.9 min |
-| `flow` | 1 | 1.5 min |
-| `ramp` | 15 | 1.2 to 1.6 min |
-| `psrr` | 9 | 0.13 to 0.23 min |
-| `polarity` | 3 | 3 s |
+| `full` | 3 | 7.8 to 9.3 min |
+| `pd_full` | 1 | 7.9 min |
+| `settle` | 3 | 7.0 to 7.7 min |
+| `spurs` | 1 | 6.2 min |
+| `agreement` | 9 | 3.1 to 4.6 min |
+| `sfdr` | 9 | 3.7 to 4.3 min |
+| `glitch` | 3 | 3.1 to 3.9 min |
+| `ramp` | 15 | 1.5 to 2.8 min |
+| `flow` | 1 | 1.9 min |
+| `psrr` | 9 | 0.4 to 0.7 min |
+| `standby` | 3 | 0.5 to 0.6 min |
+| `wake` | 6 | 0.4 to 0.5 min |
+| `polarity` | 3 | 4 to 5 s |
 | `logic` | 1 | under 1 s |
-| `glitch` on the row | 3 | 3.6 to 7.7 min |
-| `skew` on the row | 3 | 1.7 to 3.6 min |
-| `binary` | 15 | 0.18 to 0.53 min |
-| `array` | 16 | 0.13 to 0.36 min |
 
-The three faults of dac8 rerun short benches: the swapped outputs on
-`polarity` (3 runs of 3 s), the slipped LFSR on `logic`, and the binary source
-with seven units on `spurs` (one run). A fault reruns its row on one core, so
-the same fault on `sfdr`, which it also fails, would take its 9 runs one after
-another. If CI passes 30 minutes, the sine of `full` is cut first, as the
-plan says.
+The four faults of dac8 rerun short benches: the swapped outputs on
+`polarity`, the slipped LFSR on `logic`, the level shifter's swapped inputs
+on `standby` at tt, and the binary source with seven units on `spurs` (one
+run of about 6 minutes, the longest). The faults run after the specification
+runs, so they add their longest run to the wall time.
 
 ### Longer records
 
@@ -362,7 +355,7 @@ project's `shared` folder beside it, or the lock check fails.
 | Target | What it runs | Time |
 |---|---|---|
 | `make gds` | writes `build/gds/unary_array.gds`, `build/gds/binary_sources.gds` and `build/gds/switch_row.gds` | about 3 s |
-| `make signoff` | the four sign-offs, dac8 on 7 cores beside the drawn blocks on one | about 28 minutes on 8 cores |
+| `make signoff` | the four sign-offs, dac8 on 7 cores beside the drawn blocks on one | about 40 minutes on 8 cores |
 | `make rails` | Magic's resistance extraction of AVSS in both source blocks, solved with every unit at its current | about 3 s |
 | `make rails-ramp` | the ramp at tt without mismatch on both source blocks extracted with their resistance | about 47 minutes of CPU |
 | `make iref-resistance` | the `psrr` deck at IREF source resistances of 1 to 30 Mohm at every corner, its table and plot | about 1 minute on 2 cores |
@@ -377,7 +370,7 @@ project's `shared` folder beside it, or the lock check fails.
 | `make ramp-full` | all 4096 codes at tt, schematic array, two mismatch samples | 11 to 14 minutes of CPU a run |
 | `make standby-crossing` | the standby bench at ff, 85 C, AVDD 1.98 V, DVDD 1.62 V | under a minute |
 | `make pd-corners` | `pd_full` at ss_cold and ff_hot | about 9 minutes of CPU a run, two side by side |
-| `make iref-low` | `ramp`, `settle`, `glitch`, `psrr` and the model's `sfdr` at IREF 15.7 uA at every corner, with their table | IREF_LOW_TIME |
+| `make iref-low` | `ramp`, `settle`, `glitch`, `psrr` and the model's `sfdr` at IREF 15.7 uA at every corner, with their table | about 40 minutes on 2 cores |
 | `make band` | the model's SFDR and THD over the bioimpedance band at every corner, two mismatch samples, and its plot | about 20 minutes on 2 cores |
 
 ## Pins
@@ -483,14 +476,17 @@ either level.
 The row's twenty drivers and clock buffer keep one PMOS of W 2 and one of
 W 8 off whatever the data, and at ff, 85 C a thin-oxide PMOS of L 0.15 leaks
 about 45 nA per um, so the row alone would draw 3 uA. The row's supply is
-therefore switched by a header of high-threshold PMOS (W 400 L 0.15, about
-6 pA per um at ff, 85 C, 1.6 ohm at ss_cold) with 3.4 pF on the row's rail,
-and held at AVSS in power-down. The header costs 0.4 pV s of glitch at tt
-(design note "Switching row leaking 3 uA in power-down").
+therefore switched by a header of high-threshold PMOS (W 4000 L 0.15, about
+5 pA per um at ff, 85 C, 1.3 ohm at ss_cold) with 3.4 pF on the row's rail,
+and held at AVSS in power-down. The row's rail dips about 4 mV when the clock
+phases switch (design note "Switching row leaking 3 uA in power-down"). The
+clock gate's output inverter (N 0.84, P 1.68) keeps CLK's edges into the row
+as slow as at the pin, because sharper clock phases kicked VOUT out of the
+settling band at the rising edge.
 
 On release VBN must charge about 15.5 pF and VCN 3.5 pF, and the start is
 circular, because the replica's cascode gate is VCN and VCN's mirror is
-driven from VBN. A release pulse of about 100 ns, timed by a weak PMOS
+driven from VBN. A release pulse of 45 to 83 ns, timed by a weak PMOS
 charging a gate capacitor, turns on a PMOS into VCN and one into VBN as PD
 falls. The replica runs at once and pulls VBN back to its value after the
 pulse. The datasheet gives the standby current and the wake-up time at
@@ -790,7 +786,7 @@ tests in `tests/`.
 
 | Bench | What it runs |
 |---|---|
-| `full` | dac8 with the routed encoder's netlist: reset, the MSB sequence 7, 4, 5, 2, 6, 3, 1, 5, then one 20-point full-scale sine, with inputs from flip-flops clocked at the CLK pin. Each cycle fails where VOUT lies over 0.5 LSB from the fitted line, where the switched cells differ from the Python reference, or where a switch gate moves while CLK is high. Every cycle fails where the slope is negative or off 3.922 mV per code by more than 20%. |
+| `full` | dac8 with the routed encoder's netlist: reset, the MSB sequence 7, 4, 5, 2, 6, 3, 1, 5, then one 8-point full-scale sine, with inputs from flip-flops clocked at the CLK pin. Each cycle fails where VOUT lies over 0.5 LSB from the fitted line, where the switched cells differ from the Python reference, or where a switch gate moves while CLK is high. Every cycle fails where the slope is negative or off 3.922 mV per code by more than 20%. |
 | `ramp` | DC sweeps with the drivers in circuit, CLK low and the data through kit buffers: the 16 unary levels at each of the 16 start positions and the 16 binary words once, composed into the 256 codes of each start position; end-point INL and DNL, worst start position |
 | `ramp_full` | the same circuit swept over all 256 codes at each start position, with the ramp's composition taken from the same points; not part of the sign-off (`make ramp-full`, configuration `benches/long.toml`) |
 | `settle` | 0 to 255 and back through the routed encoder from its pins, RTC_EN low; settling from the falling CLK edge to half of the corner's own LSB (the settled full-scale step over 255), and the drivers' hold margin, which fails the bench below 0.2 ns |
@@ -822,5 +818,19 @@ loads and the wires between the blocks are still schematics with estimated
 capacitance, so the configuration of the locked row core_psrr does not exist
 yet. Four planted faults are caught: the swapped outputs (`polarity`), the
 array in row order (`array_gradient`), the 8 LSB binary source with seven
-units in its drawing and its schematic (`randomization`) and the LFSR's
-feedback from bit 13 (`logic_bench`).
+units in its drawing and its schematic (`randomization`), the LFSR's
+feedback from bit 13 (`logic_bench`) and the level shifter's input
+transistors on the wrong latch nodes (`standby_tt`).
+
+Found and not changed: at IREF 15.7 uA the model's worst SFDR (59.8 dBc,
+mismatch sample 2) misses the 62 dBc stretch goal. Its largest spur is the
+second harmonic, which the model loses only when the unary cells' glitch
+areas are made equal for turning on and off, and on that sample node A of
+unary cell 8 sits 12.1 mV apart in its two states. The model gives every
+unary cell the areas of cell 8, so the figure may overstate the spur of 16
+independent cells. With RTC on, the largest spur of mismatch sample 1 in
+the bioimpedance band is the 45th harmonic of every tone, which was not
+analysed. The PSRR rows are absolute, so at IREF 15.7 uA the ripple is
+about 12 dB larger against the quarter full scale. `full.sp`, `psrr_tran.sp`
+and `skew.sp` hold IREF at 62.75 uA, and the whole-circuit slope check
+(`python/dac8/function.py`) assumes that IREF.

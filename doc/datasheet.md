@@ -91,13 +91,13 @@ encoder as soon as it is asserted and must be released synchronously to CLK.
 
 | Parameter | Value | Notes |
 |---|---|---|
-| Hold time of CODE, RTC_EN and RST_N at CLK | 0 | the flow's minimum input delay; its hold repair delays each input beyond the clock insertion, so the inputs can come from flip-flops on the same CLK net |
-| Setup time of CODE, RTC_EN and RST_N at CLK | 6 ns | the flow's maximum input delay of 14 ns, timed at ss_100C_1v60 and ff_n40C_1v95 with a 5% derate |
+| Hold time of CODE, RTC_EN, RST_N and PD at CLK | 0 | the flow's minimum input delay; its hold repair delays each input beyond the clock insertion, so the inputs can come from flip-flops on the same CLK net |
+| Setup time of CODE, RTC_EN, RST_N and PD at CLK | 6 ns | the flow's maximum input delay of 14 ns, timed at ss_100C_1v60 and ff_n40C_1v95 with a 5% derate |
 | Sampling edge to output step | 0.5 cycle (10 ns) | the falling edge of CLK |
-| Falling CLK edge to the midpoint of a one-LSB step (`glitch.latency_ns`) | 0.42 to 1.48 ns | ff_hot to ss_cold, at 127 to 128 |
-| Settling of a full-scale step to 0.5 LSB, from the falling CLK edge (`settle.settle_ns`) | 3.35 to 5.34 ns | ff_hot to ss_cold; at most 10.45 ns at the crossings, where the clock's feedthrough at the next rising edge leaves the band |
-| Drivers' hold margin at the rising edge (`settle.hold_margin_ns`) | 0.594 to 1.058 ns | at least 0.505 ns at the crossings, 0.2 ns required, with the routed encoder |
-| Falling CLK edge to the last switch gate crossing (`skew.delay_ns`) | 0.35 to 0.78 ns | ff_hot to ss_cold, all twenty cells within 8.2 ps of each other |
+| Falling CLK edge to the midpoint of a one-LSB step (`glitch.latency_ns`) | 0.54 to 1.67 ns | ff_hot to ss_cold, at 127 to 128 |
+| Settling of a full-scale step to 0.5 LSB, from the falling CLK edge (`settle.settle_ns`) | 3.47 to 5.53 ns | ff_hot to ss_cold; at most 10.45 ns at the crossings before the power-down control, where the clock's feedthrough at the next rising edge leaves the band |
+| Drivers' hold margin at the rising edge (`settle.hold_margin_ns`) | 0.457 to 0.787 ns | ff_hot to ss_cold, 0.2 ns required, with the routed encoder; at least 0.505 ns at the crossings before the power-down control |
+| Falling CLK edge to the last switch gate crossing (`skew.delay_ns`) | 0.46 to 0.97 ns | ff_hot to ss_cold, all twenty cells within 8.2 ps of each other |
 
 PD must change while CLK is stopped or at least the setup time ahead of a
 rising edge, like CODE. While PD is high the encoder ignores CLK, keeps its
@@ -121,44 +121,45 @@ sources and the switching row with the bias, the loads and the wires between
 the blocks as schematics and the encoder as routed, which is how every dac8
 bench runs. A range gives the least and the worst of the mismatch samples,
 and a row without samples runs without mismatch. Unless noted, each figure is
-from the sign-off run of CI on commit a47f80f (`signoff run
-signoff/dac8.toml`, which ends `SIGNOFF PASS`).
+from the sign-off run of CI on commit 6e34b36 (`signoff run
+signoff/dac8.toml`, which ends `SIGNOFF PASS`). The drawn blocks' own rows come
+from the same CI run.
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot | Run |
 |---|---|---|---|---|---|---|
 | function_tt | `full.errors` (cycles) | 0 | 0 | | | extracted, whole circuit with its encoder |
 | function | `full.errors` (cycles) | 0 | 0 | 0 | 0 | extracted, whole circuit with its encoder |
-| power | `full.power_mw` | at most 5, at tt | 2.35 | 2.08 | 2.65 | extracted, the other corners printed for reference |
-| dnl | `ramp.dnl_lsb` | at most 0.5 | 0.082 to 0.156 | 0.092 to 0.171 | 0.072 to 0.142 | extracted, 5 samples |
-| inl | `ramp.inl_lsb` | at most 1 | 0.150 to 0.260 | 0.166 to 0.287 | 0.137 to 0.236 | extracted, 5 samples |
-| settling | `settle.settle_ns` | at most 15 | 4.21 | 5.34 | 3.35 | extracted, routed encoder, band of half the corner's own LSB |
-| glitch | `glitch.impulse_pvs` | at most 15 | 2.09 | 2.89 | 1.33 | extracted, routed encoder |
-| psrr_avdd_mid | `psrr.avdd_mid_db` | at least 40 | 68.5 to 69.3 | 66.5 to 67.6 | 69.6 to 70.4 | extracted, 3 samples |
-| psrr_avdd_full | `psrr.avdd_full_db` | at least 40 | 48.9 to 49.0 | 46.1 to 46.3 | 50.1 to 50.3 | extracted, 3 samples, worse of codes 0 and 255 |
+| power | `full.power_mw` | at most 5, at tt | 2.36 | 2.09 | 2.65 | extracted, the other corners printed for reference |
+| dnl | `ramp.dnl_lsb` | at most 0.5 | 0.059 to 0.164 | 0.065 to 0.184 | 0.054 to 0.147 | extracted, 5 samples |
+| inl | `ramp.inl_lsb` | at most 1 | 0.134 to 0.224 | 0.149 to 0.248 | 0.120 to 0.201 | extracted, 5 samples |
+| settling | `settle.settle_ns` | at most 15 | 4.36 | 5.53 | 3.47 | extracted, routed encoder, band of half the corner's own LSB |
+| glitch | `glitch.impulse_pvs` | at most 15 | 2.14 | 2.92 | 1.39 | extracted, routed encoder |
+| psrr_avdd_mid | `psrr.avdd_mid_db` | at least 40 | 68.1 to 68.5 | 66.1 to 66.6 | 69.3 to 69.7 | extracted, 3 samples |
+| psrr_avdd_full | `psrr.avdd_full_db` | at least 40 | 48.7 | 45.8 to 46.0 | 50.0 | extracted, 3 samples, worse of codes 0 and 255 |
 | psrr_dvdd_mid | `psrr.dvdd_mid_db` | at least 40 | 148 | 147 | 149 | extracted, 3 samples |
-| psrr_dvdd_full | `psrr.dvdd_full_db` | at least 40 | 136 | 135 | 136 | extracted, 3 samples, worse of codes 0 and 255 |
-| sfdr | `sfdr.sfdr_dbc` | at least 56 | 69.6 to 70.0 | 63.8 to 69.3 | 69.9 to 70.6 | model with parameters from the extracted core, 3 samples |
-| sfdr_stretch | `sfdr.sfdr_dbc` | at least 62, stretch | 69.6 to 70.0 | 63.8 to 69.3 | 69.9 to 70.6 | the same runs |
-| randomization | `spurs.improvement_db` | at least 6, at tt | 10.25 | | | model, nominal tt currents with 20 seeds of 1% mismatch on each 16-LSB unary cell |
-| model_inl | `agreement.inl_error_lsb` | at most 0.2 | 0.00010 to 0.00024 | 0.00017 to 0.00018 | 0.00012 to 0.00013 | model against the extracted core, 3 samples |
-| model_slope | `agreement.slope_error_pct` | at most 1 | 0.00010 to 0.00023 | 0.00027 to 0.00029 | 0.00009 to 0.00010 | the same runs |
+| psrr_dvdd_full | `psrr.dvdd_full_db` | at least 40 | 136 | 135 | 135 | extracted, 3 samples, worse of codes 0 and 255 |
+| sfdr | `sfdr.sfdr_dbc` | at least 56 | 69.7 to 70.0 | 68.5 to 69.6 | 69.9 to 70.2 | model with parameters from the extracted core, 3 samples |
+| sfdr_stretch | `sfdr.sfdr_dbc` | at least 62, stretch | 69.7 to 70.0 | 68.5 to 69.6 | 69.9 to 70.2 | the same runs |
+| randomization | `spurs.improvement_db` | at least 6, at tt | 10.26 | | | model, nominal tt currents with 20 seeds of 1% mismatch on each 16-LSB unary cell |
+| model_inl | `agreement.inl_error_lsb` | at most 0.2 | 0.00014 to 0.00018 | 0.00017 to 0.00019 | 0.00012 | model against the extracted core, 3 samples |
+| model_slope | `agreement.slope_error_pct` | at most 1 | 0.00013 to 0.00017 | 0.00028 to 0.00029 | 0.00008 to 0.00009 | the same runs |
 | polarity | `polarity.slope_mv` | 3.137 to 4.707 | 3.928 | 4.369 | 3.468 | extracted core, codes 0 and 255 |
 | logic_bench | `logic.failures` | 0 | 0 | | | RTL in Icarus, once |
 | logic_reset | `logic.unknowns` | 0 | 0 | | | RTL in Icarus, once |
 | flow_violations | `flow.violations` | 0 | 0 | | | encoder through OpenROAD, once |
-| flow_slack_slow | `flow.slack_slow_ns` | at least 0 | 0.155 | | | ss_100C_1v60, 5% derate |
-| flow_slack_fast | `flow.slack_fast_ns` | at least 0 | 0.114 | | | ff_n40C_1v95, 5% derate |
+| flow_slack_slow | `flow.slack_slow_ns` | at least 0 | 0.209 | | | ss_100C_1v60, 5% derate |
+| flow_slack_fast | `flow.slack_fast_ns` | at least 0 | 0.127 | | | ff_n40C_1v95, 5% derate |
 | flow_netlist | `flow.netlist_differences` | 0 | 0 | | | the routed netlist against the simulated one |
-| array_inl | `array.inl_lsb` | at most 1 | 0.108 to 0.213 | 0.120 to 0.236 | 0.098 to 0.192 | extracted array with the bias, binary sources, switches, drivers and loads as schematics, 5 samples, `signoff run signoff/unary_array.toml` |
-| binary_dnl | `binary.dnl_lsb` | at most 0.5 | 0.051 to 0.153 | 0.057 to 0.168 | 0.047 to 0.140 | extracted binary sources with the bias, array, switches, drivers and loads as schematics, 5 samples, `signoff run signoff/binary_sources.toml` |
+| array_inl | `array.inl_lsb` | at most 1 | 0.088 to 0.192 | 0.098 to 0.212 | 0.079 to 0.174 | extracted array with the bias, binary sources, switches, drivers and loads as schematics, 5 samples, `signoff run signoff/unary_array.toml` |
+| binary_dnl | `binary.dnl_lsb` | at most 0.5 | 0.074 to 0.164 | 0.081 to 0.183 | 0.069 to 0.146 | extracted binary sources with the bias, array, switches, drivers and loads as schematics, 5 samples, `signoff run signoff/binary_sources.toml` |
 | array_gradient | `array.gradient_lsb` | at most 0.2, at tt | 0.128 | | | drawn unit positions read from the GDS |
-| row_glitch | `glitch.impulse_pvs` | at most 15 | 2.07 | 2.91 | 1.34 | extracted row with the sources, bias, encoder and loads around it, `signoff run signoff/switch_row.toml` |
-| row_skew | `skew.spread_ps` | at most 20 | 4.37 | 8.15 | 2.42 | the same configuration, all twenty cells switched on and off |
+| row_glitch | `glitch.impulse_pvs` | at most 15 | 2.12 | 2.91 | 1.36 | extracted row with the sources, bias, encoder and loads around it, `signoff run signoff/switch_row.toml` |
+| row_skew | `skew.spread_ps` | at most 20 | 4.43 | 8.11 | 2.55 | the same configuration, all twenty cells switched on and off |
 
 The power row holds at tt only, because the specification sets power at the
 typical corner with the encoder included. `full.slope_mv` reads 3.928, 4.369
-and 3.468 mV per code at tt, ss_cold and ff_hot against 3.922 mV plus or minus
-20%, and `full.max_error_lsb` stays at or below 0.011 LSB.
+and 3.467 mV per code at tt, ss_cold and ff_hot against 3.922 mV plus or minus
+20%, and `full.max_error_lsb` stays at or below 0.013 LSB.
 
 `array.inl_lsb` is the end-point INL of the 16 unary levels alone, worst of
 the 16 start positions. `array.gradient_lsb` is the worst of that INL under a
@@ -295,22 +296,22 @@ supply rises first.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Run |
 |---|---|---|---|---|---|
-| Standby current, AVDD and DVDD (`standby.current_ua`) | at most 1 at tt, at most 3 | STANDBY_TT | STANDBY_SS | STANDBY_FF | whole circuit, PD high, code 255 held, CLK stopped high and then low, IREF off, the worse clock level |
-| of it from AVDD (`standby.avdd_ua`) | | AVDD_TT | AVDD_SS | AVDD_FF | the same runs |
-| of it from DVDD (`standby.dvdd_ua`) | | DVDD_TT | DVDD_SS | DVDD_FF | the same runs |
+| Standby current, AVDD and DVDD (`standby.current_ua`) | at most 1 at tt, at most 3 | 0.0051 | 0.946 | 0.148 | whole circuit, PD high, code 255 held, CLK stopped high and then low, IREF off, the worse clock level |
+| of it from AVDD (`standby.avdd_ua`) | | 0.0009 | 0.0002 | 0.105 | the same runs |
+| of it from DVDD (`standby.dvdd_ua`) | | 0.0042 | 0.946 | 0.044 | the same runs |
 | Bench's 10 Mohm across IREF, apart (`standby.iref_resistor_ua`) | | 0.180 | 0.162 | 0.198 | the same runs, not counted above |
-| Wake-up at IREF 62.75 uA (`wake.wake_us`) | at most 1 | WAKE_HI_TT | WAKE_HI_SS | WAKE_HI_FF | core with code 255 static, PD falling to VOUT within 0.5 LSB of its final value |
-| Wake-up at IREF 15.7 uA (`wake.wake_us`) | at most 1 | WAKE_LO_TT | WAKE_LO_SS | WAKE_LO_FF | the same bench |
-| Cycles converted wrongly around a power-down (`pd_full.errors`) | 0 | PDF_TT | 0 | 0 | whole circuit, 6 codes, PD for 200 ns with CLK stopped, 1 us of wake-up with CLK stopped, 8 codes after it; ss_cold and ff_hot from `make pd-corners` |
+| Wake-up at IREF 62.75 uA (`wake.wake_us`) | at most 1 | 0.200 | 0.208 | 0.202 | core with code 255 static, PD falling to VOUT within 0.5 LSB of its final value |
+| Wake-up at IREF 15.7 uA (`wake.wake_us`) | at most 1 | 0.364 | 0.345 | 0.369 | the same bench |
+| Cycles converted wrongly around a power-down (`pd_full.errors`) | 0 | 0 | 0 | 0 | whole circuit, 4 codes, PD for 200 ns with CLK stopped, 1 us of wake-up with CLK stopped, 7 codes after it; ss_cold and ff_hot from `make pd-corners` on commit fe0ed63 (6 codes before, 8 after) |
 
 The standby figures come from the sign-off run of CI named under
 "Performance". At ff, 85 C with AVDD at 1.98 V and DVDD at 1.62 V, where a
 DVDD-high input at an AVDD gate would leak most, the standby current reads
-0.132 uA (`make standby-crossing`). At ss_cold the DVDD share is the kit's
+0.132 uA (`make standby-crossing` on the circuits of commit fe0ed63). At ss_cold the DVDD share is the kit's
 hold-delay cells (dlygate4sd3) of the routed encoder, each of whose off PMOS
 conducts about 38 nA there in the kit's model.
 
-On release the bias restarts from AVSS. A pulse of about 100 ns from the
+On release the bias restarts from AVSS. A pulse of 45 to 83 ns from the
 falling PD drives a current into VCN and into VBN, so the replica of the
 unary source runs at once and pulls VBN back to its value when the pulse
 ends. The wake-up time is the time from PD falling at its pin to the last
@@ -381,8 +382,10 @@ RTC on, and `band.sfdr_band_plain_dbc` and `band.thd_band_plain_dbc` the
 worst with RTC off.
 
 The figures below are from the model, from one run of `make band` on the
-circuits of commit fce36fb with the power-down control (`power_down`) in the
-core. Each of its six runs took 366 to 420 s of CPU, 168 to 197 s of it in
+working tree while the power-down control (`power_down`) was being sized,
+between commits fce36fb and fe0ed63. Its header and clock gate differed from
+those of commit 6e34b36, and the run was not repeated on the final
+circuits. Each of its six runs took 366 to 420 s of CPU, 168 to 197 s of it in
 ngspice, and the whole took 20 minutes on two cores. A range gives the two
 samples' figures.
 
@@ -475,7 +478,8 @@ LSB.
 ### Whole circuit
 
 The `full` bench at tt, with the routed encoder: reset, the MSB sequence 7, 4,
-5, 2, 6, 3, 1, 5 and one 20-point full-scale sine.
+5, 2, 6, 3, 1, 5 and one 20-point full-scale sine, from the CI run of commit
+a47f80f, before the power-down control. The bench now runs an 8-point sine.
 
 ![Whole circuit at tt](plots/full_tt.png)
 
