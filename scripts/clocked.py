@@ -74,9 +74,19 @@ def gate_word(waves, time, kind, count, half):
     return word
 
 
-def sampled_cycle(waves, code, sample, expected, moved):
-    """The whole circuit's cycle of code, read at sample against the expected (unary, binary) words."""
-    half = 0.5 * float(np.median(waves["v(avdd)"]))
+def nearest_rise(rises, nominal):
+    """The rising CLK edge within 1 ns of the nominal one."""
+    rise = rises[np.argmin(np.abs(rises - nominal))]
+    if abs(rise - nominal) > 1e-9:
+        raise MeasureError(f"no rising CLK edge near {nominal * 1e9:.1f} ns")
+    return rise
+
+
+def sampled_cycle(waves, code, sample, expected, moved, half):
+    """The whole circuit's cycle of code, read at sample against the expected (unary, binary) words.
+
+    half is the level between a low and a high switch gate.
+    """
     return Cycle(
         code=code,
         vout=value_at(waves.time, waves["v(outp)"] - waves["v(outn)"], sample),

@@ -6,7 +6,7 @@ import sys
 
 import numpy as np
 from benchpath import ROOT, figure, run_folder
-from clocked import WHOLE_CIRCUIT_CORE, gate_moves, sampled_cycle
+from clocked import WHOLE_CIRCUIT_CORE, gate_moves, nearest_rise, sampled_cycle
 from make_full_stimulus import MSB_SEQUENCE
 
 from dac8 import MeasureError
@@ -61,19 +61,18 @@ def main():
 
     # switch-gate moves while CLK is high
     moves = gate_moves(waves, rises, falls, WHOLE_CIRCUIT_CORE)
+    half = 0.5 * float(np.median(waves["v(avdd)"]))
 
     # sample each cycle 1 ns before the next update
     cycles = []
     for rise_nominal, index, code in rows:
-        rise = rises[np.argmin(np.abs(rises - rise_nominal))]
-        if abs(rise - rise_nominal) > 1e-9:
-            raise MeasureError(f"no rising CLK edge near {rise_nominal * 1e9:.1f} ns")
+        rise = nearest_rise(rises, rise_nominal)
         updates = falls[falls > rise]
         if len(updates) < 2:
             raise MeasureError(f"the record ends before the cycle of {rise_nominal * 1e9:.1f} ns is sampled")
         sample = updates[1] - SAMPLE_BEFORE
         moved = any(rise < move <= updates[1] for move in moves)
-        cycles.append(sampled_cycle(waves, code, sample, expected.get(rise_nominal, (0, 0)), moved))
+        cycles.append(sampled_cycle(waves, code, sample, expected.get(rise_nominal, (0, 0)), moved, half))
         print(f"{index:>5} code {code:3d}: vout {cycles[-1].vout:+.4f} V, unary {cycles[-1].unary_seen:04x}, "
               f"binary {cycles[-1].binary_seen:x}")
 

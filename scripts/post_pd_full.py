@@ -5,7 +5,7 @@ import sys
 
 import numpy as np
 from benchpath import ROOT, figure, run_folder
-from clocked import WHOLE_CIRCUIT_CORE, gate_moves, sampled_cycle
+from clocked import WHOLE_CIRCUIT_CORE, gate_moves, nearest_rise, sampled_cycle
 
 from dac8 import MeasureError
 from dac8.function import check_cycles
@@ -69,12 +69,11 @@ def main():
 
     # sample each cycle 1 ns before the next update, unless power-down cut it short
     moves = gate_moves(waves, rises, falls, WHOLE_CIRCUIT_CORE)
+    half = 0.5 * float(np.median(waves["v(avdd)"]))
     cycles = []
     after_wake = 0
     for rise_nominal, index, code in rows:
-        rise = rises[np.argmin(np.abs(rises - rise_nominal))]
-        if abs(rise - rise_nominal) > 1e-9:
-            raise MeasureError(f"no rising CLK edge near {rise_nominal * 1e9:.1f} ns")
+        rise = nearest_rise(rises, rise_nominal)
         updates = falls[falls > rise]
         if len(updates) < 2:
             print(f"{index:>5} code {code:3d}: not sampled, the record ends first")
@@ -84,7 +83,7 @@ def main():
             print(f"{index:>5} code {code:3d}: not sampled, power-down cuts its cycle short")
             continue
         moved = any(rise < move <= updates[1] for move in moves)
-        cycles.append(sampled_cycle(waves, code, sample, expected.get(rise_nominal, (0, 0)), moved))
+        cycles.append(sampled_cycle(waves, code, sample, expected.get(rise_nominal, (0, 0)), moved, half))
         after_wake += rise > pd_falls[0]
         print(f"{index:>5} code {code:3d}: vout {cycles[-1].vout:+.4f} V, unary {cycles[-1].unary_seen:04x}, "
               f"binary {cycles[-1].binary_seen:x}{', after wake-up' if rise > pd_falls[0] else ''}")

@@ -18,7 +18,7 @@ OUTPUTS = ("v(xdut.unary_0)", "v(xdut.unary_15)", "v(xdut.bin_0)", "v(xdut.bin_3
 def main():
     waves = read_wrdata(run_folder() / "standby.txt")
     t = waves.time
-    avdd_worst = dvdd_worst = total_worst = resistor_worst = None
+    windows = []
     for clock, start, stop in WINDOWS:
         # check that the clock and the power-down state are what the window needs
         clk = settled_value(t, waves["v(clk)"], start, stop)
@@ -42,15 +42,11 @@ def main():
         total = avdd_current + dvdd_current
         print(f"CLK stopped {clock}: AVDD {avdd_current * 1e6:.4f} uA, DVDD {dvdd_current * 1e6:.4f} uA, "
               f"together {total * 1e6:.4f} uA; the IREF resistor {resistor * 1e6:.4f} uA apart")
-        avdd_worst = max(avdd_current, avdd_worst if avdd_worst is not None else avdd_current)
-        dvdd_worst = max(dvdd_current, dvdd_worst if dvdd_worst is not None else dvdd_current)
-        total_worst = max(total, total_worst if total_worst is not None else total)
-        resistor_worst = max(resistor, resistor_worst if resistor_worst is not None else resistor)
+        windows.append((avdd_current, dvdd_current, resistor, total))
 
-    figure("avdd_ua", avdd_worst * 1e6)
-    figure("dvdd_ua", dvdd_worst * 1e6)
-    figure("iref_resistor_ua", resistor_worst * 1e6)
-    figure("current_ua", total_worst * 1e6)
+    # the worse clock level of each figure
+    for name, values in zip(("avdd_ua", "dvdd_ua", "iref_resistor_ua", "current_ua"), zip(*windows)):
+        figure(name, max(values) * 1e6)
 
 
 if __name__ == "__main__":
