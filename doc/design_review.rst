@@ -361,3 +361,9 @@ which part will cover it, and that part stands in ``signoff/pending``.
        through the wake-up and clocks only the cycles after it, at tt in CI.
      - CI's wall time and each bench's time in the README, and
        ``make pd-corners`` for ss_cold and ff_hot.
+   * - 33
+     - At ss the encoder's hold-delay cells raise standby past 3 uA from
+       27 C or DVDD 1.8 V up.
+     - an unconditional standby claim
+     - 3 uA is stated at the three corners only.
+     - No standby run at ss above -20 C.

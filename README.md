@@ -68,7 +68,7 @@ plots at every corner and the output noise estimate.
 | model_inl | `agreement.inl_error_lsb`, 3 samples | at most 0.2 | 0.00014 to 0.00018 | 0.00017 to 0.00019 | 0.00012 | 3.1 to 4.6 min |
 | model_slope (own) | `agreement.slope_error_pct`, 3 samples | at most 1 | 0.00013 to 0.00017 | 0.00028 to 0.00029 | 0.00008 to 0.00009 | same run |
 | polarity (own) | `polarity.slope_mv` | 3.137 to 4.707 | 3.928 | 4.369 | 3.468 | 4 to 5 s |
-| standby (own) | `standby.current_ua`, AVDD and DVDD | at most 3 | 0.0051 | 0.946 | 0.148 | 0.5 to 0.6 min |
+| standby (own) | `standby.current_ua`, AVDD and DVDD | at most 3, at the three corners | 0.0051 | 0.946 | 0.148 | 0.5 to 0.6 min |
 | standby_tt (own) | `standby.current_ua` | at most 1, at tt | 0.0051 | | | same run |
 | wake (own) | `wake.wake_us`, IREF 62.75 and 15.7 uA | at most 1 | 0.200, 0.364 | 0.208, 0.345 | 0.202, 0.369 | 0.4 to 0.5 min |
 | power_down_function (own) | `pd_full.errors` (cycles) | 0, at tt | 0 | 0, `make pd-corners` | 0, `make pd-corners` | 7.9 min |
@@ -187,7 +187,7 @@ extracted and the routed encoder. The headroom figures are from the
 schematics, because that bench reads each device's vdsat by its schematic
 path. `ramp` and `binary` ran two mismatch samples and the others none.
 `full` ran at the two fast crossings, where the drivers' hold margin is
-least.
+least. The power-down benches were not run at these crossings.
 
 | Crossing | Process | AVDD | DVDD | Temp | Passives |
 |---|---|---|---|---|---|

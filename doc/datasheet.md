@@ -50,7 +50,8 @@ DVDD its parameter `dvdd`.
 Every bench except `full` was also run once at five crossings that the ranges
 above allow (`benches/crossings.toml`), and `full` at two of them. The
 crossings pair the process with the other extreme of supply, temperature or
-passives.
+passives. The power-down benches (`standby`, `wake` and `pd_full`) were not
+run at these five crossings.
 
 | Crossing | Process | AVDD | DVDD | Temperature | Resistors and capacitors |
 |---|---|---|---|---|---|
@@ -296,7 +297,7 @@ supply rises first.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Run |
 |---|---|---|---|---|---|
-| Standby current, AVDD and DVDD (`standby.current_ua`) | at most 1 at tt, at most 3 | 0.0051 | 0.946 | 0.148 | whole circuit, PD high, code 255 held, CLK stopped high and then low, IREF off, the worse clock level |
+| Standby current, AVDD and DVDD (`standby.current_ua`) | at most 1 at tt, at most 3 at ss_cold and ff_hot | 0.0051 | 0.946 | 0.148 | whole circuit, PD high, code 255 held, CLK stopped high and then low, IREF off, the worse clock level |
 | of it from AVDD (`standby.avdd_ua`) | | 0.0009 | 0.0002 | 0.105 | the same runs |
 | of it from DVDD (`standby.dvdd_ua`) | | 0.0042 | 0.946 | 0.044 | the same runs |
 | Bench's 10 Mohm across IREF, apart (`standby.iref_resistor_ua`) | | 0.180 | 0.162 | 0.198 | the same runs, not counted above |
@@ -305,11 +306,17 @@ supply rises first.
 | Cycles converted wrongly around a power-down (`pd_full.errors`) | 0 | 0 | 0 | 0 | whole circuit, 4 codes, PD for 200 ns with CLK stopped, 1 us of wake-up with CLK stopped, 7 codes after it; ss_cold and ff_hot from `make pd-corners` on commit fe0ed63 (6 codes before, 8 after) |
 
 The standby figures come from the sign-off run of CI named under
-"Performance". At ff, 85 C with AVDD at 1.98 V and DVDD at 1.62 V, where a
-DVDD-high input at an AVDD gate would leak most, the standby current reads
-0.132 uA (`make standby-crossing` on the circuits of commit fe0ed63). At ss_cold the DVDD share is the kit's
-hold-delay cells (dlygate4sd3) of the routed encoder, each of whose off PMOS
-conducts about 38 nA there in the kit's model.
+"Performance". The 3 uA holds at the three corners only. At ss the encoder's
+hold-delay cells (dlygate4sd3) draw much more in the kit's model as
+temperature or DVDD rises. Each conducts about 38 nA at ss_cold, where they
+give nearly all of the DVDD share. At ss the standby current fails 3 uA from
+27 C up, or with DVDD at 1.8 V and above, and reaches tens of uA at 85 C with
+DVDD at 1.98 V. These ss figures are DC operating points of the standby
+bench's circuit, and the standby bench has no recorded run at ss above
+-20 C. In the level shifter's case, ff at 85 C with AVDD at 1.98 V and DVDD at
+1.62 V, where a DVDD-high input sits furthest below AVDD at an AVDD gate, the
+standby current reads 0.132 uA (`make standby-crossing` on the circuits of
+commit fe0ed63).
 
 On release the bias restarts from AVSS. A pulse of 45 to 83 ns from the
 falling PD drives a current into VCN and into VBN, so the replica of the
